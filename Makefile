@@ -1,0 +1,74 @@
+# Elvaquad build and checks
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+
+BUILD := build
+RTL := $(wildcard rtl/*.sv)
+COMPILER := $(wildcard python/elvaquad/*.py)
+STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
+
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all cosim logic-bench reset-test synth test-python step signoff pending test clean
+
+all: cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
+
+cosim: $(BUILD)/step_logic.vvp
+
+$(BUILD):
+	mkdir -p $(BUILD)
+
+# Default step programme
+$(BUILD)/step_program.json $(BUILD)/step_program.svh: $(COMPILER) | $(BUILD)
+	$(PYTHON) -m elvaquad.compiler $(STEP_PROGRAMME) --json $(BUILD)/step_program.json --svh $(BUILD)/step_program.svh
+
+$(BUILD)/step_logic.vvp: $(RTL) benches/logic/step_host.sv $(BUILD)/step_program.svh
+	$(IVERILOG) -g2012 -I $(BUILD) -s step_host -o $@ $(RTL) benches/logic/step_host.sv
+
+# Controller bench
+$(BUILD)/logic_bench.vvp: $(RTL) benches/logic/ctrl_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $(RTL) benches/logic/ctrl_tb.sv
+
+logic-bench: $(BUILD)/logic_bench.vvp
+	$(VVP) -n $(BUILD)/logic_bench.vvp
+
+# Reset test
+$(BUILD)/reset_test.vvp: $(RTL) benches/logic/reset_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s reset_tb -o $@ $(RTL) benches/logic/reset_tb.sv
+
+reset-test: $(BUILD)/reset_test.vvp
+	$(VVP) -n $(BUILD)/reset_test.vvp
+
+# Synthesis check, which fails on any latch
+synth: | $(BUILD)
+	$(YOSYS) -q -l $(BUILD)/synth.log -p "read_slang $(RTL); synth -top elvaquad_ctrl; select -assert-none t:*latch* t:*LATCH*; stat"
+	grep -A40 "Printing statistics" $(BUILD)/synth.log | grep -i "cells" | head -1
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# Default programme on the whole circuit at tt
+step: cosim
+	signoff sim signoff/elvaquad.toml step --corner tt
+
+# Sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: all test-python signoff pending
+
+clean:
+	rm -f $(BUILD)/step_logic.vvp $(BUILD)/step_program.json $(BUILD)/step_program.svh
+	rm -f $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp $(BUILD)/synth.log

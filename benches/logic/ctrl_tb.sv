@@ -1,0 +1,282 @@
+// Controller testbench
+
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+  localparam real PERIOD = 50.0;
+  localparam int SLOTS = 20;
+  localparam int STARTUP_FRAMES = 16;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic reg_we = 1'b0;
+  logic cmp_out = 1'b0;
+  logic [7:0] reg_rdata;
+  logic cal_done, sample_valid, soc, s, t, eoc;
+  logic [6:0] bits, neg, cal, en;
+  logic [27:0] trim;
+  logic [2:0] kd, kb;
+  logic rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en;
+
+  elvaquad_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int failures = 0;
+  int reported = 0;
+
+  // Reference state
+  int slot_ref = SLOTS - 1;
+  int frame_ref = -1;
+  logic [6:0][7:0] shadow_code, active_code;
+  logic [6:0] shadow_sign, active_sign;
+  logic [2:0] shadow_kd, shadow_kb, active_kd, active_kb;
+  logic shadow_hold, active_hold;
+  logic skip_ref, pending_ref, committed_ref, run_ref;
+  logic [6:0] last_bits;
+  int output_changes;
+
+  task automatic fail(input string message);
+    failures++;
+    if (reported < 20) begin
+      $display("FAIL at %0t ns, frame %0d slot %0d: %s", $time, frame_ref, slot_ref, message);
+      reported++;
+    end
+  endtask
+
+  task automatic reset_reference();
+    slot_ref = SLOTS - 1;
+    frame_ref = -1;
+    shadow_code = '0;
+    active_code = '0;
+    shadow_sign = '0;
+    active_sign = '0;
+    shadow_kd = '0;
+    shadow_kb = '0;
+    active_kd = '0;
+    active_kb = '0;
+    shadow_hold = 1'b1;
+    active_hold = 1'b1;
+    skip_ref = 1'b0;
+    pending_ref = 1'b0;
+    committed_ref = 1'b0;
+    run_ref = 1'b0;
+    last_bits = '0;
+  endtask
+
+  // Advance the reference and check every output after each rising edge
+  always @(posedge clk) begin
+    if (rst_n) begin
+      slot_ref = (slot_ref + 1) % SLOTS;
+      if (slot_ref == 0) begin
+        frame_ref++;
+        if (pending_ref) begin
+          active_code = shadow_code;
+          active_sign = shadow_sign;
+          active_kd = shadow_kd;
+          active_kb = shadow_kb;
+          active_hold = shadow_hold;
+          pending_ref = 1'b0;
+          committed_ref = 1'b1;
+        end
+        if (frame_ref >= STARTUP_FRAMES && skip_ref && committed_ref)
+          run_ref = 1'b1;
+      end
+      #2 check_outputs();
+    end
+  end
+
+  task automatic check_outputs();
+    logic [6:0] nonzero;
+    logic [6:0] expected_bits;
+    logic [55:0] flat;
+    flat = active_code;
+    for (int b = 0; b < 7; b++)
+      nonzero[b] = flat[8 * b +: 8] != 8'd0;
+
+    // Frame sequence
+    if (soc !== (slot_ref == 0)) fail($sformatf("soc %b", soc));
+    if (s !== (slot_ref % 2 == 1 && slot_ref <= 15)) fail($sformatf("s %b", s));
+    if (t !== (slot_ref % 2 == 0 && slot_ref >= 2 && slot_ref <= 16)) fail($sformatf("t %b", t));
+    if (eoc !== (slot_ref == 17)) fail($sformatf("eoc %b", eoc));
+    if (sample_valid !== (run_ref && slot_ref >= 18)) fail($sformatf("sample_valid %b", sample_valid));
+
+    // Serialised bits, LSB first, held between S slots
+    if (slot_ref % 2 == 1 && slot_ref <= 15) begin
+      for (int b = 0; b < 7; b++)
+        expected_bits[b] = flat[8 * b + slot_ref / 2];
+      if (bits !== expected_bits)
+        fail($sformatf("S%0d bits %b, expected %b", slot_ref / 2, bits, expected_bits));
+    end else if (bits !== last_bits) begin
+      fail($sformatf("bits changed outside an S slot to %b", bits));
+    end
+    last_bits = bits;
+
+    // Branch and array lines
+    if (en !== (run_ref ? nonzero : 7'd0)) fail($sformatf("en %b", en));
+    if (neg !== active_sign) fail($sformatf("neg %b, expected %b", neg, active_sign));
+    if (kd !== active_kd || kb !== active_kb) fail($sformatf("kd %0d kb %0d", kd, kb));
+    if (hold_i !== (run_ref ? active_hold : 1'b1)) fail($sformatf("hold_i %b", hold_i));
+    if (rst1 !== !run_ref || rst2 !== !run_ref) fail($sformatf("rst1 %b rst2 %b", rst1, rst2));
+    if (cal_done !== run_ref) fail($sformatf("cal_done %b", cal_done));
+
+    // Calibration lines idle, trims at mid-scale
+    if (trim !== {7{4'b1000}}) fail($sformatf("trim %h", trim));
+    if (cal !== '0 || cal_pol !== 1'b0 || smp !== 1'b0 || az !== 1'b0
+        || cmp_clk !== 1'b0 || cmp_en !== 1'b0)
+      fail("calibration line active");
+  endtask
+
+  // Count edges on which the programme outputs change
+  logic [12:0] programme_lines, programme_last;
+  assign programme_lines = {neg, kd, kb};
+  always @(posedge clk) begin
+    #3;
+    if (rst_n && programme_lines !== programme_last) begin
+      output_changes++;
+      if (slot_ref != 0) fail("programme outputs changed outside slot 0");
+    end
+    programme_last = programme_lines;
+  end
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+    @(negedge clk);
+    reg_addr = address;
+    reg_wdata = value;
+    reg_we = 1'b1;
+    @(posedge clk);
+    if (address <= 4'h6) shadow_code[address] = value;
+    if (address == 4'h7) shadow_sign = value[6:0];
+    if (address == 4'h8) begin
+      shadow_kd = value[2:0];
+      shadow_kb = value[6:4];
+    end
+    if (address == 4'h9) shadow_hold = value[0];
+    if (address == 4'hA) begin
+      skip_ref = value[1];
+      if (value[0]) pending_ref = 1'b1;
+    end
+    @(negedge clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_check(input logic [3:0] address, input logic [7:0] expected);
+    @(negedge clk);
+    reg_addr = address;
+    #1;
+    if (reg_rdata !== expected)
+      fail($sformatf("register %h reads %h, expected %h", address, reg_rdata, expected));
+  endtask
+
+  task automatic apply_reset();
+    rst_n = 1'b0;
+    reset_reference();
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic wait_frame_slot(input int frame, input int slot);
+    while (!(frame_ref == frame && slot_ref == slot)) @(posedge clk);
+  endtask
+
+  task automatic load_programme(input logic [6:0][7:0] codes, input logic [6:0] signs,
+                                input logic [2:0] d_code, input logic [2:0] b_code,
+                                input logic hold);
+    for (int b = 0; b < 7; b++)
+      write_register(4'(b), codes[b]);
+    write_register(4'h7, {1'b0, signs});
+    write_register(4'h8, {1'b0, b_code, 1'b0, d_code});
+    write_register(4'h9, {7'd0, hold});
+  endtask
+
+  // Branch codes, J down to A
+  logic [6:0][7:0] first_codes = {8'h3C, 8'h00, 8'hA5, 8'h5A, 8'hFF, 8'h80, 8'h01};
+  logic [6:0][7:0] second_codes = {8'h00, 8'h11, 8'h8E, 8'h73, 8'h00, 8'h8E, 8'hAE};
+
+  initial begin
+    // Skip bit clear: idle after the wait, trims at 8
+    $display("case: reset with calibration not skipped");
+    apply_reset();
+    if (rst1 !== 1'b1 || rst2 !== 1'b1 || en !== '0 || hold_i !== 1'b1 || trim !== {7{4'b1000}})
+      fail("reset values");
+    load_programme(first_codes, 7'b1010110, 3'd2, 3'd5, 1'b0);
+    write_register(4'hA, 8'h01);
+    wait_frame_slot(STARTUP_FRAMES + 3, 5);
+    if (run_ref || cal_done !== 1'b0 || en !== '0)
+      fail("controller ran with calibration not skipped");
+
+    // Skip bit set during the wait
+    $display("case: skip calibration, both signs, zero code idle");
+    apply_reset();
+    load_programme(first_codes, 7'b1010110, 3'd2, 3'd5, 1'b0);
+    read_check(4'h0, 8'h01);
+    read_check(4'h2, 8'hFF);
+    read_check(4'h7, 8'h56);
+    read_check(4'h8, 8'h52);
+    read_check(4'h9, 8'h00);
+    write_register(4'hA, 8'h03);
+    read_check(4'hA, 8'h03);
+    wait_frame_slot(STARTUP_FRAMES - 1, 10);
+    if (rst1 !== 1'b1 || en !== '0) fail("integrators released before the wait ended");
+    wait_frame_slot(STARTUP_FRAMES, 0);
+    #3;
+    if (rst1 !== 1'b0 || en !== 7'b1011111 || cal_done !== 1'b1 || hold_i !== 1'b0)
+      fail("first running frame");
+    read_check(4'hA, 8'h02);
+    read_check(4'hB, 8'h03);
+
+    // Writes spread over frames land together
+    $display("case: shadow writes over several frames, one commit");
+    output_changes = 0;
+    for (int b = 0; b < 7; b++) begin
+      wait_frame_slot(STARTUP_FRAMES + 2 + b, 7);
+      write_register(4'(b), second_codes[b]);
+    end
+    wait_frame_slot(STARTUP_FRAMES + 9, 3);
+    write_register(4'h7, 8'h4E);
+    wait_frame_slot(STARTUP_FRAMES + 10, 9);
+    write_register(4'h8, 8'h01);
+    write_register(4'h9, 8'h01);
+    if (output_changes != 0) fail("programme changed before commit");
+    wait_frame_slot(STARTUP_FRAMES + 11, 12);
+    write_register(4'hA, 8'h03);
+    wait_frame_slot(STARTUP_FRAMES + 12, 0);
+    #4;
+    if (en !== 7'b0111011 || neg !== 7'b1001110 || kd !== 3'd1 || kb !== 3'd0 || hold_i !== 1'b1)
+      fail("new programme not complete at slot 0");
+    wait_frame_slot(STARTUP_FRAMES + 14, 0);
+    if (output_changes != 1) fail($sformatf("programme outputs changed on %0d edges", output_changes));
+
+    // Highpass mode releases the I capacitor
+    $display("case: hold_i follows the mode bit");
+    write_register(4'h9, 8'h00);
+    write_register(4'hA, 8'h03);
+    wait_frame_slot(STARTUP_FRAMES + 15, 1);
+    if (hold_i !== 1'b0) fail("hold_i not released");
+
+    // Skip bit after the wait
+    $display("case: skip bit and commit after the wait");
+    apply_reset();
+    load_programme(second_codes, 7'b1001110, 3'd1, 3'd0, 1'b1);
+    wait_frame_slot(STARTUP_FRAMES + 2, 4);
+    if (run_ref) fail("ran without the skip bit");
+    write_register(4'hA, 8'h03);
+    wait_frame_slot(STARTUP_FRAMES + 4, 19);
+    if (!run_ref || cal_done !== 1'b1) fail("late skip did not start frames");
+
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+  // Bound the run by cycles
+  initial begin
+    repeat (4000) @(posedge clk);
+    fail("bench timed out");
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,66 @@
+Elvaquad step response, whole circuit with its controller
+.include ../cells/elvaquad.spice
+.include controller_cosim.spice
+
+* supplies, reference through its own source impedance
+.param tstep = 22.01u
+vdd vdd 0 {vdd}
+vrefsrc vref_src 0 {vref}
+rref vref_src vref 20
+
+* 20 MHz clock with real edges, reset released after two clocks
+vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+xrstbuf rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+* input step from vref - 0.15 V to vref + 0.15 V at a frame boundary
+vin vin_src 0 pwl(0 {vref-0.15} {tstep} {vref-0.15} {tstep+2n} {vref+0.15})
+rin vin_src vin 1k
+
+* controller with the step programme
+xlogic clk rst_n cmp_out soc s t eoc
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ neg0 neg1 neg2 neg3 neg4 neg5 neg6
++ cal0 cal1 cal2 cal3 cal4 cal5 cal6
++ en0 en1 en2 en3 en4 en5 en6
++ trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
++ trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
++ trim6_0 trim6_1 trim6_2 trim6_3
++ kd0 kd1 kd2 kb0 kb1 kb2 rst1 rst2 cal_pol hold_i
++ smp az cmp_clk cmp_en sample_valid cal_done vdd 0 controller_cosim
+
+* biquad core
+xdut vdd 0 vref vin vout v1 clk soc s t eoc
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ neg0 neg1 neg2 neg3 neg4 neg5 neg6
++ cal0 cal1 cal2 cal3 cal4 cal5 cal6
++ en0 en1 en2 en3 en4 en5 en6
++ trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
++ trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
++ trim6_0 trim6_1 trim6_2 trim6_3
++ kd0 kd1 kd2 kb0 kb1 kb2 rst1 rst2 cal_pol hold_i
++ smp az cmp_clk cmp_en cmp_out elvaquad
+
+* comparator output load, one controller input
+ccmp cmp_out 0 5f
+
+.control
+set num_threads=1
+save vout v1 vin vdd sample_valid rst2 vdd#branch
+tran 1n 39u
+
+* supply power over the last ten frames
+meas tran idd avg vdd#branch from=28u to=38u
+meas tran vsupply avg v(vdd) from=28u to=38u
+let power_mw = -idd * vsupply * 1e3
+echo "power_mw = $&power_mw"
+
+* samples for the step measurement
+linearize vout v1 vin sample_valid rst2
+wrdata step_waves.txt vout v1 vin sample_valid rst2
+rusage time
+.endc
+.end

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Step response of the whole circuit against its realised z-domain ideal."""
+
+import json
+import os
+import re
+import sys
+
+import numpy as np
+
+STEP_HALF = 0.15
+SAMPLES = 16
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Return time and the named columns of an ngspice wrdata file."""
+    names = ["vout", "v1", "vin", "sample_valid", "rst2"]
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or len(data) < 100:
+        raise MeasureError(f"{path} does not hold {len(names)} waveforms")
+    time = data[:, 0]
+    waves = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    return time, waves
+
+
+def frame_samples(time, waves, vdd, vref):
+    """Sample vout at the end of every active frame.
+
+    A frame ends where sample_valid falls. Active frames are those in which
+    the second integrator's reset is released. The input of each frame is the
+    sign of vin half a frame before its end.
+    """
+    half = vdd / 2
+    valid = waves["sample_valid"] > half
+    falls = np.nonzero(valid[:-1] & ~valid[1:])[0]
+    if len(falls) < 2:
+        raise MeasureError("sample_valid never completes two frames")
+    frame = np.median(np.diff(time[falls]))
+    outputs, inputs = [], []
+    for index in falls:
+        if waves["rst2"][index] > half:
+            continue
+        middle = np.searchsorted(time, time[index] - frame / 2)
+        outputs.append(waves["vout"][index] - vref)
+        inputs.append(STEP_HALF if waves["vin"][middle] > vref else -STEP_HALF)
+    if not outputs:
+        raise MeasureError("no frame ran with the integrators released")
+    return np.array(outputs), np.array(inputs)
+
+
+def ideal_response(numerator, denominator, inputs):
+    """Zero-state response of H(z), coefficients in powers of z^-1."""
+    numerator = np.asarray(numerator, float)
+    denominator = np.asarray(denominator, float)
+    if denominator[0] == 0:
+        raise MeasureError("denominator has no z^0 term")
+    output = np.zeros(len(inputs))
+    for k in range(len(inputs)):
+        acc = 0.0
+        for n, b in enumerate(numerator):
+            if k - n >= 0:
+                acc += b * inputs[k - n]
+        for n, a in enumerate(denominator[1:], start=1):
+            if k - n >= 0:
+                acc -= a * output[k - n]
+        output[k] = acc / denominator[0]
+    return output
+
+
+def step_error(outputs, inputs, numerator, denominator):
+    """Worst deviation over the 16 frames after the step, in % of full step.
+
+    outputs[m] is vout after frame m, which the frame equations call
+    vout[m + 1], so the ideal is shifted by one sample.
+    """
+    rises = np.nonzero((inputs[1:] > 0) & (inputs[:-1] < 0))[0]
+    if len(rises) != 1:
+        raise MeasureError("the input does not step up exactly once")
+    start = rises[0] + 1
+    if start + SAMPLES > len(outputs):
+        raise MeasureError(f"only {len(outputs) - start} frames after the step")
+    ideal = ideal_response(numerator, denominator, np.append(inputs, inputs[-1]))[1:]
+    gain = np.sum(numerator) / np.sum(denominator)
+    full_step = abs(gain) * 2 * STEP_HALF
+    if full_step == 0:
+        raise MeasureError("the programme has no DC gain")
+    window = slice(start, start + SAMPLES)
+    error = np.max(np.abs(outputs[window] - ideal[window])) / full_step * 100
+    return error, ideal
+
+
+def analysis_seconds(log_path):
+    """CPU seconds of the transient, from ngspice's rusage line."""
+    with open(log_path) as log:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read())
+    if not found:
+        raise MeasureError(f"{log_path} has no analysis time")
+    return float(found[-1])
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    with open(os.path.join("build", "step_program.json")) as handle:
+        programme = json.load(handle)
+    numerator = programme["realised"]["num"]
+    denominator = programme["realised"]["den"]
+
+    time, waves = read_waves(os.path.join(run, "step_waves.txt"))
+    outputs, inputs = frame_samples(time, waves, vdd, vref)
+    error, ideal = step_error(outputs, inputs, numerator, denominator)
+
+    print(f"frames = {len(outputs)}")
+    print(f"error_pct = {error:.4f}")
+    print(f"peak_out_v = {np.max(waves['vout']):.4f}")
+    print(f"low_out_v = {np.min(waves['vout']):.4f}")
+    print(f"cpu_s = {analysis_seconds(os.path.join(run, 'run.log')):.1f}")
+
+    # keep the frame-by-frame record beside the run
+    with open(os.path.join(run, "step_frames.txt"), "w") as record:
+        record.write("frame input vout ideal\n")
+        for m, (given, measured, wanted) in enumerate(zip(inputs, outputs, ideal)):
+            record.write(f"{m} {given:+.3f} {measured:+.6f} {wanted:+.6f}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"step_measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, without simulation. Two rounds of cases were found. Each case that held for the plan is listed below with the fix that the design carries and the test or run that covers it. A case marked *open* is not covered by any run yet, and its row stands in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The I capacitor, left connected in a lowpass, adds a term in z² to the numerator that no H or J code cancels. The Fs/16, Q = 1 lowpass then misses its target by 5.7% of full step.
+     - serious
+     - I is tied to vref unless the programme is highpass (``hold_i``). The loop needs sA·sC = -1.
+     - Compiler tests (step within 0.5% of the target); ``step`` at tt.
+   * - DR2
+     - After reset the controller always calibrates for 1468 frames, so no step run can hold the trims at mid-scale within its CPU budget.
+     - serious
+     - A register bit skips calibration and holds every trim at code 8.
+     - Logic bench (skip bit case); ``step`` runs with the bit set.
+   * - DR3
+     - Two 1 pF samplers on one OTA output through 5 kΩ switches leave 0.53% of settling error in S7, which gives F2 0.67 LSB of DNL.
+     - serious
+     - S switches near 1.5 kΩ and an S-phase settling budget with both samplers.
+     - *open*: no bench of two samplers yet; the dnl bench is not built.
+   * - DR4
+     - A negative branch made by exchanging S and T of the positive network shares bit 7 only after the next SOC, so negative code 128 dumps vin/256.
+     - serious
+     - The negative branch is the series network of the reference paper.
+     - ``branch`` bench, codes 1, 127, 128 and 255 of both signs.
+   * - DR5
+     - A 0.3 V step up from vref overshoots by 17% to 1.252 V, above the output range at 1.62 V.
+     - moderate
+     - The step input goes from vref - 0.15 V to vref + 0.15 V.
+     - ``step`` prints ``peak_out_v``.
+   * - DR6
+     - A comparator auto-zeroed at the level left by the first half loses preamplifier gain at -40 °C and errs by a trim step.
+     - serious
+     - Track-and-hold of vout, preamplifier auto-zeroed with its inputs shorted, decision against the held value.
+     - *open*: no comparator bench yet.
+   * - DR7
+     - Integrator-1 branches reach vout through A with a gain of 0.33 at B = 3 pF, so a 1 mV offset is half a trim step.
+     - serious
+     - B is at 1 pF during the transfer through A.
+     - *open*: calibration is not built.
+   * - DR8
+     - No trim step meets both range and DNL over the cap corners.
+     - serious
+     - Step 0.30%, range -2.4% to +2.1%, C1a's and C1b's nodes balanced with dummy junctions.
+     - *open*: no trim sweep yet.
+   * - DR9
+     - Writing coefficients one register at a time passes through unstable programmes.
+     - moderate
+     - Shadow registers and a commit bit applied at slot 0.
+     - Logic bench (writes over several frames).
+   * - DR10
+     - The whole-circuit transient may cost 15 to 40 CPU minutes a corner.
+     - moderate
+     - About 40 frames with calibration skipped; only switching lines through kit buffers.
+     - ``step`` prints ``cpu_s``; the README's CPU-time table.
+   * - DR11
+     - Integrator 1 in hold with D = 15 pF crosses over about three times higher than the case in the plan.
+     - serious
+     - The ``pm`` bench covers both OTAs in hold, at EOC and in reset, at array codes 0 and 7.
+     - ``pm`` at every corner.
+   * - DR12
+     - EOC settling closes only while the OTA's gm stays at or above about 1.15 mS at the slow corners.
+     - moderate
+     - The OTA budget states gm at ss_hot.
+     - ``eoc`` at every corner.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RC1
+     - C1a kept its charge from code 128 on the positive network into code 127 on the negative one, whose S0 assumes an empty C1a. The leftover adds 0.5 LSB to every calibration triple and trims the branch to a false balance.
+     - serious
+     - SOC resets C1a as well as C1b to vref in both polarities.
+     - ``branch`` bench, in which every conversion follows one of the other sign. The model does not exist yet, so nothing checks that it carries C1a's charge.
+   * - RC2
+     - The dnl bench measured the weights with the OTA feed and gave the same weights to calibration, which on chip samples vcal and cannot see the OTA's settling error.
+     - serious
+     - The dnl bench must measure two sets of weights a seed: the set fed from vcal for the search, and the set fed from the OTA for DNL at the code found.
+     - *open*: the dnl bench is not built.
+   * - RC3
+     - No transistor run passed through the calibration path, so a swapped latch or an inverted ``cal_pol`` could ship.
+     - serious
+     - ``cmp_out`` high means vout is above the held value, and ``cal_pol`` high drives vcal to vdd. A whole-circuit run with one triple a half at trim codes 0 and 15 must agree with the model.
+     - *open*: calibration is not built.
+   * - RC4
+     - A 1 µs supply ramp can start the reference through capacitance even when its start-up circuit does nothing.
+     - serious
+     - The ``startup`` bench also ramps the supply over 10 ms and releases a forced zero-current state with the supply up, and reports the slowest.
+     - ``startup`` at every corner.
+   * - RC5
+     - Nothing checked that the routed controller's outputs change within the blanking gap.
+     - serious
+     - The flow must constrain every phase-request output to change within the gap less the buffer delay, at the slow and fast corners.
+     - *open*: the flow is not built, and ``step`` runs the RTL without routed delays.

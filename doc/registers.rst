@@ -1,0 +1,77 @@
+Controller registers
+====================
+
+The controller ``elvaquad_ctrl`` is programmed through a 4-bit address, 8-bit
+data register interface clocked by ``clk``. A write is taken on the rising edge
+of ``clk`` while ``reg_we`` is high. ``reg_rdata`` follows ``reg_addr`` without
+a clock and always returns the shadow registers, so you read back what you
+wrote, not what is in effect.
+
+Writing a programme
+-------------------
+
+Writes to the code, sign, array and mode registers go to shadow registers and
+have no effect on the biquad until you commit them. Writing 1 to ``COMMIT``
+makes every shadow register take effect together on the clock edge that starts
+the next slot 0 of the frame. You can spread the writes over as many frames as
+your bus needs. Note that a programme applied one register at a time could
+pass through codes whose poles lie outside the unit circle, which is why there
+is no other way to change the programme.
+
+To program a filter:
+
+#. Write the seven branch codes, ``SIGN``, ``ARRAY`` and ``MODE``. The
+   coefficient compiler (``python3 -m elvaquad.compiler``) prints these words.
+#. Write ``CONTROL`` with ``COMMIT`` set, and ``SKIP_CAL`` set if calibration
+   is to be skipped.
+#. Wait for ``cal_done``, or poll ``STATUS``. The new programme is in effect
+   from the next slot 0, and ``sample_valid`` marks the held output in slots 18
+   and 19 of every frame.
+
+Register map
+------------
+
+=========  =======  ======  =====  ==============================================
+Register   Address  Bits    Reset  Meaning
+=========  =======  ======  =====  ==============================================
+CODE_A     0x0      7:0     0x00   code of branch A (v1 into integrator 2)
+CODE_C     0x1      7:0     0x00   code of branch C (vout into integrator 1)
+CODE_F1    0x2      7:0     0x00   code of branch F1 (damping of integrator 1)
+CODE_F2    0x3      7:0     0x00   code of branch F2 (damping of integrator 2)
+CODE_G     0x4      7:0     0x00   code of branch G (vin into integrator 1)
+CODE_H     0x5      7:0     0x00   code of branch H (vin into integrator 2)
+CODE_J     0x6      7:0     0x00   code of branch J (vin into integrator 2)
+SIGN       0x7      6:0     0x00   ``neg`` of each branch, bit n for branch n
+                                   in the order A, C, F1, F2, G, H, J
+ARRAY      0x8      2:0     0      ``kd``, integrator 1 array (1 + 2 kd) pF
+ARRAY      0x8      6:4     0      ``kb``, integrator 2 array (1 + 2 kb) pF
+MODE       0x9      0       1      ``HOLD_I``, I capacitor tied to vref; clear
+                                   it only for a highpass programme
+CONTROL    0xA      0       0      ``COMMIT``, write 1 to apply every shadow
+                                   register at the next slot 0; reads 1 while
+                                   the commit is pending
+CONTROL    0xA      1       0      ``SKIP_CAL``, skip calibration and hold
+                                   every trim at code 8; takes effect at once
+STATUS     0xB      0       0      ``cal_done`` (read only)
+STATUS     0xB      1       0      frames running with the integrators released
+                                   (read only)
+=========  =======  ======  =====  ==============================================
+
+Unused bits and addresses 0xC to 0xF read as 0. A branch whose code is 0 is
+idle (``en`` low), whatever its sign bit. ``F1`` and ``F2`` must be programmed
+negative so that they damp, and ``A`` and ``C`` must have opposite signs.
+
+Start-up
+--------
+
+After ``rst_n`` is released the controller runs frames with both integrators
+held in reset (``rst1`` and ``rst2`` high) and every branch idle for 16 frames
+(16 us at 1 MS/s), to let the bias settle. The trims stay at code 8 throughout.
+Once the wait has ended, the integrators are released at the first slot 0 at
+which ``SKIP_CAL`` is set and a commit has been applied. From that slot 0 the
+branches with non-zero codes are enabled, ``HOLD_I`` takes its programmed
+value, and ``cal_done`` goes high.
+
+Calibration is not yet implemented in the controller. With ``SKIP_CAL`` clear
+the controller stays idle after the wait, with ``cal_done`` low, until you set
+``SKIP_CAL``.

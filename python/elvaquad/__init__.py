@@ -1,0 +1,1 @@
+"""Elvaquad coefficient compiler."""

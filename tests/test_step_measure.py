@@ -1,0 +1,134 @@
+"""Tests of the step measurement."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import step_measure as sm  # noqa: E402
+
+VDD = 1.8
+VREF = 0.9
+
+
+def first_order():
+    # y[k] = 0.5 y[k-1] + 0.5 u[k-1], DC gain 1
+    return [0.0, 0.5], [1.0, -0.5]
+
+
+def test_ideal_response_known_values():
+    numerator, denominator = first_order()
+    output = sm.ideal_response(numerator, denominator, np.ones(4))
+    assert output == pytest.approx([0.0, 0.5, 0.75, 0.875])
+
+
+def make_frames(outputs, inputs, frame=1e-6, points=200):
+    """Synthetic waveforms: one frame per output, sample_valid high in its last tenth."""
+    time, vout, vin, valid, rst2 = [], [], [], [], []
+    for m, (level, given) in enumerate(zip(outputs, inputs)):
+        for n in range(points):
+            phase = n / points
+            time.append((m + phase) * frame)
+            # a wrong level at the rising edge of sample_valid catches a swapped edge
+            vout.append(VREF + (level if phase > 0.95 else level + 0.05))
+            vin.append(VREF + given)
+            valid.append(VDD if 0.9 <= phase < 0.995 else 0.0)
+            rst2.append(0.0)
+    waves = {"vout": np.array(vout), "v1": np.zeros(len(time)), "vin": np.array(vin),
+             "sample_valid": np.array(valid), "rst2": np.array(rst2)}
+    return np.array(time), waves
+
+
+def test_frame_samples_take_the_falling_edge():
+    outputs = [0.01, -0.02, 0.03, 0.04]
+    inputs = [-0.15, -0.15, 0.15, 0.15]
+    time, waves = make_frames(outputs, inputs)
+    measured, given = sm.frame_samples(time, waves, VDD, VREF)
+    assert measured == pytest.approx(outputs, abs=1e-9)
+    assert list(given) == inputs
+
+
+def test_frame_samples_skip_frames_in_reset():
+    time, waves = make_frames([0.0, 0.1, 0.2], [-0.15, -0.15, 0.15])
+    waves["rst2"][: len(time) // 3] = VDD
+    measured, _ = sm.frame_samples(time, waves, VDD, VREF)
+    assert measured == pytest.approx([0.1, 0.2])
+
+
+def step_case(offset=0.0, at=None):
+    numerator, denominator = first_order()
+    inputs = np.array([-0.15] * 4 + [0.15] * 20)
+    ideal = sm.ideal_response(numerator, denominator, np.append(inputs, inputs[-1]))[1:]
+    outputs = ideal.copy()
+    if at is not None:
+        outputs[at] += offset
+    return outputs, inputs, numerator, denominator
+
+
+def test_step_error_zero_for_the_ideal():
+    error, _ = sm.step_error(*step_case())
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_error_scales_with_full_step():
+    # 3 mV on a 0.3 V full step is 1%; 6 mV must read twice that
+    assert sm.step_error(*step_case(0.003, 6))[0] == pytest.approx(1.0)
+    assert sm.step_error(*step_case(-0.006, 10))[0] == pytest.approx(2.0)
+
+
+def test_step_error_ignores_frames_outside_the_window():
+    assert sm.step_error(*step_case(0.05, 2))[0] == pytest.approx(0.0, abs=1e-12)
+    assert sm.step_error(*step_case(0.05, 23))[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_error_picks_the_worst_in_either_order():
+    outputs, inputs, numerator, denominator = step_case()
+    first = outputs.copy()
+    first[5] += 0.003
+    first[7] -= 0.006
+    second = outputs.copy()
+    second[5] -= 0.006
+    second[7] += 0.003
+    assert sm.step_error(first, inputs, numerator, denominator)[0] == pytest.approx(2.0)
+    assert sm.step_error(second, inputs, numerator, denominator)[0] == pytest.approx(2.0)
+
+
+def test_step_error_needs_a_single_rising_step():
+    outputs, inputs, numerator, denominator = step_case()
+    with pytest.raises(sm.MeasureError):
+        sm.step_error(outputs, -inputs, numerator, denominator)
+    with pytest.raises(sm.MeasureError):
+        sm.step_error(outputs[:10], inputs[:10], numerator, denominator)
+
+
+def test_read_waves_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(sm.MeasureError):
+        sm.read_waves(str(tmp_path / "absent.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(sm.MeasureError):
+        sm.read_waves(str(garbled))
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n" * 200)
+    with pytest.raises(sm.MeasureError):
+        sm.read_waves(str(short))
+
+
+def test_read_waves_columns(tmp_path):
+    path = tmp_path / "waves.txt"
+    rows = [" ".join(f"{t} {t * (n + 1)}" for n in range(5)) for t in np.arange(200) * 1e-9]
+    path.write_text("\n".join(rows) + "\n")
+    time, waves = sm.read_waves(str(path))
+    assert waves["vin"][10] == pytest.approx(time[10] * 3)
+    assert waves["rst2"][10] == pytest.approx(time[10] * 5)
+
+
+def test_analysis_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 10\nTotal analysis time (seconds) = 12.5\n")
+    assert sm.analysis_seconds(str(log)) == 12.5
+    log.write_text("nothing here\n")
+    with pytest.raises(sm.MeasureError):
+        sm.analysis_seconds(str(log))
