@@ -3,16 +3,17 @@ Elvaquad step response, whole circuit with its controller
 .include controller_cosim.spice
 
 * supplies, reference through its own source impedance
-.param tstep = 22.01u
+.param tstep = 18.16u
 vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 20
 
 * 20 MHz clock with real edges, reset released after two clocks
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
-xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xclkbuf clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
-xrstbuf rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xrstbuf rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 
 * input step from vref - 0.15 V to vref + 0.15 V at a frame boundary
 vin vin_src 0 pwl(0 {vref-0.15} {tstep} {vref-0.15} {tstep+2n} {vref+0.15})
@@ -49,12 +50,18 @@ ccmp cmp_out 0 5f
 
 .control
 set num_threads=1
-save vout v1 vin vdd sample_valid rst2 vdd#branch
-tran 1n 39u
+save vout v1 vin vdd soc sample_valid rst2 vdd#branch
+tran 1n 34.3u
+
+* check that the controller ran
+meas tran vsupply avg v(vdd) from=24.15u to=34.15u
+let half = vsupply / 2
+meas tran soc_first when v(soc)=$&half rise=1
+let first_soc_us = soc_first * 1e6
+echo "first_soc_us = $&first_soc_us"
 
 * supply power over the last ten frames
-meas tran idd avg vdd#branch from=28u to=38u
-meas tran vsupply avg v(vdd) from=28u to=38u
+meas tran idd avg vdd#branch from=24.15u to=34.15u
 let power_mw = -idd * vsupply * 1e3
 echo "power_mw = $&power_mw"
 
