@@ -11,219 +11,166 @@ xtrim2 b1 x2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF
 xtrim3 b1 x3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 24 fF
 
 * Trim switches
-* An unselected trim capacitor floats in series with its switch junctions, which leaves about 0.5 fF on b1.
-xtrinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xtrinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static
-xtrinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtrinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtrinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw_trim0n x0 t0 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, 24 fF settles in under 2 ns
-xsw_trim0p x0 t0b b2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, 24 fF settles in under 2 ns
-xsw_trim1n x1 t1 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_trim1p x1 t1b b2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_trim2n x2 t2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_trim2p x2 t2b b2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_trim3n x3 t3 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_trim3p x3 t3b b2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* b2 sits at vref or on the summing node, so a lone NMOS passes it at every corner.
+xsw_trim0 x0 t0 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 24 fF settles in under 2 ns
+xsw_trim1 x1 t1 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_trim2 x2 t2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_trim3 x3 t3 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Input select, static
+xinvcaln calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xinvcalp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw_inn src calb vin vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=9.135 as=10.44 pd=64.26 ps=73.08 $ in series with the S switch, so twice its width
+xsw_inp src cal vin vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=6 ad=4.03 as=4.524 pd=28.34 ps=31.68
+xsw_caln src cal vcal vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=9.135 as=10.44 pd=64.26 ps=73.08
+xsw_calp src calb vcal vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=6 ad=4.03 as=4.524 pd=28.34 ps=31.68
 
 * Static mode decode
 xinvnegn negb neg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xinvnegp negb neg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static
-xinvcaln calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvcalp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xndposn1 pos_n en ndpos_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvnegp negb neg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xndposn1 posen_n en ndpos_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xndposn2 ndpos_1 negb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndposp1 pos_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndposp2 pos_n negb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvposn pos pos_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvposp pos pos_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xndposp1 posen_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndposp2 posen_n negb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvposn posen posen_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvposp posen posen_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xndnegn1 negen_n en ndneg_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xndnegn2 ndneg_1 neg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xndnegp1 negen_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xndnegp2 negen_n neg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvnegenn negen negen_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvnegenp negen negen_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xndinn1 usein_n en ndin_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndinn2 ndin_1 calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndinp1 usein_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndinp2 usein_n calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvinn usein usein_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvinp usein usein_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xndcaln1 usecal_n en ndcal_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndcaln2 ndcal_1 cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndcalp1 usecal_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndcalp2 usecal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvusecaln usecal usecal_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvusecalp usecal usecal_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Gate the phases with en
-* Every phase enters through a gate that en holds, so an idle branch keeps all its internal nodes still.
-xndbitn1 bitb bit ndbit_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, one input load per phase line
-xndbitn2 ndbit_1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbitp1 bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, one input load per phase line
-xndbitp2 bitb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsocn1 psoc_n psoc ndpsoc_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsocn2 ndpsoc_1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsocp1 psoc_n psoc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsocp2 psoc_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsn1 ps_n ps ndps_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsn2 ndps_1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsp1 ps_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndpsp2 ps_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndptn1 pt_n pt ndpt_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndptn2 ndpt_1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndptp1 pt_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndptp2 pt_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbusyn1 busy psoc_n ndbusy_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbusyn2 ndbusy_1 ps_n ndbusy_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbusyn3 ndbusy_2 pt_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbusyp1 busy psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbusyp2 busy ps_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndbusyp3 busy pt_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvbusyn busy_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvbusyp busy_n busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Invert psoc, pt and bit
+xinvpsocn psoc_n psoc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvpsocp psoc_n psoc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvptn pt_n pt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvptp pt_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvbitn bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvbitp bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Stretch ps for the a1 switches
-* a1 lets go about 0.4 ns after the other plate switches so that its injection cannot reach C1b in the
-* negative network. The stretch must stay shorter than the blanking gap.
-xdlyps1n ps_d1 ps_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xdlyps1p ps_d1 ps_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
-xdlyps2n ps_nd ps_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L = 0.5 um sets the stretch
-xdlyps2p ps_nd ps_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ L = 0.5 um sets the stretch
-xndpsxn1 ps_x ps_n ndpsx_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ feeds three switch decoders
-xndpsxn2 ndpsx_1 ps_nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xndpsxp1 ps_x ps_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ feeds three switch decoders
-xndpsxp2 ps_x ps_nd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* S sample gate, ps and bit and en
+xndsn1 samp_n ps nds_1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+xndsn2 nds_1 bit nds_2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xndsn3 nds_2 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xndsp1 samp_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndsp2 samp_n bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndsp3 samp_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvsn samp samp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the S switch gates, about 60 fF
+xinvsp samp samp_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* a1 to vin in S
-xnda1inn1 a1in_n ps_x nda1in_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xnda1inn2 nda1in_1 bit nda1in_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnda1inn3 nda1in_2 usein vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnda1inp1 a1in_n ps_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xnda1inp2 a1in_n bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnda1inp3 a1in_n usein vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinva1inn a1in a1in_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 30 um NMOS gate
-xinva1inp a1in a1in_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 30 um NMOS gate
-xsw_a1inn a1 a1in vin vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=19.53 ps=19.53 $ S switch, 1.7 kOhm at ss_cold, equal n and p gate areas
-xsw_a1inp a1 a1in_n vin vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 nf=3 ad=2.513 as=2.513 pd=9.83 ps=9.83 $ S switch, 1.7 kOhm at ss_cold, equal n and p gate areas
+* T share gate, positive
+xndtn1 tpos_n pt ndt_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndtn2 ndt_1 posen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndtp1 tpos_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the T switch PMOS opens after the b2 tie
+xndtp2 tpos_n posen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvtn tpos tpos_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the NMOS half opens after the b2 tie
+xinvtp tpos tpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* a1 to vcal in S
-xnda1caln1 a1cal_n ps_x nda1cal_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xnda1caln2 nda1cal_1 bit nda1cal_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnda1caln3 nda1cal_2 usecal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnda1calp1 a1cal_n ps_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xnda1calp2 a1cal_n bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnda1calp3 a1cal_n usecal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinva1caln a1cal a1cal_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 30 um NMOS gate
-xinva1calp a1cal a1cal_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 30 um NMOS gate
-xsw_a1caln a1 a1cal vcal vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=19.53 ps=19.53 $ S switch
-xsw_a1calp a1 a1cal_n vcal vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 nf=3 ad=2.513 as=2.513 pd=9.83 ps=9.83 $ S switch
+* S series gate, negative
+xndsgn1 sneg_n ps ndsg_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndsgn2 ndsg_1 negen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndsgp1 sneg_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays the series switch PMOS against the b2 tie
+xndsgp2 sneg_n negen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvsgn sneg sneg_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays the NMOS half against the b2 tie
+xinvsgp sneg sneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* a1 to vref
-xndzeron1 zero_n ps_x ndzero_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndzeron2 ndzero_1 bitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndzerop1 zero_n ps_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndzerop2 zero_n bitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndtnegn1 tneg_n pt ndtneg_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndtnegn2 ndtneg_1 negen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndtnegp1 tneg_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndtnegp2 tneg_n negen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnda1refn1 a1ref en nda1ref_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four-high stack, drives the 30 um NMOS gate
-xnda1refn2 nda1ref_1 psoc_n nda1ref_2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnda1refn3 nda1ref_2 zero_n nda1ref_3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnda1refn4 nda1ref_3 tneg_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnda1refp1 a1ref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four-high stack, drives the 30 um NMOS gate
-xnda1refp2 a1ref psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnda1refp3 a1ref zero_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnda1refp4 a1ref tneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinva1refn a1ref_n a1ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xinva1refp a1ref_n a1ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 13 um PMOS gate
-xsw_a1refn a1 a1ref vref vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=19.53 ps=19.53 $ S and T switch
-xsw_a1refp a1 a1ref_n vref vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 nf=3 ad=2.513 as=2.513 pd=9.83 ps=9.83 $ S and T switch
+* EOC gates, one for each sign
+xndepn1 eocpos_n peoc ndep_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndepn2 ndep_1 posen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndepp1 eocpos_n peoc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndepp2 eocpos_n posen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvepn eocpos eocpos_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvepp eocpos eocpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndenn1 eocneg_n peoc nden_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndenn2 nden_1 negen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndenp1 eocneg_n peoc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndenp2 eocneg_n negen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvenn eocneg eocneg_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvenp eocneg eocneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* a1 to b1 in positive T
-xndtposn1 tpos_n pt ndtpos_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4.7 um PMOS gate
-xndtposn2 ndtpos_1 pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndtposp1 tpos_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4.7 um PMOS gate
-xndtposp2 tpos_n pos vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvtposn tpos tpos_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the 11 um NMOS gate
-xinvtposp tpos tpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 11 um NMOS gate
-xsw_a1b1n a1 tpos b1 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=8.49 ps=8.49 $ T switch, 4.8 kOhm at ss_cold, equal gate areas
-xsw_a1b1p a1 tpos_n b1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ T switch, 4.8 kOhm at ss_cold, equal gate areas
+* Reference ties
+* Each tie turns on and off with a phase edge, never with the opposite switch's gate, so the
+* blanking gap keeps every tie and signal switch of one plate apart.
+* a1 to vref in SOC, in S when the bit is 0, and in negative T
+xndxn1 xr_n ps ndx_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndxn2 ndx_1 bitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndxp1 xr_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndxp2 xr_n bitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndyn1 yr_n pt ndy_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndyn2 ndy_1 negen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndyp1 yr_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndyp2 yr_n negen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnda1n1 a1ref psoc_n nda1_1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnda1n2 nda1_1 xr_n nda1_2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnda1n3 nda1_2 yr_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnda1p1 a1ref psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnda1p2 a1ref xr_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnda1p3 a1ref yr_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* a2 to vref
-xnda2refn1 a2ref negen nda2ref_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 30 um NMOS gate
-xnda2refn2 nda2ref_1 psoc_n nda2ref_2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnda2refn3 nda2ref_2 pt_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnda2refp1 a2ref negen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 30 um NMOS gate
-xnda2refp2 a2ref psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnda2refp3 a2ref pt_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinva2refn a2ref_n a2ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xinva2refp a2ref_n a2ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 13 um PMOS gate
-xsw_a2refn a2 a2ref vref vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=19.53 ps=19.53 $ S switch in series with a1
-xsw_a2refp a2 a2ref_n vref vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 nf=3 ad=2.513 as=2.513 pd=9.83 ps=9.83 $ S switch in series with a1
+* a2 to vref in SOC, in T, and in positive S
+xndzn1 zr_n ps ndz_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndzn2 ndz_1 posen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndzp1 zr_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndzp2 zr_n posen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnda2n1 a2ref psoc_n nda2_1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnda2n2 nda2_1 pt_n nda2_2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnda2n3 nda2_2 zr_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnda2p1 a2ref psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnda2p2 a2ref pt_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnda2p3 a2ref zr_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* a2 to b1 in negative S
-xndsnegn1 sneg_n ps ndsneg_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xndsnegn2 ndsneg_1 negen vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndsnegp1 sneg_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um PMOS gate
-xndsnegp2 sneg_n negen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinvsnegn sneg sneg_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 30 um NMOS gate
-xinvsnegp sneg sneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 30 um NMOS gate
-xsw_a2b1n a2 sneg b1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=19.53 ps=19.53 $ S switch of the series network
-xsw_a2b1p a2 sneg_n b1 vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 nf=3 ad=2.513 as=2.513 pd=9.83 ps=9.83 $ S switch of the series network
+* b1 to vref in SOC and in positive EOC
+xndb1n1 b1ref psoc_n ndb1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndb1n2 ndb1_1 eocpos_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndb1p1 b1ref psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndb1p2 b1ref eocpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Summing-node switches at EOC
-xndeocposn1 eocpos_n peoc ndeocpos_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 32 um PMOS gate
-xndeocposn2 ndeocpos_1 pos vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xndeocposp1 eocpos_n peoc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 32 um PMOS gate
-xndeocposp2 eocpos_n pos vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinveocposn eocpos eocpos_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 32 um NMOS gate
-xinveocposp eocpos eocpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 32 um NMOS gate
-xndeocnegn1 eocneg_n peoc ndeocneg_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xndeocnegn2 ndeocneg_1 negen vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xndeocnegp1 eocneg_n peoc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xndeocnegp2 eocneg_n negen vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinveocnegn eocneg eocneg_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinveocnegp eocneg eocneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsw_b2sumn b2 eocpos vsum vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch, 1 kOhm at most
-xsw_b2sump b2 eocpos_n vsum vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch, 1 kOhm at most
-xsw_b1sumn b1 eocneg vsum vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
-xsw_b1sump b1 eocneg_n vsum vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
+* b2 tie, on during every phase except positive EOC
+* b2 is released in every blanking gap, on the same edge as the S and T switches. This holds
+* C1b's charge while those switches release their signal-dependent channel charge.
+xinvpsn ps_n ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvpsp ps_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xndb2n1 b2tie psoc_n ndb2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide stack, so the tie opens early
+xndb2n2 ndb2_1 ps_n ndb2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndb2n3 ndb2_2 pt_n ndb2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndb2n4 ndb2_3 eocneg_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndb2p1 b2tie psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the closing edge is not critical
+xndb2p2 b2tie ps_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndb2p3 b2tie pt_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndb2p4 b2tie eocneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* b1 to vref
-xndb1refn1 b1ref en ndb1ref_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 32 um NMOS gate
-xndb1refn2 ndb1ref_1 psoc_n ndb1ref_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndb1refn3 ndb1ref_2 eocpos_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndb1refp1 b1ref en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 32 um NMOS gate
-xndb1refp2 b1ref psoc_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xndb1refp3 b1ref eocpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinvb1refn b1ref_n b1ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 32 um PMOS gate
-xinvb1refp b1ref_n b1ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the 32 um PMOS gate
-xsw_b1refn b1 b1ref vref vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
-xsw_b1refp b1 b1ref_n vref vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
+* Signal switches
+xsw_a1sn a1 samp src vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=19.53 ps=19.53 $ S switch, about 1.4 kOhm at 0.9 V at ss_cold
+xsw_a1sp a1 samp_n src vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 nf=3 ad=2.513 as=2.513 pd=9.83 ps=9.83
+xsw_a1b1n a1 tpos b1 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=8.49 ps=8.49 $ T switch, under 5 kOhm at ss_cold
+xsw_a1b1p a1 tpos_n b1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.363 as=1.363 pd=9.98 ps=9.98
+xsw_a2b1n a2 sneg b1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.7 as=2.7 pd=11.1 ps=11.1 $ S switch of the series network, half width to halve its release onto b1
+xsw_a2b1p a2 sneg_n b1 vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 nf=2 ad=1.35 as=1.35 pd=8.1 ps=8.1
 
-* b2 to vref
-* The negative network never lets b2 float, so it keeps b2 at vref throughout.
-xndb2refn1 b2ref en ndb2ref_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 32 um NMOS gate
-xndb2refn2 ndb2ref_1 busy_n ndb2ref_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndb2refn3 ndb2ref_2 negen_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndb2refp1 b2ref en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 32 um NMOS gate
-xndb2refp2 b2ref busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xndb2refp3 b2ref negen_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinvb2refn b2ref_n b2ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 32 um PMOS gate
-xinvb2refp b2ref_n b2ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the 32 um PMOS gate
-xsw_b2refn b2 b2ref vref vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
-xsw_b2refp b2 b2ref_n vref vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
+* Reference and summing-node switches
+* One plate of each sits near 0.9 V. A lone lvt NMOS is strong there at tt, but at ss_cold and
+* 1.62 V it has only 0.72 V of gate drive and reaches about 7 kOhm for 20 um.
+xsw_a1ref a1 a1ref vref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.45 as=1.45 pd=9.6 ps=9.6 $ bit-0 sample, narrow because its release sets the positive gain
+xsw_a2ref a2 a2ref vref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=13.16 ps=13.16 $ in series with the S switch
+xsw_b1ref b1 b1ref vref vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC path of the positive network
+xsw_b2ref b2 b2tie vref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=13.16 ps=13.16 $ EOC path of the negative network
+xsw_b1sum b1 eocneg vsum vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
+xsw_b2sum b2 eocpos vsum vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.303 as=5.303 pd=20.61 ps=20.61 $ EOC switch
 
-* Balance the plate junctions
-* Off switches load a1 and a2 up to the junctions that b1 carries, so both networks divide charge in halves.
-xdummy_a1n a1 vss vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ brings a1 to the NMOS and PMOS widths on b1
-xdummy_a1p a1 vdd vref vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=0.35 nf=8 ad=6.199 as=6.199 pd=23.98 ps=23.98 $ brings a1 to the NMOS and PMOS widths on b1
-xdummy_a2n a2 vss vref vss sky130_fd_pr__nfet_01v8_lvt w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=22.32 ps=22.32 $ brings a2 to the NMOS and PMOS widths on b1, less 22 fF found in simulation
-xdummy_a2p a2 vdd vref vdd sky130_fd_pr__pfet_01v8_lvt w=46 l=0.35 nf=10 ad=7.337 as=7.337 pd=28.49 ps=28.49 $ brings a2 to the NMOS and PMOS widths on b1, less 22 fF found in simulation
+* Balance the plate parasitics
+* The off and always-on devices below set the load of a1 against b1 (positive network) and of
+* a2 against b1 (negative network). Their widths were set at tt for a 127 to 128 step of one LSB.
+xdummy_a1 a1 vss vref vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=9 ad=7.09 as=7.09 pd=27.3 ps=27.3 $ off
+xcap_a1 a1 vdd a1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.75 as=2.75 pd=11.5 ps=11.5 $ on, matches the EOC dummy on b1 in the positive network
+xdummy_a2n a2 vss vref vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.15 nf=17 ad=13.43 as=13.43 pd=51.9 ps=51.9 $ off
+xdummy_a2p a2 vdd vref vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ off
+xcap_a2 a2 vdd a2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on, trims the negative 127 to 128 step
+
+* EOC charge compensation
+* These dummies sit on the plate side and are driven by the complement of the EOC switch gate.
+* A dummy on the summing node would return its charge within the same conversion.
+xdummy_b1sum b1 eocneg_n b1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.75 as=2.75 pd=11.5 ps=11.5 $ sets the negative offset
+xdummy_b2sum b2 eocpos_n b2 vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.15 ad=1.83 as=1.83 pd=12.9 ps=12.9 $ a fifth of b2sum because b2 floats when b2sum closes, sets the positive offset
 
 .ends branch

@@ -11,11 +11,11 @@ xazn az_b az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xazp az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 
 * Track and hold of vin
-* The hold switch is kept at 1 um so that its injection on the 1 pF hold capacitor stays near 0.5 mV
-* and its junction leakage at ff_hot stays in the picoampere range.
+* The hold node leaks about 5 pA at ff_hot through the junctions on it, whatever vin is. At 1 pF
+* that drooped 0.13 mV over 25 us, so the capacitor is 2 pF and the switches stay at 1 um.
 xthn hold smp vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for injection and leakage
 xthp hold smp_b vin vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xthn
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, droop and kT/C
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, droop at ff_hot
 
 * Preamplifier input select
 * While az is high both preamplifier gates sit on the held value.
@@ -41,6 +41,13 @@ xrlp vdd_on pa_p vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xrln
 * Output offset storage
 xccp pa_p xp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against about 10 fF of latch input
 xccn pa_n xn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xccp
+
+* Kickback absorbers
+* The latch input pair kicks xp and xn by about 100 mV when clk rises. Without these caps that
+* common-mode step reaches the preamplifier outputs, whose gates see unequal impedances (the hold
+* capacitor on one side, vin through its switch on the other), and left about +1.25 mV of offset.
+xkbp xp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, keeps 80% of the coupled signal
+xkbn xn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xkbp
 xazpn xp az vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched pair, injection cancels differentially
 xazpp xp az_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xazpn
 xaznn xn az vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xazpn
@@ -67,16 +74,25 @@ xsa8 on clkg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 xsa9 dp clkg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xsa7
 xsa10 dn clkg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xsa7
 
-* SR latch on the latch outputs
-* Both latch outputs rest high, so the NAND pair keeps the last decision until the next clock.
-xsrn1 q op sr_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum nand
-xsrn2 sr_1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsrp1 q op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsrp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsrn3 qb on sr_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum nand
-xsrn4 sr_2 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsrp3 qb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsrp4 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Latch output buffers
+* Each latch output drives one inverter of its own, so both see the same load whatever the SR
+* latch holds. With the NAND latch on op and on directly, the unequal load moved the trip point
+* by about +1.25 mV.
+xbpn opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on op
+xbpp opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xbpn
+xbnn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xbpn
+xbnp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xbpn
+
+* SR latch
+* Both buffered outputs rest low, so the NOR pair keeps the last decision until the next clock.
+xsrn1 q onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nor
+xsrn2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsrp1 sr_1 onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsrp2 q qb sr_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsrn3 qb opb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nor
+xsrn4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsrp3 sr_2 opb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsrp4 qb q sr_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Output driver
 xoutn out qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives one logic input

@@ -1,6 +1,6 @@
 // Elvaquad controller
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module elvaquad_ctrl (
   input  logic        clk,

@@ -1,6 +1,6 @@
 // Controller testbench
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module ctrl_tb;
 

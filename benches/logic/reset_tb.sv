@@ -1,6 +1,6 @@
 // Controller reset test
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module reset_tb;
 

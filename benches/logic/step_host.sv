@@ -1,6 +1,6 @@
 // Step bench host for d_cosim
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module step_host (
   input  logic        clk,
