@@ -65,16 +65,23 @@ xbt t_src 0 0 vdd vdd t sky130_fd_sc_hd__buf_2
 xbeoc eoc_src 0 0 vdd vdd eoc sky130_fd_sc_hd__buf_2
 xbbit bit_src 0 0 vdd vdd bit sky130_fd_sc_hd__buf_2
 
-* Phase generator, loaded by five more branch inputs
+* Phase generator, loaded by four more branch inputs and the wiring of the core
 xphases clk soc s t eoc ps pt psoc peoc vdd 0 phases
-cps ps 0 150f
-cpt pt 0 150f
-cpsoc psoc 0 150f
-cpeoc peoc 0 150f
+cps ps 0 130f
+cpt pt 0 130f
+cpsoc psoc 0 130f
+cpeoc peoc 0 130f
 
 * Positive and negative branch, trim at code 8
 xpos vin sumpos vref vcal ps pt psoc peoc bit 0 0 vdd 0 0 0 vdd vdd 0 branch
 xneg vin sumneg vref vcal ps pt psoc peoc bit vdd 0 vdd 0 0 0 vdd vdd 0 branch
+
+* Branch whose sign changes in the hold slots, positive in frames 1 and 3
+* A C1a left charged from the previous frame's sign shows as a difference from the fixed-sign branches.
+vnegalt negalt_src 0 pwl(0 0 950n 0 950.2n {vdd} 1950n {vdd} 1950.2n 0 2950n 0 2950.2n {vdd})
+xbnegalt negalt_src 0 0 vdd vdd negalt sky130_fd_sc_hd__buf_2
+vsumalt sumalt 0 {vref}
+xalt vin sumalt vref vcal ps pt psoc peoc bit negalt 0 vdd 0 0 0 vdd vdd 0 branch
 
 * Replica of C1a charged by 0.3 V to read this corner's capacitance
 vcapsrc capsrc 0 pwl(0 0 3900n 0 3901n 0.3)
@@ -83,7 +90,7 @@ vcapamp capbot 0 0
 
 .control
 set num_threads=1
-save i(vsumpos) i(vsumneg) i(vcapamp) v(vdd) v(vin) v(vref) v(ps) v(pt) v(psoc) v(peoc)
+save i(vsumpos) i(vsumneg) i(vsumalt) i(vcapamp) v(vdd) v(vin) v(vref) v(ps) v(pt) v(psoc) v(peoc)
 tran 0.1n 3990n
 
 * Blanking gap between S0 and T0 and between T0 and S1
@@ -115,6 +122,10 @@ meas tran qneg1 integ i(vsumneg) from=849n to=905n
 meas tran qneg127 integ i(vsumneg) from=1849n to=1905n
 meas tran qneg128 integ i(vsumneg) from=2849n to=2905n
 meas tran qneg255 integ i(vsumneg) from=3849n to=3905n
+meas tran qalt1 integ i(vsumalt) from=849n to=905n
+meas tran qalt127 integ i(vsumalt) from=1849n to=1905n
+meas tran qalt128 integ i(vsumalt) from=2849n to=2905n
+meas tran qalt255 integ i(vsumalt) from=3849n to=3905n
 
 * Errors in LSB against code/256 C1a dv
 * A positive branch pulls the summing node down, so its ammeter reads negative charge.
@@ -161,5 +172,14 @@ let errors[6] = abs(neg128_error_lsb)
 let errors[7] = abs(neg255_error_lsb)
 let worst_error_lsb = maximum(errors)
 echo "worst_error_lsb = $&worst_error_lsb"
+
+* Sign change against the fixed-sign branches, frame by frame
+let changes = vector(4)
+let changes[0] = abs(qalt1 - qpos1) / lsb
+let changes[1] = abs(qalt127 - qneg127) / lsb
+let changes[2] = abs(qalt128 - qpos128) / lsb
+let changes[3] = abs(qalt255 - qneg255) / lsb
+let sign_change_error_lsb = maximum(changes)
+echo "sign_change_error_lsb = $&sign_change_error_lsb"
 .endc
 .end

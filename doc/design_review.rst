@@ -44,7 +44,7 @@ First round
      - A comparator auto-zeroed at the level left by the first half loses preamplifier gain at -40 °C and errs by a trim step.
      - serious
      - Track-and-hold of vout, preamplifier auto-zeroed with its inputs shorted, decision against the held value.
-     - *open*: no comparator bench yet.
+     - ``comparator`` at every corner: residual offset and droop over a 25 us hold (rows ``comparator_offset`` and ``comparator_droop``).
    * - DR7
      - Integrator-1 branches reach vout through A with a gain of 0.33 at B = 3 pF, so a 1 mV offset is half a trim step.
      - serious
@@ -92,7 +92,7 @@ Second round
      - C1a kept its charge from code 128 on the positive network into code 127 on the negative one, whose S0 assumes an empty C1a. The leftover adds 0.5 LSB to every calibration triple and trims the branch to a false balance.
      - serious
      - SOC resets C1a as well as C1b to vref in both polarities.
-     - ``branch`` bench, in which every conversion follows one of the other sign. The model does not exist yet, so nothing checks that it carries C1a's charge.
+     - ``branch`` at every corner: a branch whose sign changes every frame against fixed-sign branches (row ``branch_sign_change``). The model does not exist yet, so nothing checks that it carries C1a's charge.
    * - RC2
      - The dnl bench measured the weights with the OTA feed and gave the same weights to calibration, which on chip samples vcal and cannot see the OTA's settling error.
      - serious
