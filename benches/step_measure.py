@@ -96,6 +96,21 @@ def step_error(outputs, inputs, numerator, denominator):
     return error, ideal
 
 
+def output_range(time, waves, vdd):
+    """Highest and lowest vout once the second integrator has left its reset.
+
+    The reset line is low for a moment at power-up, before the controller
+    drives it, so only the time after its first high level counts.
+    """
+    held = waves["rst2"] > vdd / 2
+    if not np.any(held):
+        raise MeasureError("the integrators are never held in reset")
+    released = ~held & (np.arange(len(held)) > np.argmax(held))
+    if not np.any(released):
+        raise MeasureError("the integrators are never released")
+    return np.max(waves["vout"][released]), np.min(waves["vout"][released])
+
+
 def analysis_seconds(log_path):
     """CPU seconds of the transient, from ngspice's rusage line."""
     with open(log_path) as log:
@@ -120,8 +135,9 @@ def main():
 
     print(f"frames = {len(outputs)}")
     print(f"error_pct = {error:.4f}")
-    print(f"peak_out_v = {np.max(waves['vout']):.4f}")
-    print(f"low_out_v = {np.min(waves['vout']):.4f}")
+    peak, low = output_range(time, waves, vdd)
+    print(f"peak_out_v = {peak:.4f}")
+    print(f"low_out_v = {low:.4f}")
     print(f"cpu_s = {analysis_seconds(os.path.join(run, 'run.log')):.1f}")
 
     # keep the frame-by-frame record beside the run

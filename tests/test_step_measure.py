@@ -132,3 +132,19 @@ def test_analysis_seconds(tmp_path):
     log.write_text("nothing here\n")
     with pytest.raises(sm.MeasureError):
         sm.analysis_seconds(str(log))
+
+
+def test_output_range_ignores_the_reset():
+    time, waves = make_frames([0.0, 0.1, -0.05], [-0.15, -0.15, 0.15])
+    waves["rst2"][10: len(time) // 3] = VDD
+    waves["vout"][5] = VDD
+    waves["vout"][20] = 0.0
+    peak, low = sm.output_range(time, waves, VDD)
+    assert peak == pytest.approx(VREF + 0.15)
+    assert low == pytest.approx(VREF - 0.05)
+    waves["rst2"][:] = VDD
+    with pytest.raises(sm.MeasureError):
+        sm.output_range(time, waves, VDD)
+    waves["rst2"][:] = 0.0
+    with pytest.raises(sm.MeasureError):
+        sm.output_range(time, waves, VDD)

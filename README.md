@@ -25,18 +25,46 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures at tt from the first cut, schematic level with junction areas and estimated wire loads. The run that made each figure is named beside it.
+Figures at tt from the first cut, on the schematic with junction areas and estimated wire loads. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Each figure names the run that made it.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Step error, lowpass Fs/16, Q = 1, trims at 8 | *pending* | 2% of full step | `signoff sim signoff/elvaquad.toml step --corner tt` |
-| Supply power at 1 MS/s | *pending* | 5.5 mW | same run |
-| EOC settling to 0.1%, 0.4 V step | 24.8 ns | 45 ns | `signoff sim signoff/elvaquad.toml eoc --corner tt` |
-| OTA phase margin, worst loop | 70.3 deg | 60 deg | `signoff sim signoff/elvaquad.toml pm --corner tt` |
-| Bias start-up, slowest case | 0.088 us | 15 us | `signoff sim signoff/elvaquad.toml startup --corner tt` |
-| Branch charge error, worst case | *pending* | goal 1 LSB | `signoff sim signoff/elvaquad.toml branch --corner tt` |
-| Controller bench failures | 0 | 0 | `make -s logic-bench` |
-| Unknown outputs after reset | 0 | 0 | `make -s reset-test` |
+| Block | Figure | Value | Limit | Run |
+|---|---|---|---|---|
+| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | 1.94% of full step | 2% | `signoff sim signoff/elvaquad.toml step --corner tt` |
+| whole circuit | supply power at 1 MS/s | 2.34 mW | 5.5 mW | same run |
+| whole circuit | output range after release | 0.779 to 1.088 V | 0.55 to 1.25 V | same run |
+| branch, ota, intcap | EOC settling to 0.1%, 0.4 V step | 27.5 ns | 45 ns | `signoff sim signoff/elvaquad.toml eoc --corner tt` |
+| ota, intcap | phase margin, worst of 16 loops | 70.3 deg | 60 deg | `signoff sim signoff/elvaquad.toml pm --corner tt` |
+| bias, ota | start-up, slowest of three cases | 0.088 us | 15 us | `signoff sim signoff/elvaquad.toml startup --corner tt` |
+| branch | charge error, worst of eight conversions | 2.12 LSB | goal 1 LSB | `signoff sim signoff/elvaquad.toml branch --corner tt` |
+| branch | sign change between frames | 0.011 LSB | 0.5 LSB | same run |
+| phases | blanking gap | 2.32 ns | 1.0 to 4.0 ns | same run |
+| comparator | residual offset | -0.125 mV | 1 mV | `signoff sim signoff/elvaquad.toml comparator --corner tt` |
+| comparator | hold droop over 25 us | -0.0024 mV | 0.1 mV | same run |
+| controller | bench failures | 0 | 0 | `make -s logic-bench` |
+| controller | unknown outputs after reset | 0 | 0 | `make -s reset-test` |
+
+The step error is mostly a fixed offset of about -5 mV at the output, which comes from the fixed charge that each conversion leaves on the summing nodes. An LSB of the branch bench is 1 pF times 0.3 V over 256 (1.17 fC).
+
+Block figures at the other corners, from one `signoff run signoff/elvaquad.toml` on a clean clone:
+
+| Figure | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| EOC settling (ns) | 46.4 | 39.9 | 21.9 | 22.9 |
+| phase margin (deg) | 74.3 | 74.1 | 68.1 | 70.0 |
+| start-up (us) | 0.092 | 0.131 | 0.082 | 0.100 |
+| comparator offset (mV) | -0.125 | 0.125 | -0.125 | 0.125 |
+| comparator droop (mV) | -0.006 | -0.061 | 0.003 | -0.067 |
+| branch charge error (LSB) | 73.0 | 4.76 | 12.4 | 10.5 |
+| branch sign change (LSB) | 2.80 | 0.003 | 0.017 | 0.009 |
+
+### Open items
+
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The main ones:
+
+- The branch ties to vref and to the summing node are lone lvt NMOS devices. At ss_cold and 1.62 V their threshold, raised by the body effect, leaves almost no drive, so the branch fails there and EOC settling takes 46.4 ns. They need transmission gates.
+- The branch offsets and gains were tuned at tt alone, so the step rows at the other corners are not met yet.
+- The OTA's DC gain is about 56 dB at tt against the 66 dB of its budget. This figure comes from an operating-point run outside the project's benches.
+- The real-number model, calibration, the DNL bench, the layout of the F2 branch and its OTA, and the controller's place-and-route flow are not built yet.
 
 ## Using it
 
@@ -60,9 +88,19 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-| Bench | CPU time at tt | Run |
-|---|---|---|
-| step | *pending* | `signoff sim signoff/elvaquad.toml step --corner tt` |
+The whole circuit is simulated frame by frame, so the step bench dominates. Times are wall seconds of each ngspice run during one `signoff run` on 8 cores shared by every bench and corner, which is close to CPU time because no run was starved for a core, except the step runs, which shared the machine with a tenth simulation.
+
+| Bench | tt | ss_hot | Slowest corner |
+|---|---|---|---|
+| step (34 frames, whole circuit) | 4488 s | 3694 s | see the note below |
+| branch | 185 s | 177 s | 185 s |
+| eoc | 121 s | 127 s | 147 s |
+| comparator | 16 s | 16 s | 16 s |
+| pm | 14 s | 12 s | 18 s |
+| startup | 6 s | 6 s | 8 s |
+| logic, reset | under 1 s | | |
+
+The step figure at tt is the CPU time that ngspice reported for the run that made the step error above. The whole-circuit transient costs about 85 s of CPU a simulated microsecond, far over the 10 CPU minutes a corner that the plan allowed. The seven branches take most of it, in proportion to their MOSFET count.
 
 ## Documents
 
