@@ -49,6 +49,8 @@ Block figures at the other corners, from one `signoff run signoff/elvaquad.toml`
 
 | Figure | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
+| step error (% of full step, limit 2) | 19.9 | 2.99 | 2.17 | 3.43 |
+| supply power (mW) | 1.46 | 2.22 | 2.47 | 3.82 |
 | EOC settling (ns) | 46.4 | 39.9 | 21.9 | 22.9 |
 | phase margin (deg) | 74.3 | 74.1 | 68.1 | 70.0 |
 | start-up (us) | 0.092 | 0.131 | 0.082 | 0.100 |
@@ -92,7 +94,7 @@ The whole circuit is simulated frame by frame, so the step bench dominates. Time
 
 | Bench | tt | ss_hot | Slowest corner |
 |---|---|---|---|
-| step (34 frames, whole circuit) | 4488 s | 3694 s | see the note below |
+| step (34 frames, whole circuit) | 4667 s | 3694 s | 4667 s (tt) |
 | branch | 185 s | 177 s | 185 s |
 | eoc | 121 s | 127 s | 147 s |
 | comparator | 16 s | 16 s | 16 s |
@@ -100,7 +102,7 @@ The whole circuit is simulated frame by frame, so the step bench dominates. Time
 | startup | 6 s | 6 s | 8 s |
 | logic, reset | under 1 s | | |
 
-The step figure at tt is the CPU time that ngspice reported for the run that made the step error above. The whole-circuit transient costs about 85 s of CPU a simulated microsecond, far over the 10 CPU minutes a corner that the plan allowed. The seven branches take most of it, in proportion to their MOSFET count.
+The step times are the analysis times that ngspice reported (4175 s at ss_cold, 4600 s at ff_cold, 4295 s at ff_hot). The run that made the step error above took 4488 s at tt. The whole-circuit transient costs about 85 s of CPU a simulated microsecond, far over the 10 CPU minutes a corner that the plan allowed. The seven branches take most of it, in proportion to their MOSFET count.
 
 ## Documents
 
