@@ -7,7 +7,7 @@ Whole circuit
 -------------
 
 Transient too slow for sign-off
-   A scratch run of the whole circuit at tt, with the comparator left out, took 365 s of CPU for 3 us of simulated time, which is about 130 minutes for the step bench. Profiling with the branches removed showed that the seven branches took nine tenths of the time, because each had 182 MOSFETs and every SKY130 MOSFET adds about five internal nodes. The branch was rewritten with 103 MOSFETs: every switch whose one side is always near 0.9 V (a vref tie or a summing-node switch) is a lone lvt NMOS, each vref tie is switched by a phase edge so that the blanking gap keeps it apart from the signal switch on the same plate, and the static decode of ``en`` and ``neg`` is shared. Looser tolerances were tried and not kept (``reltol`` of 3e-3 saved 31% of the iterations), and so was a sine clock, which removed breakpoints but added Newton iterations.
+   A scratch run of the whole circuit at tt, with the comparator left out, took 365 s of CPU for 3 us of simulated time, which is about 130 minutes for the step bench. Profiling with the branches removed showed that the seven branches took nine tenths of the time, because each had 182 MOSFETs and every SKY130 MOSFET adds about five internal nodes. The branch was rewritten with 103 MOSFETs (119 after the accuracy work below): every switch whose one side is always near 0.9 V (a vref tie or a summing-node switch) is a lone lvt NMOS, each vref tie is switched by a phase edge so that the blanking gap keeps it apart from the signal switch on the same plate, and the static decode of ``en`` and ``neg`` is shared. Looser tolerances were tried and not kept (``reltol`` of 3e-3 saved 31% of the iterations), and so was a sine clock, which removed breakpoints but added Newton iterations.
 
 Controller time reversal voided the step run
    The first complete step run at tt (55 CPU minutes) was voided by sign-off, because the Icarus shim printed 655 ``Error: time reversal`` lines. Each came from a rejected analog time step that went back a few picoseconds behind the Verilog time, which the shim reports once the step back exceeds one tick of the simulation precision (1 ps). The controller and its host now use a precision of 100 ps, and a 2.5 us scratch run showed no such line. Outputs still change about 0.13 ns after the clock edge.
@@ -52,7 +52,7 @@ Gain set by the releases of the ties
    The a1 tie released about 5 fC onto a1 in every S phase whose bit is 0, unlike a sampled bit, which gave +3.7% of positive gain. The tie was narrowed from 20 to 8 um. The T switch opened before the b2 tie and left its signal-dependent channel charge on b1 (+1.2%), so its turn-off drivers are long-channel devices. The series switch of the negative network was halved and given slower turn-off drivers, and a1 and a2 carry dummy junctions. At tt the worst charge error is now 0.46 LSB, with gains of +0.03% and -0.25%.
 
 Lone NMOS ties at the slow corner
-   Every tie to vref or to the summing node is a lone lvt NMOS. With its source near 0.9 V, the body effect lifts its threshold to about the 0.72 V of gate drive left at 1.62 V and -40 C, so at ss_cold a 20 um tie is 7.1 kOhm and the EOC path about 4.4 kOhm. The branch's worst error there is 72 LSB (``branch`` at ss_cold). The ties need transmission gates, which is left for the corner work, after the whole circuit works at tt.
+   Every tie to vref or to the summing node is a lone lvt NMOS. With its source near 0.9 V, the body effect lifts its threshold to about the 0.72 V of gate drive left at 1.62 V and -40 C, so at ss_cold a 20 um tie is 7.1 kOhm and the EOC path about 4.4 kOhm. The branch's worst error there is 73 LSB, and the step error 19.9% (``signoff run``, ``branch`` and ``step`` at ss_cold). The ties need transmission gates, which is left for the corner work, after the whole circuit works at tt.
 
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).

@@ -31,11 +31,11 @@ Figures at tt from the first cut, on the schematic with junction areas and estim
 |---|---|---|---|---|
 | whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | 1.94% of full step | 2% | `signoff sim signoff/elvaquad.toml step --corner tt` |
 | whole circuit | supply power at 1 MS/s | 2.34 mW | 5.5 mW | same run |
-| whole circuit | output range after release | 0.779 to 1.088 V | 0.55 to 1.25 V | same run |
+| whole circuit | output range after release | 0.779 to 1.088 V | 0.55 to 1.25 V | same run, read again by the current `benches/step_measure.py` |
 | branch, ota, intcap | EOC settling to 0.1%, 0.4 V step | 27.5 ns | 45 ns | `signoff sim signoff/elvaquad.toml eoc --corner tt` |
 | ota, intcap | phase margin, worst of 16 loops | 70.3 deg | 60 deg | `signoff sim signoff/elvaquad.toml pm --corner tt` |
 | bias, ota | start-up, slowest of three cases | 0.088 us | 15 us | `signoff sim signoff/elvaquad.toml startup --corner tt` |
-| branch | charge error, worst of eight conversions | 2.12 LSB | goal 1 LSB | `signoff sim signoff/elvaquad.toml branch --corner tt` |
+| branch | charge error, worst of eight conversions | 2.12 LSB | goal 1 LSB | `signoff run signoff/elvaquad.toml`, branch bench at tt |
 | branch | sign change between frames | 0.011 LSB | 0.5 LSB | same run |
 | phases | blanking gap | 2.32 ns | 1.0 to 4.0 ns | same run |
 | comparator | residual offset | -0.125 mV | 1 mV | `signoff sim signoff/elvaquad.toml comparator --corner tt` |
