@@ -76,6 +76,8 @@ To run the default programme (the compiler, then the whole circuit with its cont
 
     make step
 
+It takes about 75 CPU minutes, and its figures and frame-by-frame record (`step_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
+
 To run every test, as continuous integration does:
 
     make test
