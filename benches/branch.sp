@@ -73,15 +73,17 @@ cpsoc psoc 0 130f
 cpeoc peoc 0 130f
 
 * Positive and negative branch, trim at code 8
-xpos vin sumpos vref vcal ps pt psoc peoc bit 0 0 vdd 0 0 0 vdd vdd 0 branch
-xneg vin sumneg vref vcal ps pt psoc peoc bit vdd 0 vdd 0 0 0 vdd vdd 0 branch
+xpos vin sumpos vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
+xneg vin sumneg vref vcal ps pt psoc peoc bit 0 vdd 0 0 0 0 vdd vdd 0 branch
 
 * Branch whose sign changes in the hold slots, positive in frames 1 and 3
 * A C1a left charged from the previous frame's sign shows as a difference from the fixed-sign branches.
 vnegalt negalt_src 0 pwl(0 0 950n 0 950.2n {vdd} 1950n {vdd} 1950.2n 0 2950n 0 2950.2n {vdd})
 xbnegalt negalt_src 0 0 vdd vdd negalt sky130_fd_sc_hd__buf_2
+vposalt posalt_src 0 pwl(0 {vdd} 950n {vdd} 950.2n 0 1950n 0 1950.2n {vdd} 2950n {vdd} 2950.2n 0)
+xbposalt posalt_src 0 0 vdd vdd posalt sky130_fd_sc_hd__buf_2
 vsumalt sumalt 0 {vref}
-xalt vin sumalt vref vcal ps pt psoc peoc bit negalt 0 vdd 0 0 0 vdd vdd 0 branch
+xalt vin sumalt vref vcal ps pt psoc peoc bit posalt negalt 0 0 0 0 vdd vdd 0 branch
 
 * Replica of C1a charged by 0.3 V to read this corner's capacitance
 vcapsrc capsrc 0 pwl(0 0 3900n 0 3901n 0.3)

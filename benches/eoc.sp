@@ -57,9 +57,9 @@ xota vdd 0 vref sum2 vout ib2 ota
 xarray sum2 vout 0 0 0 rst rstb vdd 0 intcap
 
 * Branches F2, A and H on the summing node, all positive at code 255 with trim code 8
-xf2 vin_f2 sum2 vref vcal ps pt psoc peoc bit 0 0 vdd 0 0 0 vdd vdd 0 branch
-xa vin_a sum2 vref vcal ps pt psoc peoc bit 0 0 vdd 0 0 0 vdd vdd 0 branch
-xh vin_h sum2 vref vcal ps pt psoc peoc bit 0 0 vdd 0 0 0 vdd vdd 0 branch
+xf2 vin_f2 sum2 vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
+xa vin_a sum2 vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
+xh vin_h sum2 vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
 
 * I capacitor, its far plate stepped by 0.2 V after the reset to start vout near 0.7 V
 visrc i_src 0 pwl(0 {vref} 200n {vref} 202n {vref+0.2})
@@ -67,7 +67,7 @@ ri i_src iplate 20
 xcapi sum2 iplate sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * Output load: branch C idle between its S phases, the comparator input and wiring
-xc vout sumc vref vcal ps pt psoc peoc bit 0 0 vdd 0 0 0 vdd vdd 0 branch
+xc vout sumc vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
 vsumc sumc 0 {vref}
 xcapcmp vout 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 cwire2 sum2 0 30f

@@ -3,7 +3,7 @@ Elvaquad step response, whole circuit with its controller
 .include controller_cosim.spice
 
 * supplies, reference through its own source impedance
-.param tstep = 18.16u
+.param tstep = 4.16u
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vrefsrc vref_src 0 {vref}
@@ -22,9 +22,9 @@ rin vin_src vin 1k
 * controller with the step programme
 xlogic clk rst_n cmp_out soc s t eoc
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ pos0 pos1 pos2 pos3 pos4 pos5 pos6
 + neg0 neg1 neg2 neg3 neg4 neg5 neg6
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6
-+ en0 en1 en2 en3 en4 en5 en6
 + trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
 + trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
@@ -35,9 +35,9 @@ xlogic clk rst_n cmp_out soc s t eoc
 * biquad core
 xdut vdd 0 vref vin vout v1 clk soc s t eoc
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ pos0 pos1 pos2 pos3 pos4 pos5 pos6
 + neg0 neg1 neg2 neg3 neg4 neg5 neg6
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6
-+ en0 en1 en2 en3 en4 en5 en6
 + trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
 + trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
@@ -51,17 +51,17 @@ ccmp cmp_out 0 5f
 .control
 set num_threads=1
 save vout v1 vin vdd soc sample_valid rst2 vdd#branch
-tran 1n 34.3u
+tran 1n 20.3u
 
 * check that the controller ran
-meas tran vsupply avg v(vdd) from=24.15u to=34.15u
+meas tran vsupply avg v(vdd) from=10.15u to=20.15u
 let half = vsupply / 2
 meas tran soc_first when v(soc)=$&half rise=1
 let first_soc_us = soc_first * 1e6
 echo "first_soc_us = $&first_soc_us"
 
 * supply power over the last ten frames
-meas tran idd avg vdd#branch from=24.15u to=34.15u
+meas tran idd avg vdd#branch from=10.15u to=20.15u
 let power_mw = -idd * vsupply * 1e3
 echo "power_mw = $&power_mw"
 

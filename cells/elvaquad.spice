@@ -2,9 +2,9 @@
 
 .subckt elvaquad vdd vss vref vin vout v1 clk soc s t eoc
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ pos0 pos1 pos2 pos3 pos4 pos5 pos6
 + neg0 neg1 neg2 neg3 neg4 neg5 neg6
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6
-+ en0 en1 en2 en3 en4 en5 en6
 + trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
 + trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
@@ -13,6 +13,8 @@
 + smp az cmp_clk cmp_en cmp_out
 
 * switching control lines enter through kit buffers
+* The enables, signs and array codes change only while the integrators are held in reset, so
+* they come straight from the logic.
 xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 xbsoc soc vss vss vdd vdd soc_b sky130_fd_sc_hd__buf_2
 xbs s vss vss vdd vdd s_b sky130_fd_sc_hd__buf_2
@@ -25,13 +27,6 @@ xbbit3 bit3 vss vss vdd vdd bit3_b sky130_fd_sc_hd__buf_2
 xbbit4 bit4 vss vss vdd vdd bit4_b sky130_fd_sc_hd__buf_2
 xbbit5 bit5 vss vss vdd vdd bit5_b sky130_fd_sc_hd__buf_2
 xbbit6 bit6 vss vss vdd vdd bit6_b sky130_fd_sc_hd__buf_2
-xben0 en0 vss vss vdd vdd en0_b sky130_fd_sc_hd__buf_2
-xben1 en1 vss vss vdd vdd en1_b sky130_fd_sc_hd__buf_2
-xben2 en2 vss vss vdd vdd en2_b sky130_fd_sc_hd__buf_2
-xben3 en3 vss vss vdd vdd en3_b sky130_fd_sc_hd__buf_2
-xben4 en4 vss vss vdd vdd en4_b sky130_fd_sc_hd__buf_2
-xben5 en5 vss vss vdd vdd en5_b sky130_fd_sc_hd__buf_2
-xben6 en6 vss vss vdd vdd en6_b sky130_fd_sc_hd__buf_2
 xbrst1 rst1 vss vss vdd vdd rst1_b sky130_fd_sc_hd__buf_2
 xbrst2 rst2 vss vss vdd vdd rst2_b sky130_fd_sc_hd__buf_2
 xirst1 rst1_b vss vss vdd vdd rst1_n sky130_fd_sc_hd__inv_2
@@ -54,13 +49,13 @@ xota2 vdd vss vref sum2 vout ib_ota2 ota
 xarrb sum2 vout kb0 kb1 kb2 rst2_b rst2_n vdd vss intcap
 
 * branches A C F1 F2 G H J
-xbra v1 sum2 vref vcal ps pt psoc peoc bit0_b neg0 cal0 en0_b trim0_0 trim0_1 trim0_2 trim0_3 vdd vss branch
-xbrc vout sum1 vref vcal ps pt psoc peoc bit1_b neg1 cal1 en1_b trim1_0 trim1_1 trim1_2 trim1_3 vdd vss branch
-xbrf1 v1 sum1 vref vcal ps pt psoc peoc bit2_b neg2 cal2 en2_b trim2_0 trim2_1 trim2_2 trim2_3 vdd vss branch
-xbrf2 vout sum2 vref vcal ps pt psoc peoc bit3_b neg3 cal3 en3_b trim3_0 trim3_1 trim3_2 trim3_3 vdd vss branch
-xbrg vin sum1 vref vcal ps pt psoc peoc bit4_b neg4 cal4 en4_b trim4_0 trim4_1 trim4_2 trim4_3 vdd vss branch
-xbrh vin sum2 vref vcal ps pt psoc peoc bit5_b neg5 cal5 en5_b trim5_0 trim5_1 trim5_2 trim5_3 vdd vss branch
-xbrj vin sum2 vref vcal ps pt psoc peoc bit6_b neg6 cal6 en6_b trim6_0 trim6_1 trim6_2 trim6_3 vdd vss branch
+xbra v1 sum2 vref vcal ps pt psoc peoc bit0_b pos0 neg0 cal0 trim0_0 trim0_1 trim0_2 trim0_3 vdd vss branch
+xbrc vout sum1 vref vcal ps pt psoc peoc bit1_b pos1 neg1 cal1 trim1_0 trim1_1 trim1_2 trim1_3 vdd vss branch
+xbrf1 v1 sum1 vref vcal ps pt psoc peoc bit2_b pos2 neg2 cal2 trim2_0 trim2_1 trim2_2 trim2_3 vdd vss branch
+xbrf2 vout sum2 vref vcal ps pt psoc peoc bit3_b pos3 neg3 cal3 trim3_0 trim3_1 trim3_2 trim3_3 vdd vss branch
+xbrg vin sum1 vref vcal ps pt psoc peoc bit4_b pos4 neg4 cal4 trim4_0 trim4_1 trim4_2 trim4_3 vdd vss branch
+xbrh vin sum2 vref vcal ps pt psoc peoc bit5_b pos5 neg5 cal5 trim5_0 trim5_1 trim5_2 trim5_3 vdd vss branch
+xbrj vin sum2 vref vcal ps pt psoc peoc bit6_b pos6 neg6 cal6 trim6_0 trim6_1 trim6_2 trim6_3 vdd vss branch
 
 * I capacitor, 1 pF, input tied to vref unless highpass
 xcapi ini sum2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

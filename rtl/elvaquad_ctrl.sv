@@ -16,9 +16,9 @@ module elvaquad_ctrl (
   output logic        t,
   output logic        eoc,
   output logic [6:0]  bits,
+  output logic [6:0]  pos,
   output logic [6:0]  neg,
   output logic [6:0]  cal,
-  output logic [6:0]  en,
   output logic [27:0] trim,
   output logic [2:0]  kd,
   output logic [2:0]  kb,
@@ -35,7 +35,7 @@ module elvaquad_ctrl (
 
   localparam int BRANCHES = 7;
   localparam int SLOTS = 20;
-  localparam int STARTUP_FRAMES = 16;
+  localparam logic [4:0] STARTUP_FRAMES = 5'd16;
 
   // Register addresses
   localparam logic [3:0] ADDR_SIGN = 4'h7;
@@ -43,12 +43,13 @@ module elvaquad_ctrl (
   localparam logic [3:0] ADDR_MODE = 4'h9;
   localparam logic [3:0] ADDR_CONTROL = 4'hA;
   localparam logic [3:0] ADDR_STATUS = 4'hB;
+  localparam logic [3:0] ADDR_WAIT = 4'hC;
 
   typedef enum logic [1:0] {STARTUP, CALIBRATE, RUN} state_t;
 
   state_t state, state_next;
   logic [4:0] slot, slot_next;
-  logic [4:0] wait_frames;
+  logic [4:0] wait_frames, wait_length;
   logic frame_start, apply, wait_over;
 
   // Shadow registers
@@ -65,7 +66,7 @@ module elvaquad_ctrl (
   logic [6:0] sign_active, sign_next;
   logic [2:0] kd_active, kb_active, kd_next, kb_next;
   logic hold_active, hold_next;
-  logic [BRANCHES-1:0] code_nonzero;
+  logic [BRANCHES-1:0] code_nonzero, enable_next;
   logic [BRANCHES-1:0] code_bit;
   logic [7:0] code_read;
 
@@ -88,9 +89,10 @@ module elvaquad_ctrl (
   end
 
   assign code_read = code_shadow[reg_addr[2:0]];
+  assign enable_next = state_next == RUN ? code_nonzero : '0;
 
   // Start-up and mode sequence
-  assign wait_over = state != STARTUP || wait_frames == 5'(STARTUP_FRAMES);
+  assign wait_over = state != STARTUP || wait_frames >= wait_length;
 
   always_comb begin
     state_next = state;
@@ -111,7 +113,7 @@ module elvaquad_ctrl (
     end else begin
       slot <= slot_next;
       state <= state_next;
-      if (frame_start && state == STARTUP && wait_frames != 5'(STARTUP_FRAMES))
+      if (frame_start && state == STARTUP && !wait_over)
         wait_frames <= wait_frames + 5'd1;
       if (apply)
         committed <= 1'b1;
@@ -127,6 +129,7 @@ module elvaquad_ctrl (
       kb_shadow <= '0;
       hold_shadow <= 1'b1;
       skip_cal <= 1'b0;
+      wait_length <= STARTUP_FRAMES;
       commit_pending <= 1'b0;
     end else begin
       if (apply)
@@ -141,6 +144,7 @@ module elvaquad_ctrl (
             kb_shadow <= reg_wdata[6:4];
           end
           ADDR_MODE: hold_shadow <= reg_wdata[0];
+          ADDR_WAIT: wait_length <= reg_wdata[4:0];
           ADDR_CONTROL: begin
             skip_cal <= reg_wdata[1];
             if (reg_wdata[0])
@@ -162,6 +166,7 @@ module elvaquad_ctrl (
       ADDR_MODE: reg_rdata = {7'd0, hold_shadow};
       ADDR_CONTROL: reg_rdata = {6'd0, skip_cal, commit_pending};
       ADDR_STATUS: reg_rdata = {6'd0, state == RUN, cal_done};
+      ADDR_WAIT: reg_rdata = {3'd0, wait_length};
       default: reg_rdata = 8'd0;
     endcase
   end
@@ -192,7 +197,7 @@ module elvaquad_ctrl (
       eoc <= 1'b0;
       sample_valid <= 1'b0;
       bits <= '0;
-      en <= '0;
+      pos <= '0;
       neg <= '0;
       kd <= '0;
       kb <= '0;
@@ -207,13 +212,12 @@ module elvaquad_ctrl (
       eoc <= slot_next == 5'd17;
       sample_valid <= state_next == RUN && slot_next >= 5'd18;
 
-      // Serialise LSB first, one bit per S slot
+      // Serialise LSB first, one bit per S slot, low in idle branches
       if (slot_next[0] && slot_next <= 5'd15)
-        bits <= code_bit;
+        bits <= code_bit & enable_next;
 
-      en <= state_next == RUN ? code_nonzero : '0;
-
-      neg <= sign_next;
+      pos <= enable_next & ~sign_next;
+      neg <= enable_next & sign_next;
       kd <= kd_next;
       kb <= kb_next;
       rst1 <= state_next != RUN;

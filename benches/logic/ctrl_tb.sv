@@ -16,7 +16,7 @@ module ctrl_tb;
   logic cmp_out = 1'b0;
   logic [7:0] reg_rdata;
   logic cal_done, sample_valid, soc, s, t, eoc;
-  logic [6:0] bits, neg, cal, en;
+  logic [6:0] bits, pos, neg, cal;
   logic [27:0] trim;
   logic [2:0] kd, kb;
   logic rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en;
@@ -36,6 +36,7 @@ module ctrl_tb;
   logic [2:0] shadow_kd, shadow_kb, active_kd, active_kb;
   logic shadow_hold, active_hold;
   logic skip_ref, pending_ref, committed_ref, run_ref;
+  int wait_ref;
   logic [6:0] last_bits;
   int output_changes;
 
@@ -65,6 +66,7 @@ module ctrl_tb;
     committed_ref = 1'b0;
     run_ref = 1'b0;
     last_bits = '0;
+    wait_ref = STARTUP_FRAMES;
   endtask
 
   // Advance the reference and check every output after each rising edge
@@ -82,7 +84,7 @@ module ctrl_tb;
           pending_ref = 1'b0;
           committed_ref = 1'b1;
         end
-        if (frame_ref >= STARTUP_FRAMES && skip_ref && committed_ref)
+        if (frame_ref >= wait_ref && skip_ref && committed_ref)
           run_ref = 1'b1;
       end
       #2 check_outputs();
@@ -90,12 +92,13 @@ module ctrl_tb;
   end
 
   task automatic check_outputs();
-    logic [6:0] nonzero;
+    logic [6:0] nonzero, enabled;
     logic [6:0] expected_bits;
     logic [55:0] flat;
     flat = active_code;
     for (int b = 0; b < 7; b++)
       nonzero[b] = flat[8 * b +: 8] != 8'd0;
+    enabled = run_ref ? nonzero : 7'd0;
 
     // Frame sequence
     if (soc !== (slot_ref == 0)) fail($sformatf("soc %b", soc));
@@ -104,10 +107,10 @@ module ctrl_tb;
     if (eoc !== (slot_ref == 17)) fail($sformatf("eoc %b", eoc));
     if (sample_valid !== (run_ref && slot_ref >= 18)) fail($sformatf("sample_valid %b", sample_valid));
 
-    // Serialised bits, LSB first, held between S slots
+    // Serialised bits, LSB first, held between S slots, low while idle
     if (slot_ref % 2 == 1 && slot_ref <= 15) begin
       for (int b = 0; b < 7; b++)
-        expected_bits[b] = flat[8 * b + slot_ref / 2];
+        expected_bits[b] = flat[8 * b + slot_ref / 2] & enabled[b];
       if (bits !== expected_bits)
         fail($sformatf("S%0d bits %b, expected %b", slot_ref / 2, bits, expected_bits));
     end else if (bits !== last_bits) begin
@@ -116,8 +119,8 @@ module ctrl_tb;
     last_bits = bits;
 
     // Branch and array lines
-    if (en !== (run_ref ? nonzero : 7'd0)) fail($sformatf("en %b", en));
-    if (neg !== active_sign) fail($sformatf("neg %b, expected %b", neg, active_sign));
+    if (pos !== (enabled & ~active_sign)) fail($sformatf("pos %b", pos));
+    if (neg !== (enabled & active_sign)) fail($sformatf("neg %b", neg));
     if (kd !== active_kd || kb !== active_kb) fail($sformatf("kd %0d kb %0d", kd, kb));
     if (hold_i !== (run_ref ? active_hold : 1'b1)) fail($sformatf("hold_i %b", hold_i));
     if (rst1 !== !run_ref || rst2 !== !run_ref) fail($sformatf("rst1 %b rst2 %b", rst1, rst2));
@@ -131,8 +134,8 @@ module ctrl_tb;
   endtask
 
   // Count edges on which the programme outputs change
-  logic [12:0] programme_lines, programme_last;
-  assign programme_lines = {neg, kd, kb};
+  logic [19:0] programme_lines, programme_last;
+  assign programme_lines = {pos, neg, kd, kb};
   always @(posedge clk) begin
     #3;
     if (rst_n && programme_lines !== programme_last) begin
@@ -155,6 +158,7 @@ module ctrl_tb;
       shadow_kb = value[6:4];
     end
     if (address == 4'h9) shadow_hold = value[0];
+    if (address == 4'hC) wait_ref = value[4:0];
     if (address == 4'hA) begin
       skip_ref = value[1];
       if (value[0]) pending_ref = 1'b1;
@@ -200,12 +204,12 @@ module ctrl_tb;
     // Skip bit clear: idle after the wait, trims at 8
     $display("case: reset with calibration not skipped");
     apply_reset();
-    if (rst1 !== 1'b1 || rst2 !== 1'b1 || en !== '0 || hold_i !== 1'b1 || trim !== {7{4'b1000}})
+    if (rst1 !== 1'b1 || rst2 !== 1'b1 || (pos | neg) !== '0 || hold_i !== 1'b1 || trim !== {7{4'b1000}})
       fail("reset values");
     load_programme(first_codes, 7'b1010110, 3'd2, 3'd5, 1'b0);
     write_register(4'hA, 8'h01);
     wait_frame_slot(STARTUP_FRAMES + 3, 5);
-    if (run_ref || cal_done !== 1'b0 || en !== '0)
+    if (run_ref || cal_done !== 1'b0 || (pos | neg) !== '0)
       fail("controller ran with calibration not skipped");
 
     // Skip bit set during the wait
@@ -220,10 +224,10 @@ module ctrl_tb;
     write_register(4'hA, 8'h03);
     read_check(4'hA, 8'h03);
     wait_frame_slot(STARTUP_FRAMES - 1, 10);
-    if (rst1 !== 1'b1 || en !== '0) fail("integrators released before the wait ended");
+    if (rst1 !== 1'b1 || (pos | neg) !== '0) fail("integrators released before the wait ended");
     wait_frame_slot(STARTUP_FRAMES, 0);
     #3;
-    if (rst1 !== 1'b0 || en !== 7'b1011111 || cal_done !== 1'b1 || hold_i !== 1'b0)
+    if (rst1 !== 1'b0 || pos !== 7'b0001001 || neg !== 7'b1010110 || cal_done !== 1'b1 || hold_i !== 1'b0)
       fail("first running frame");
     read_check(4'hA, 8'h02);
     read_check(4'hB, 8'h03);
@@ -245,7 +249,7 @@ module ctrl_tb;
     write_register(4'hA, 8'h03);
     wait_frame_slot(STARTUP_FRAMES + 12, 0);
     #4;
-    if (en !== 7'b0111011 || neg !== 7'b1001110 || kd !== 3'd1 || kb !== 3'd0 || hold_i !== 1'b1)
+    if (pos !== 7'b0110001 || neg !== 7'b0001010 || kd !== 3'd1 || kb !== 3'd0 || hold_i !== 1'b1)
       fail("new programme not complete at slot 0");
     wait_frame_slot(STARTUP_FRAMES + 14, 0);
     if (output_changes != 1) fail($sformatf("programme outputs changed on %0d edges", output_changes));
@@ -266,6 +270,20 @@ module ctrl_tb;
     write_register(4'hA, 8'h03);
     wait_frame_slot(STARTUP_FRAMES + 4, 19);
     if (!run_ref || cal_done !== 1'b1) fail("late skip did not start frames");
+
+    // Start-up wait shortened by its register
+    $display("case: start-up wait of two frames");
+    apply_reset();
+    read_check(4'hC, 8'h10);
+    write_register(4'hC, 8'h02);
+    read_check(4'hC, 8'h02);
+    load_programme(first_codes, 7'b1010110, 3'd2, 3'd5, 1'b0);
+    write_register(4'hA, 8'h03);
+    wait_frame_slot(1, 10);
+    if (run_ref || rst1 !== 1'b1) fail("integrators released before the short wait ended");
+    wait_frame_slot(2, 0);
+    #3;
+    if (rst1 !== 1'b0 || cal_done !== 1'b1) fail("short wait did not start frames at frame 2");
 
     $display("failures = %0d", failures);
     $finish(0);

@@ -12,7 +12,7 @@ module reset_tb;
   logic cmp_out = 1'b0;
   logic [7:0] reg_rdata;
   logic cal_done, sample_valid, soc, s, t, eoc;
-  logic [6:0] bits, neg, cal, en;
+  logic [6:0] bits, pos, neg, cal;
   logic [27:0] trim;
   logic [2:0] kd, kb;
   logic rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en;
@@ -22,7 +22,7 @@ module reset_tb;
   always #25 clk = ~clk;
 
   logic [84:0] outputs, unknown;
-  assign outputs = {reg_rdata, cal_done, sample_valid, soc, s, t, eoc, bits, neg, cal, en,
+  assign outputs = {reg_rdata, cal_done, sample_valid, soc, s, t, eoc, bits, pos, neg, cal,
                     trim, kd, kb, rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en};
 
   task automatic sample();

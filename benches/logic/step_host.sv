@@ -11,9 +11,9 @@ module step_host (
   output logic        t,
   output logic        eoc,
   output logic [6:0]  bits,
+  output logic [6:0]  pos,
   output logic [6:0]  neg,
   output logic [6:0]  cal,
-  output logic [6:0]  en,
   output logic [27:0] trim,
   output logic [2:0]  kd,
   output logic [2:0]  kb,
@@ -52,6 +52,7 @@ module step_host (
     reg_we = 1'b0;
     wait (rst_n === 1'b1);
     repeat (2) @(posedge clk);
+    write_register(4'hC, 8'h02);
 `include "step_program.svh"
     write_register(4'hA, 8'h03);
   end
