@@ -1,8 +1,8 @@
 * Elvaquad controller for d_cosim
 
 .subckt controller_cosim clk rst_n cmp_out soc s t eoc bit0 bit1 bit2 bit3 bit4 bit5
-+ bit6 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos0 pos1 pos2 pos3 pos4 pos5 pos6 neg0 neg1 neg2
-+ neg3 neg4 neg5 neg6 trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
++ bit6 pos0 pos1 pos2 pos3 pos4 pos5 pos6 neg0 neg1 neg2 neg3 neg4 neg5 neg6 cal0 cal1 cal2
++ cal3 cal4 cal5 cal6 trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3
 + trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3 trim4_0 trim4_1
 + trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3 kd0
 + kd1 kd2 kb0 kb1 kb2 rst1 rst2 cal_pol hold_i smp az cmp_clk cmp_en sample_valid

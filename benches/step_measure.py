@@ -74,11 +74,12 @@ def ideal_response(numerator, denominator, inputs):
     return output
 
 
-def step_error(outputs, inputs, numerator, denominator):
-    """Worst deviation over the 16 frames after the step, in % of full step.
+def window_deviation(outputs, inputs, numerator, denominator):
+    """Measured minus ideal output over the 16 frames after the step.
 
     outputs[m] is vout after frame m, which the frame equations call
-    vout[m + 1], so the ideal is shifted by one sample.
+    vout[m + 1], so the ideal is shifted by one sample. Returns the
+    deviations in volts, the full step and the ideal response.
     """
     rises = np.nonzero((inputs[1:] > 0) & (inputs[:-1] < 0))[0]
     if len(rises) != 1:
@@ -92,8 +93,19 @@ def step_error(outputs, inputs, numerator, denominator):
     if full_step == 0:
         raise MeasureError("the programme has no DC gain")
     window = slice(start, start + SAMPLES)
-    error = np.max(np.abs(outputs[window] - ideal[window])) / full_step * 100
-    return error, ideal
+    return outputs[window] - ideal[window], full_step, ideal
+
+
+def step_error(outputs, inputs, numerator, denominator):
+    """Worst deviation over the 16 frames after the step, in % of full step."""
+    deviation, full_step, ideal = window_deviation(outputs, inputs, numerator, denominator)
+    return np.max(np.abs(deviation)) / full_step * 100, ideal
+
+
+def output_offset(outputs, inputs, numerator, denominator):
+    """Mean deviation over the same 16 frames, in volts."""
+    deviation, _, _ = window_deviation(outputs, inputs, numerator, denominator)
+    return float(np.mean(deviation))
 
 
 def output_range(time, waves, vdd):
@@ -135,6 +147,8 @@ def main():
 
     print(f"frames = {len(outputs)}")
     print(f"error_pct = {error:.4f}")
+    offset = output_offset(outputs, inputs, numerator, denominator)
+    print(f"offset_mv = {offset * 1e3:.3f}")
     peak, low = output_range(time, waves, vdd)
     print(f"peak_out_v = {peak:.4f}")
     print(f"low_out_v = {low:.4f}")

@@ -95,12 +95,32 @@ def test_step_error_picks_the_worst_in_either_order():
     assert sm.step_error(second, inputs, numerator, denominator)[0] == pytest.approx(2.0)
 
 
+def test_output_offset_mean_and_sign():
+    outputs, inputs, numerator, denominator = step_case()
+    shifted = outputs.copy()
+    shifted[4:20] -= 0.004
+    assert sm.output_offset(shifted, inputs, numerator, denominator) == pytest.approx(-0.004)
+    shifted[4:20] += 0.012
+    assert sm.output_offset(shifted, inputs, numerator, denominator) == pytest.approx(0.008)
+
+
+def test_output_offset_window_only():
+    outputs, inputs, numerator, denominator = step_case()
+    half = outputs.copy()
+    half[4:12] += 0.002
+    half[20:] += 0.5
+    half[:4] -= 0.5
+    assert sm.output_offset(half, inputs, numerator, denominator) == pytest.approx(0.001)
+
+
 def test_step_error_needs_a_single_rising_step():
     outputs, inputs, numerator, denominator = step_case()
     with pytest.raises(sm.MeasureError):
         sm.step_error(outputs, -inputs, numerator, denominator)
     with pytest.raises(sm.MeasureError):
         sm.step_error(outputs[:10], inputs[:10], numerator, denominator)
+    with pytest.raises(sm.MeasureError):
+        sm.output_offset(outputs[:10], inputs[:10], numerator, denominator)
 
 
 def test_read_waves_rejects_missing_and_garbled(tmp_path):
