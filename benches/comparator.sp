@@ -1,4 +1,4 @@
-Comparator hold droop, trip point and decision time
+Comparator track time, hold droop, trip point and decision time
 
 * Supplies and reference, the comparator on its own supply
 vdd vdd 0 {vdd}
@@ -11,71 +11,30 @@ xbias vdd 0 ib1 ib2 ibc bias
 xloadota1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadota2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Input at vref + 50 mV, at the reset level through the long hold, then stepped once a frame
-* Three sources in series add the three parts of the waveform.
-vbase vin_a 0 {vref+0.05}
-vreset vin_b vin_a pwl(0 0 2.0u 0 2.001u -50m 26.0u -50m 26.001u 0)
-vsweep vin_src vin_b pwl(0 0
-+ 27850n 0 27851n -5m 28001n -5m 28002n 0
-+ 28850n 0 28851n -4.75m 29001n -4.75m 29002n 0
-+ 29850n 0 29851n -4.5m 30001n -4.5m 30002n 0
-+ 30850n 0 30851n -4.25m 31001n -4.25m 31002n 0
-+ 31850n 0 31851n -4m 32001n -4m 32002n 0
-+ 32850n 0 32851n -3.75m 33001n -3.75m 33002n 0
-+ 33850n 0 33851n -3.5m 34001n -3.5m 34002n 0
-+ 34850n 0 34851n -3.25m 35001n -3.25m 35002n 0
-+ 35850n 0 35851n -3m 36001n -3m 36002n 0
-+ 36850n 0 36851n -2.75m 37001n -2.75m 37002n 0
-+ 37850n 0 37851n -2.5m 38001n -2.5m 38002n 0
-+ 38850n 0 38851n -2.25m 39001n -2.25m 39002n 0
-+ 39850n 0 39851n -2m 40001n -2m 40002n 0
-+ 40850n 0 40851n -1.75m 41001n -1.75m 41002n 0
-+ 41850n 0 41851n -1.5m 42001n -1.5m 42002n 0
-+ 42850n 0 42851n -1.25m 43001n -1.25m 43002n 0
-+ 43850n 0 43851n -1m 44001n -1m 44002n 0
-+ 44850n 0 44851n -0.75m 45001n -0.75m 45002n 0
-+ 45850n 0 45851n -0.5m 46001n -0.5m 46002n 0
-+ 46850n 0 46851n -0.25m 47001n -0.25m 47002n 0
-+ 47850n 0 47851n 0 48001n 0 48002n 0
-+ 48850n 0 48851n 0.25m 49001n 0.25m 49002n 0
-+ 49850n 0 49851n 0.5m 50001n 0.5m 50002n 0
-+ 50850n 0 50851n 0.75m 51001n 0.75m 51002n 0
-+ 51850n 0 51851n 1m 52001n 1m 52002n 0
-+ 52850n 0 52851n 1.25m 53001n 1.25m 53002n 0
-+ 53850n 0 53851n 1.5m 54001n 1.5m 54002n 0
-+ 54850n 0 54851n 1.75m 55001n 1.75m 55002n 0
-+ 55850n 0 55851n 2m 56001n 2m 56002n 0
-+ 56850n 0 56851n 2.25m 57001n 2.25m 57002n 0
-+ 57850n 0 57851n 2.5m 58001n 2.5m 58002n 0
-+ 58850n 0 58851n 2.75m 59001n 2.75m 59002n 0
-+ 59850n 0 59851n 3m 60001n 3m 60002n 0
-+ 60850n 0 60851n 3.25m 61001n 3.25m 61002n 0
-+ 61850n 0 61851n 3.5m 62001n 3.5m 62002n 0
-+ 62850n 0 62851n 3.75m 63001n 3.75m 63002n 0
-+ 63850n 0 63851n 4m 64001n 4m 64002n 0
-+ 64850n 0 64851n 4.25m 65001n 4.25m 65002n 0
-+ 65850n 0 65851n 4.5m 66001n 4.5m 66002n 0
-+ 66850n 0 66851n 4.75m 67001n 4.75m 67002n 0
-+ 67850n 0 67851n 5m 68001n 5m 68002n 0)
+* Input
+* The hold is preset to vref - 0.15 V, then tracks a 0.2 V step up to vref + 0.05 V. After smp
+* falls the input moves by dv for the decision, and in the long run it then rests 50 mV below
+* the held value for the droop.
+.param dv=0
+vin vin_src 0 pwl(0 {vref-0.15} 500n {vref-0.15} 500.2n {vref+0.05} 1850n {vref+0.05}
++ 1850.2n {vref+0.05+dv} 2050n {vref+0.05+dv} 2050.2n {vref})
 rvin vin_src vin 1k
 
 * Controls through kit buffers
-* Every sweep frame samples afresh, because each auto-zero shares the preamplifier input charge
-* with the hold capacitor, and 41 of them on one hold would walk the held level.
-vsmp1 smp_a 0 pwl(0 0 1000.5n 0 1000.7n {vdd} 1750.5n {vdd} 1750.7n 0)
-vsmp2 smp_src smp_a pulse(0 {vdd} 27000.5n 0.2n 0.2n 750n 1u 41)
-vaz az_src 0 pulse(0 {vdd} 27900.5n 0.2n 0.2n 50n 1u 41)
-ven en_src 0 pwl(0 {vdd} 68.5u {vdd} 68.5002u 0)
+vsmp smp_src 0 pwl(0 {vdd} 400.5n {vdd} 400.7n 0 1000.5n 0 1000.7n {vdd} 1750.5n {vdd} 1750.7n 0)
+vaz az_src 0 pwl(0 0 1900.5n 0 1900.7n {vdd} 1950.5n {vdd} 1950.7n 0)
+ven en_src 0 pwl(0 {vdd} 27.5u {vdd} 27.5002u 0)
 
 * Latch clock in the second half of slot 19
 * The extra corners hold the time step near 0.1 ns while the latch regenerates. Gear steps of
 * a few ns damp the regeneration and can leave the latch balanced for the whole clock.
-vclk clk_src 0 pwl(0 0 975.5n 0 975.7n {vdd}
-+ 975.8n {vdd} 975.9n {vdd} 976.0n {vdd} 976.1n {vdd} 976.2n {vdd} 976.3n {vdd} 976.4n {vdd} 976.5n {vdd} 976.6n {vdd} 976.7n {vdd}
-+ 976.8n {vdd} 976.9n {vdd} 977.0n {vdd} 977.1n {vdd} 977.2n {vdd} 977.3n {vdd} 977.4n {vdd} 977.5n {vdd} 977.6n {vdd} 977.7n {vdd}
-+ 977.8n {vdd} 977.9n {vdd} 978.0n {vdd} 978.1n {vdd} 978.2n {vdd} 978.3n {vdd} 978.4n {vdd} 978.5n {vdd} 978.6n {vdd} 978.7n {vdd}
-+ 979.2n {vdd} 979.7n {vdd} 980.2n {vdd} 980.7n {vdd} 981.2n {vdd} 981.7n {vdd} 982.2n {vdd} 982.7n {vdd} 983.2n {vdd} 983.7n {vdd}
-+ 995.5n {vdd} 995.7n 0 1000n 0) r=0 td=27u
+vclk clk_src 0 pwl(0 0 1975.5n 0 1975.7n {vdd}
++ 1975.8n {vdd} 1975.9n {vdd} 1976.0n {vdd} 1976.1n {vdd} 1976.2n {vdd} 1976.3n {vdd} 1976.4n {vdd}
++ 1976.5n {vdd} 1976.6n {vdd} 1976.7n {vdd} 1976.8n {vdd} 1976.9n {vdd} 1977.0n {vdd} 1977.1n {vdd}
++ 1977.2n {vdd} 1977.3n {vdd} 1977.4n {vdd} 1977.5n {vdd} 1977.6n {vdd} 1977.7n {vdd} 1977.8n {vdd}
++ 1977.9n {vdd} 1978.0n {vdd} 1978.1n {vdd} 1978.2n {vdd} 1978.3n {vdd} 1978.4n {vdd} 1978.5n {vdd}
++ 1978.6n {vdd} 1978.7n {vdd} 1979.2n {vdd} 1979.7n {vdd} 1980.2n {vdd} 1980.7n {vdd} 1981.2n {vdd}
++ 1981.7n {vdd} 1982.2n {vdd} 1982.7n {vdd} 1983.2n {vdd} 1983.7n {vdd} 1995.5n {vdd} 1995.7n 0)
 xbsmp smp_src 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbaz az_src 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
@@ -92,82 +51,136 @@ set num_threads=1
 
 * Integrate with Gear, because trapezoidal steps ring on vin and flipped decisions near the trip.
 option method=gear
-save v(vin_src) v(vin) v(out) v(clk) v(vdd) v(xdut.hold) v(xdut.op) v(xdut.on) i(vddc)
-tran 0.1n 70u 0 5n
+save v(vin) v(out) v(clk) v(vdd) v(smp) v(xdut.hold) v(xdut.op) v(xdut.on) i(vddc)
+
+* Run the long case with dv at zero
+tran 0.1n 28u 0 5n
 
 * Read thresholds from the supply
-meas tran vsupply find v(vdd) at=1u
+meas tran vsupply find v(vdd) at=0.3u
 let half = vsupply / 2
-let high = 0.9 * vsupply
+let resolved = 0.8 * vsupply
+set half_v = "$&half"
+set resolved_v = "$&resolved"
+
+* Time the track of a 0.2 V step to 0.05 mV
+let miss = abs(v(xdut.hold) - v(vin))
+let tsmp = -1
+let ttrack = -1
+meas tran tsmp when v(smp)=$&half rise=1 from=0.9u
+meas tran ttrack when miss=50u cross=last from=1.0u to=1.75u
+let track_ns = (ttrack - tsmp) * 1e9
+if tsmp > 0 & ttrack > tsmp
+  echo "track_ns = $&track_ns"
+else
+  echo "hold did not settle to 0.05 mV within the track window, no track time printed"
+end
 
 * Measure droop over the 25 us hold
-meas tran vsampled find v(vin) at=1.7u
-meas tran hold_start find v(xdut.hold) at=1.99u
-meas tran hold_end find v(xdut.hold) at=26.99u
+meas tran vsampled find v(vin) at=1.74u
+meas tran hold_start find v(xdut.hold) at=2.2u
+meas tran hold_sampled find v(xdut.hold) at=1.84u
+meas tran hold_end find v(xdut.hold) at=27.2u
 let droop_mv = (hold_end - hold_start) * 1e3
-let step_mv = (hold_start - vsampled) * 1e3
-echo "hold step at smp fall $&step_mv mV"
+let pedestal_mv = (hold_sampled - vsampled) * 1e3
+echo "pedestal_mv = $&pedestal_mv"
 echo "droop_mv = $&droop_mv"
 
-* Find the trip point between the two steps around the first high decision
-meas tran tup when v(out)=$&half rise=1 from=28u
-let tbelow = tup - 1u - 10n
-let tlevel = tup - 0.3u
-let tafter = tup + 20n
-let tabove = tup - 10n
-meas tran vin_above find v(vin_src) at=$&tabove
-meas tran vin_below find v(vin_src) at=$&tbelow
-meas tran vin_level find v(vin_src) at=$&tlevel
-meas tran out_first find v(out) at=27.999u
-meas tran out_after min v(out) from=$&tafter to=68.4u
-let offset_mv = ((vin_above + vin_below) / 2 - vin_level) * 1e3
-if out_first < half & out_after > half
-  echo "offset_mv = $&offset_mv"
-else
-  echo "sweep decisions are not one low run then one high run, no offset printed"
-end
-
-* Time the latch in every step
-* Each measure starts from -1, because a failed meas keeps its old value.
-let spread = abs(v(xdut.op) - v(xdut.on))
-let resolved = 0.8 * vsupply
-let latch_worst = 0
-let bad = 0
-let k = 0
-while k < 41
-  let tframe = 27.95u + k * 1u
-  let tclk = -1
-  let tres = -1
-  meas tran tclk when v(clk)=$&half rise=1 from=$&tframe
-  meas tran tres when spread=$&resolved rise=1 from=$&tframe
-  let latch = tres - tclk
-  if tclk < 0 | tres < tclk | latch > 40n
-    let bad = bad + 1
-  end
-  if latch > latch_worst
-    let latch_worst = latch
-  end
-  let k = k + 1
-end
-
-* Add the output path to the slowest latch
-* Out moves only on the step where the decision changes, so its delay is taken there.
-let tfrom = tup - 30n
-meas tran tres_up when spread=$&resolved rise=1 from=$&tfrom
-meas tran tout when v(out)=$&high rise=1 from=$&tfrom
-let decide_ns = (latch_worst + tout - tres_up) * 1e9
-if bad = 0
-  echo "decide_ns = $&decide_ns"
-else
-  echo "$&bad steps did not resolve, no decision time printed"
-end
-
 * Average the supply current, enabled and after en falls
-meas tran ion avg i(vddc) from=27u to=68u
-meas tran ioff avg i(vddc) from=69u to=70u
+meas tran ion avg i(vddc) from=2.2u to=27.2u
+meas tran ioff avg i(vddc) from=27.8u to=28u
 let supply_ua = -ion * 1e6
 let off_ua = -ioff * 1e6
 echo "supply_ua = $&supply_ua"
 echo "off_ua = $&off_ua"
+
+* Read the decision and latch time at dv = 0
+* Each measure starts from -1, because a failed meas keeps its old value.
+let spread = abs(v(xdut.op) - v(xdut.on))
+let tclk = -1
+let tres = -1
+meas tran tclk when v(clk)=$&half rise=1 from=1.96u
+meas tran tres when spread=$&resolved rise=1 from=1.96u
+meas tran decision find v(out) at=1.999u
+let latch_ns = (tres - tclk) * 1e9
+let high = decision gt half
+let clean = abs(decision - half) gt 0.3 * vsupply
+let bad = 0
+if tclk < 0 | tres < tclk | clean = 0
+  let bad = 1
+end
+set bad_v = "$&bad"
+echo "dv 0 V decides $&high, latch $&latch_ns ns"
+set latch_worst = "$&latch_ns"
+
+* Bisect the trip point from the side that dv = 0 picked
+* Each step is a fresh run of 2 us with the new dv. The far end is run first, so that a trip
+* point outside 4 mV fails instead of reading as the end of the range.
+if high
+  set lo = -4e-3
+  set hi = 0
+  set probe = -4e-3
+else
+  set lo = 0
+  set hi = 4e-3
+  set probe = 4e-3
+end
+set pass = 0
+set end_ok = 1
+repeat 8
+  alterparam dv = $probe
+  reset
+  tran 0.1n 2.0u 0 5n
+  let spread = abs(v(xdut.op) - v(xdut.on))
+  let tclk = -1
+  let tres = -1
+  meas tran tclk when v(clk)=$half_v rise=1 from=1.96u
+  meas tran tres when spread=$resolved_v rise=1 from=1.96u
+  meas tran decision find v(out) at=1.999u
+  let latch_ns = (tres - tclk) * 1e9
+  let high = decision gt $half_v
+  let clean = abs(decision - $half_v) gt 0.3 * $resolved_v / 0.8
+  if tclk < 0 | tres < tclk | clean = 0
+    let bad = $bad_v + 1
+    set bad_v = "$&bad"
+  end
+  echo "dv $probe V decides $&high, latch $&latch_ns ns"
+  if latch_ns > $latch_worst
+    set latch_worst = "$&latch_ns"
+  end
+
+  * Narrow the bracket, or check the far end on the first pass
+  if $pass = 0
+    if high & $hi = 0
+      set end_ok = 0
+    end
+    if high = 0 & $lo = 0
+      set end_ok = 0
+    end
+  else
+    if high
+      set hi = $probe
+    else
+      set lo = $probe
+    end
+  end
+  let mid = ($lo + $hi) / 2
+  set probe = "$&mid"
+  set pass = 1
+end
+
+* Report the trip point as the middle of the last bracket
+let offset_mv = ($lo + $hi) / 2 * 1e3
+let bracket_mv = ($hi - $lo) * 1e3
+echo "bracket_mv = $&bracket_mv"
+if $end_ok = 1 & $bad_v = 0
+  echo "offset_mv = $&offset_mv"
+else
+  echo "trip point outside 4 mV or a decision that did not resolve, no offset printed"
+end
+
+* Report the slowest latch over every run
+let latch_ns = $latch_worst
+echo "latch_ns = $&latch_ns"
 .endc
 .end

@@ -31,6 +31,7 @@ xpmir nbias ib vdd_on vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 xndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for mirror accuracy
 xnoff nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the tail off when disabled
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2:1, 20 uA
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtail, second stage
 
 * Preamplifier
 xinp pa_n pin tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ weak inversion, gm near 0.3 mS
@@ -38,14 +39,30 @@ xinn pa_p hold tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2
 xrln vdd_on pa_n vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 50 kOhm, gain near 15
 xrlp vdd_on pa_p vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xrln
 
-* Output offset storage
-xccp pa_p xp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against about 10 fF of latch input
-xccn pa_n xn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xccp
+* First output offset storage
+* A single stage of gain near 10 left the latch offset at about 1.5 mV rms at the input (20
+* seeds at tt, worst -3.7 mV), so a second stage with its own storage follows.
+xccp pa_p yp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against about 40 fF of second-stage gate
+xccn pa_n yn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xccp
+xazyp yp az vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched pair, injection cancels differentially
+xazypp yp az_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xazyp
+xazyn yn az vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xazyp
+xazynp yn az_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xazyp
+
+* Second preamplifier stage
+xin2p pb_n yp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ as xinp, inputs parked at vref
+xin2n pb_p yn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ as xin2p
+xrl2n vdd_on pb_n vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xrln
+xrl2p vdd_on pb_p vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xrln
+
+* Second output offset storage
+xcc2p pb_p xp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against about 10 fF of latch input
+xcc2n pb_n xn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcc2p
 
 * Kickback absorbers
 * The latch input pair kicks xp and xn by about 100 mV when clk rises. Without these caps that
-* common-mode step reaches the preamplifier outputs, whose gates see unequal impedances (the hold
-* capacitor on one side, vin through its switch on the other), and left about +1.25 mV of offset.
+* common-mode step reached the preamplifier outputs through unequal impedances and left about
+* +1.25 mV of offset.
 xkbp xp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, keeps 80% of the coupled signal
 xkbn xn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xkbp
 xazpn xp az vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched pair, injection cancels differentially
