@@ -85,6 +85,8 @@ foreach sign 1
   let tread = tps + 10n
   meas tran before find c1a at=240n
   meas tran short find c1a at=$&tread
+  meas tran a1_end find v(xf2.a1) at=299n
+  meas tran vout_end find v(vout) at=299n
   set before_v = "$&before"
   set short_v = "$&short"
   set half_v = "$&half"
