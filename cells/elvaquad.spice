@@ -57,15 +57,8 @@ xbrg vin sum1 vref vcal ps pt psoc peoc bit4_b pos4 neg4 cal4 trim4_0 trim4_1 tr
 xbrh vin sum2 vref vcal ps pt psoc peoc bit5_b pos5 neg5 cal5 trim5_0 trim5_1 trim5_2 trim5_3 vdd vss branch
 xbrj vin sum2 vref vcal ps pt psoc peoc bit6_b pos6 neg6 cal6 trim6_0 trim6_1 trim6_2 trim6_3 vdd vss branch
 
-* I capacitor, 1 pF, input tied to vref unless highpass
-xcapi ini sum2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xholdn ini hold_i vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xholdp ini hold_n vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pass switch sized like an S switch, since I charges straight from vin
-xpassn ini hold_n vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpassp ini hold_i vin vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xholdinvn hold_n hold_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xholdinvp hold_n hold_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* I capacitor, input tied to vref unless highpass
+xicap vin sum2 vref hold_i vdd vss icap
 
 * vcal driver, rail to rail
 * a 2 kOhm-class output settles 1 pF of C1a to 0.1% well inside an S slot
@@ -86,7 +79,6 @@ cw_sum2 sum2 vss 40f
 cw_v1 v1 vss 60f
 cw_vout vout vss 60f
 cw_vin vin vss 40f
-cw_ini ini vss 10f
 cw_vcal vcal vss 60f
 cw_ps ps vss 80f
 cw_pt pt vss 80f
