@@ -12,7 +12,7 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all cosim logic-bench reset-test synth test-python step signoff pending test clean
+.PHONY: all cosim logic-bench reset-test synth test-python step signoff pending test crossings clean
 
 all: cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
@@ -62,6 +62,18 @@ signoff: all
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSING_BENCHES := startup ota pm branch comparator highpass
+CROSSING_CORNERS := ss_cold_passives_low ff_hot_low_supply tt_passives_high tt_passives_low
+
+# Benches run side by side, each one's corners in turn, because a bench's run folder is shared
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I BENCH sh -c 'for corner in $(CROSSING_CORNERS); do \
+		signoff sim benches/crossings.toml BENCH --corner $$corner > $(BUILD)/crossings/BENCH.$$corner.log 2>&1; \
+		echo "BENCH $$corner exit $$?"; done'
+	@grep -H " = " $(BUILD)/crossings/*.log | sed 's#$(BUILD)/crossings/##'
 
 pending:
 	@echo "Open items (signoff/pending):"

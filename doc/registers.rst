@@ -55,9 +55,10 @@ CONTROL    0xA      1       0      ``SKIP_CAL``, skip calibration and hold
 STATUS     0xB      0       0      ``cal_done`` (read only)
 STATUS     0xB      1       0      frames running with the integrators released
                                    (read only)
+WAIT       0xC      4:0     16     start-up wait in frames; takes effect at once
 =========  =======  ======  =====  ==============================================
 
-Unused bits and addresses 0xC to 0xF read as 0. A branch whose code is 0 is
+Unused bits and addresses 0xD to 0xF read as 0. A branch whose code is 0 is
 idle (``en`` low), whatever its sign bit. ``F1`` and ``F2`` must be programmed
 negative so that they damp, and ``A`` and ``C`` must have opposite signs.
 
@@ -65,12 +66,34 @@ Start-up
 --------
 
 After ``rst_n`` is released the controller runs frames with both integrators
-held in reset (``rst1`` and ``rst2`` high) and every branch idle for 16 frames
-(16 us at 1 MS/s), to let the bias settle. The trims stay at code 8 throughout.
+held in reset (``rst1`` and ``rst2`` high) and every branch idle for the number
+of frames in ``WAIT``, 16 frames (16 us at 1 MS/s) after reset, to let the bias
+settle. The slowest start-up of the bias and both OTAs is well under one frame
+(``startup`` bench), so a testbench can write a shorter wait before its first
+commit. The trims stay at code 8 throughout.
 Once the wait has ended, the integrators are released at the first slot 0 at
 which ``SKIP_CAL`` is set and a commit has been applied. From that slot 0 the
 branches with non-zero codes are enabled, ``HOLD_I`` takes its programmed
 value, and ``cal_done`` goes high.
+
+Phase requests
+--------------
+
+The controller drives ``soc``, ``s``, ``t`` and ``eoc`` one slot ahead of the
+phase they request, and ``phases`` registers them on the rising clock edge
+before gating them with the blanking window. A routed controller therefore
+needs only setup time to that edge. Each serial bit is set in the slot before
+its S slot and held through it, and is low in an idle branch. The enables
+(``pos`` and ``neg`` of each branch), array codes and trims change only at
+slot 0 and go straight to the analog core.
+
+Calibration timing
+------------------
+
+The comparator's track-and-hold needs ``smp`` high for at least 500 ns (ten
+slots) before it opens. At ss_cold a 0.2 V step settles to 0.05 mV on the
+2 pF hold capacitor in 401 ns, and a start from an unknown level takes about
+470 ns (``comparator`` bench, row ``comparator_track``).
 
 Calibration is not yet implemented in the controller. With ``SKIP_CAL`` clear
 the controller stays idle after the wait, with ``cal_done`` low, until you set
