@@ -36,25 +36,26 @@ module step_host (
 
   elvaquad_ctrl controller (.*);
 
+  // Write on consecutive clocks, reg_we held high until the last write
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk);
     reg_addr = address;
     reg_wdata = value;
     reg_we = 1'b1;
-    @(negedge clk);
-    reg_we = 1'b0;
   endtask
 
-  // Load the step programme after reset, then skip calibration and commit
+  // Load the step programme after reset with a one-frame wait, then skip calibration and commit
   initial begin
     reg_addr = 4'd0;
     reg_wdata = 8'd0;
     reg_we = 1'b0;
     wait (rst_n === 1'b1);
     repeat (2) @(posedge clk);
-    write_register(4'hC, 8'h02);
+    write_register(4'hC, 8'h01);
 `include "step_program.svh"
     write_register(4'hA, 8'h03);
+    @(negedge clk);
+    reg_we = 1'b0;
   end
 
 endmodule
