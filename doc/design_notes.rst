@@ -16,7 +16,7 @@ Co-simulated controller doubles the time points
    With the controller in ``d_cosim``, a 500 ns window needed 1424 time points against 797 with ideal pulse sources. Delays and bridge edges were varied without effect. The cost is accepted, and the step bench is kept to 34 frames.
 
 Start-up wait as long as the active frames
-   The first step bench waited the controller's 16 start-up frames before any active frame, and those idle frames cost as much as active ones (6 us of either took about 830 s in one loaded run). The wait is now the ``WAIT`` register, whose reset value keeps 16 frames. The step bench writes 2 frames and runs one frame before the input step instead of two, so it simulates 19.3 us instead of 34.3 us.
+   The first step bench waited the controller's 16 start-up frames before any active frame, and those idle frames cost as much as active ones (6 us of either took about 830 s in one loaded run). The wait is now the ``WAIT`` register, whose reset value keeps 16 frames. The step bench writes its programme on consecutive clocks with a wait of one frame, and runs one active frame before the input step instead of two, so it simulates 18.3 us instead of 34.3 us.
 
 Static decode in every branch
    Each branch decoded its own ``en`` and ``neg`` (14 devices) behind a buffered ``en`` line, and the serialiser sent every branch's bits even while the branch was idle, so idle branches sampled in every S phase. The controller now drives ``pos`` and ``neg`` of each branch straight from its bridges, since they change only at slot 0 while the integrators are reset, and holds the bits of an idle branch low. The first 5.3 us of the step bench (the start-up wait) took 508.5 CPU seconds at tt before the change and 345.4 s after it.
@@ -25,7 +25,7 @@ Device bypass moved the held outputs
    ``.option bypass=1`` cut a 5.3 us window of the step bench at tt from 486.8 to 409.8 CPU seconds, but the held outputs after two active frames moved by 18 mV (``v1``) and 30 mV (``vout``) against the same window without it. Bypass is not used. These windows ran before the port fix described below, with every ``neg`` line undefined, which changes the circuit's state but not the comparison.
 
 Maximum time step
-   ngspice takes the print step of ``tran`` (1 ns) as its maximum time step unless one is given. An explicit maximum of 10 ns cut the same 5.3 us window from 486.8 to 439.8 CPU seconds (9.7%), and the held outputs moved by less than 0.06 mV. The step bench uses it.
+   ngspice takes the print step of ``tran`` (1 ns) as its maximum time step unless one is given. An explicit maximum of 10 ns cut the same 5.3 us window from 486.8 to 439.8 CPU seconds (9.7%), and the held outputs moved by less than 0.06 mV. A maximum of 25 ns saved nothing more (531.3 against 514.6 s on a 6.3 us window of the corrected circuit, outputs within 0.05 mV). The step bench uses 10 ns.
 
 Co-simulation ports shifted by a copy-edit
    When the enable decode moved into the controller, the port list of ``controller_cosim`` was edited twice by one substitution, so it named the ``pos`` lines twice and dropped ``cal``. The ``neg`` lines of every branch were left to the undefined level of the output bridges, 0.84 V, and after two active frames ``vout`` stood 0.16 V above vref where the ideal is 0.03 V below. A diagnostic window of the step bench showed it, and the port list was corrected.
