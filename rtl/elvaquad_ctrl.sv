@@ -206,15 +206,14 @@ module elvaquad_ctrl (
       hold_i <= 1'b1;
       cal_done <= 1'b0;
     end else begin
-      // Request each phase one slot ahead, since phases registers it on the clock
-      soc <= slot_next == 5'd19;
-      s <= !slot_next[0] && slot_next <= 5'd14;
-      t <= slot_next[0] && slot_next <= 5'd15;
-      eoc <= slot_next == 5'd16;
+      soc <= slot_next == 5'd0;
+      s <= slot_next[0] && slot_next <= 5'd15;
+      t <= !slot_next[0] && slot_next != 5'd0 && slot_next <= 5'd16;
+      eoc <= slot_next == 5'd17;
       sample_valid <= state_next == RUN && slot_next >= 5'd18;
 
-      // Serialise LSB first, each bit from the slot before its S slot, low in idle branches
-      if (!slot_next[0] && slot_next <= 5'd14)
+      // Serialise LSB first, one bit per S slot, low in idle branches
+      if (slot_next[0] && slot_next <= 5'd15)
         bits <= code_bit & enable_next;
 
       pos <= enable_next & ~sign_next;

@@ -100,21 +100,21 @@ module ctrl_tb;
       nonzero[b] = flat[8 * b +: 8] != 8'd0;
     enabled = run_ref ? nonzero : 7'd0;
 
-    // Frame sequence, each request one slot ahead of its phase
-    if (soc !== (slot_ref == 19)) fail($sformatf("soc %b", soc));
-    if (s !== (slot_ref % 2 == 0 && slot_ref <= 14)) fail($sformatf("s %b", s));
-    if (t !== (slot_ref % 2 == 1 && slot_ref <= 15)) fail($sformatf("t %b", t));
-    if (eoc !== (slot_ref == 16)) fail($sformatf("eoc %b", eoc));
+    // Frame sequence
+    if (soc !== (slot_ref == 0)) fail($sformatf("soc %b", soc));
+    if (s !== (slot_ref % 2 == 1 && slot_ref <= 15)) fail($sformatf("s %b", s));
+    if (t !== (slot_ref % 2 == 0 && slot_ref >= 2 && slot_ref <= 16)) fail($sformatf("t %b", t));
+    if (eoc !== (slot_ref == 17)) fail($sformatf("eoc %b", eoc));
     if (sample_valid !== (run_ref && slot_ref >= 18)) fail($sformatf("sample_valid %b", sample_valid));
 
-    // Serialised bits, LSB first, set in the slot before each S slot and held through it
-    if (slot_ref % 2 == 0 && slot_ref <= 14) begin
+    // Serialised bits, LSB first, held between S slots, low while idle
+    if (slot_ref % 2 == 1 && slot_ref <= 15) begin
       for (int b = 0; b < 7; b++)
         expected_bits[b] = flat[8 * b + slot_ref / 2] & enabled[b];
       if (bits !== expected_bits)
         fail($sformatf("S%0d bits %b, expected %b", slot_ref / 2, bits, expected_bits));
     end else if (bits !== last_bits) begin
-      fail($sformatf("bits changed during an S slot to %b", bits));
+      fail($sformatf("bits changed outside an S slot to %b", bits));
     end
     last_bits = bits;
 
