@@ -79,13 +79,12 @@ value, and ``cal_done`` goes high.
 Phase requests
 --------------
 
-The controller drives ``soc``, ``s``, ``t`` and ``eoc`` one slot ahead of the
-phase they request, and ``phases`` registers them on the rising clock edge
-before gating them with the blanking window. A routed controller therefore
-needs only setup time to that edge. Each serial bit is set in the slot before
-its S slot and held through it, and is low in an idle branch. The enables
-(``pos`` and ``neg`` of each branch), array codes and trims change only at
-slot 0 and go straight to the analog core.
+The controller drives ``soc``, ``s``, ``t`` and ``eoc`` in the slot that they
+request, shortly after the rising clock edge, and ``phases`` gates them with
+the blanking window that follows the same edge. Each serial bit changes at the
+start of its S slot and is low in an idle branch. The enables (``pos`` and
+``neg`` of each branch), array codes and trims change only at slot 0 and go
+straight to the analog core.
 
 Calibration timing
 ------------------
