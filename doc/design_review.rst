@@ -29,7 +29,7 @@ First round
      - Two 1 pF samplers on one OTA output through 5 kΩ switches leave 0.53% of settling error in S7, which gives F2 0.67 LSB of DNL.
      - serious
      - S switches near 1.5 kΩ and an S-phase settling budget with both samplers.
-     - *open*: no bench of two samplers yet; the dnl bench is not built.
+     - ``sampling`` at every corner, F2 and C sampling vout in one S window (row ``two_samplers``). The dnl bench is not built.
    * - DR4
      - A negative branch made by exchanging S and T of the positive network shares bit 7 only after the next SOC, so negative code 128 dumps vin/256.
      - serious
@@ -54,7 +54,7 @@ First round
      - No trim step meets both range and DNL over the cap corners.
      - serious
      - Step 0.30%, range -2.4% to +2.1%, C1a's and C1b's nodes balanced with dummy junctions.
-     - *open*: no trim sweep yet.
+     - ``trim`` over 20 seeds at tt and at every corner (rows ``trim_covers`` and ``ratio_untrimmed``). The trim step is 0.24 to 0.28%, under the plan's 0.30%, because each 1 um trim switch adds series junction capacitance that weighs most on the smallest unit.
    * - DR9
      - Writing coefficients one register at a time passes through unstable programmes.
      - moderate
@@ -113,3 +113,68 @@ Second round
      - serious
      - The flow must constrain every phase-request output to change within the gap less the buffer delay, at the slow and fast corners.
      - *open*: the flow is not built, and ``step`` runs the RTL without routed delays.
+
+Third round
+-----------
+
+The first whole circuit was read as a designer would, over its waveforms at tt and ss_cold and short checks of single devices and cells. These cases concern that circuit rather than the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Every tie near 0.9 V is a lone lvt NMOS. At ss_cold and 1.62 V the bit-0 sample loop has a time constant near 29 ns and the EOC loop about 8 kOhm, which gives most of the 73 LSB branch error and the 19.9% step error there.
+     - serious
+     - *open*: lvt transmission gates on every tie and EOC switch were built and brought the branch's worst error at ss_cold from 73 to 5.3 LSB, but without the removed balancing devices the positive network's gain moved to -3.5% at tt and the whole-circuit step error at tt to 16.5%, so that cell did not land (design notes).
+     - ``branch`` and ``eoc`` at ss_cold; rows ``branch_sign_change``, ``eoc_settle``, ``trim_covers``, ``ratio_untrimmed`` and ``two_samplers`` stand pending there.
+   * - R2
+     - The OTA's cascode bias falls to 0.165 V at ss_hot, so its gain drops to 26 dB at 1.25 V, and integrator 2 leaks.
+     - serious
+     - OTA_FIX
+     - ``ota`` bench at every corner (row ``ota_gain``, at least 66 dB over 0.55 to 1.25 V).
+   * - R3
+     - The negative network's gain depends on the input's sign (+0.64% and +3.08% at tt) because the plate balancing used MOS capacitors.
+     - serious
+     - *open*: the MOS capacitors were removed in the transmission-gate cell, and a 30 fF MIM load on a2 brought its sign dependence to 0.88% at tt. That cell did not land (R1), so the landed branch still carries them, and the ``branch`` bench still converts at one level.
+     - *open*: no landed bench converts at both signs.
+   * - R4
+     - The fixed charge of each conversion becomes an output offset, and each active branch also dumps 1 pF times the OTA's mismatch offset.
+     - serious
+     - *open*: an explicit early-EOC phase was built with the transmission-gate cell and left 1.8 to 9.8 LSB of fixed charge. An offset trim per integrator, found at calibration, is needed and is not built.
+     - ``step`` prints ``offset_mv``; ``ota`` prints the offset over 20 seeds; goal ``branch_charge``.
+   * - R5
+     - The I capacitor's switches are regular-threshold 2/4 um devices of about 1.1 MOhm at ss_cold, so a highpass programme loses its input term.
+     - serious
+     - The ``icap`` cell has lvt transmission gates of at most 1.26 kOhm at ss_cold.
+     - ``highpass`` at every corner (rows ``highpass_transfer`` and ``icap_switch``).
+   * - R6
+     - ``eoc`` took its final value 0.3 ns before EOC ended and stepped one way only.
+     - moderate
+     - The EOC slot of the bench is 200 ns long, the final value is taken at its end, and vout steps up to about 1.2 V and down to about 0.5 V.
+     - ``eoc`` at every corner.
+   * - R7
+     - The comparator bench had no mismatch, and its track-and-hold switches are about 27 kOhm at ss_cold.
+     - serious
+     - A second auto-zeroed preamplifier stage, a trip point bisected to 0.031 mV, and ``smp`` held for at least 500 ns (``doc/registers.rst``).
+     - ``comparator`` over 20 seeds at tt (row ``comparator_offset``), row ``comparator_track`` at every corner.
+   * - R8
+     - The phase requests race the blanking window inside ``phases``.
+     - moderate
+     - *open*: registers in ``phases`` with requests one slot ahead were built with the transmission-gate cell, whose bit latch they need. They did not land with it.
+     - ``branch`` gap figure at every corner.
+   * - R9
+     - ``pm`` loads the OTAs with stand-in switches, and neither ``pm`` nor ``eoc`` has the comparator on vout.
+     - moderate
+     - PM_FIX ``eoc`` carries branch C and the comparator with its track switch open, because calibration never holds ``smp`` across an EOC.
+     - ``pm`` and ``eoc`` at every corner.
+   * - R10
+     - The step bench cost 47 to 78 CPU minutes a corner, half of it in the start-up wait.
+     - serious for delivery
+     - The ``WAIT`` register, a 10 ns maximum time step, and the enable decode moved into the controller (design notes).
+     - ``step`` prints ``cpu_s`` at every corner; the README's CPU table.
