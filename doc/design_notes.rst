@@ -69,11 +69,17 @@ Gain set by the releases of the ties
 Lone NMOS ties at the slow corner
    Every tie to vref or to the summing node is a lone lvt NMOS. With its source near 0.9 V, the body effect lifts its threshold to about the 0.72 V of gate drive left at 1.62 V and -40 C, so at ss_cold a 20 um tie is 7.1 kOhm and the EOC path about 4.4 kOhm. The branch's worst error there is 73 LSB, and the step error 19.9% (``signoff run``, ``branch`` and ``step`` at ss_cold). The ties need transmission gates, which is left for the corner work, after the whole circuit works at tt.
 
+Transmission-gate branch did not hold its gain
+   A branch with lvt transmission gates on every tie and EOC switch, an explicit early-EOC phase (plate ties released before the summing-node switches), a bit latch, and no MOS plate-balancing devices brought the worst conversion error at ss_cold from 73 to 5.3 LSB and the sign-change error there to 0.003 LSB (``branch`` at every corner). Its gains moved to -3.8% (positive) and +3.8% (negative) at tt, and the whole-circuit step error at tt to 16.5% with a 19 mV offset, because the removed devices had balanced the plate parasitics. A 30 fF MIM load on a2 brought the negative gain to +0.33% and the sign dependence to 0.88% at tt, but the positive network stayed at -3.5%, with 8.4 LSB at code 1 from an asymmetry between the a1 tie's release after a bit-0 sample (+2.4 mV on C1a) and the S switch's after a bit-1 sample (-2.45 mV). Opening the a2 tie after the T switch, and slowing the a1 tie, each made it worse (12 LSB at code 1). That cell therefore did not land, and the branch still has lone NMOS ties. The registered ``phases`` cell, whose earlier bit timing needs the branch's bit latch, stayed with it.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 
 Comparator offset from latch kickback
    When the latch clock rose, the input pair kicked the preamplifier outputs down by about 100 mV into unequal impedances, which gave +1.25 mV of offset at the input. A 50 fF MIM capacitor on each latch input absorbs the kick. The trip point also moved by 1.25 mV with the state of a NAND SR latch that loaded the latch outputs directly, so each output now drives its own inverter ahead of a NOR SR latch (``comparator`` at tt, -0.125 mV).
+
+Comparator offset over mismatch seeds
+   Over 20 seeds at tt the comparator's residual offset reached -3.70 mV, because the latch offset was divided only by one preamplifier gain near 10. A second auto-zeroed preamplifier stage with its own output-offset storage brought the worst seed to -0.42 mV. The bench bisects the trip point in fresh 2 us runs to a 0.031 mV bracket, about 8 CPU seconds a seed.
 
 Comparator hold droop
    About 5 pA of junction leakage on the hold node drooped a 1 pF hold capacitor by 0.13 mV over 25 us at ff_hot. The hold capacitor is 2 pF (-0.067 mV).
@@ -101,3 +107,18 @@ Missing controller image
 
 Target with a direct term
    A bilinear-transform target has a direct term (b0 near 0.03 at Fs/16), but the loop delays vin by one frame, so that target is missed by about 3% of full step. The compiler targets the step-invariant transform of the analog prototype, whose numerator has exactly the realisable form.
+
+I capacitor, sampling and trim
+------------------------------
+
+I capacitor switches
+   The I capacitor's regular-threshold 2/4 um switches measured about 1.1 MOhm at ss_cold. The ``icap`` cell has lvt transmission gates of at most 1.26 kOhm there. Its transfer into integrator 2 is within 0.34% at tt, and at ss_hot and ff_hot its error (0.54% and 0.50%) follows the OTA's finite gain, not the switches.
+
+Two samplers at ss_cold
+   With F2 and C sampling vout in one S window, the residual is under 0.1% at every corner but ss_cold, where C1a's a1 plate drops 98 mV as S is released and the bench reads 29.1%. It follows the lone NMOS a1 tie and is left for the branch's transmission gates.
+
+Trim units diluted by their switches
+   The trim step is 0.24 to 0.28% of C1b against the plan's 0.30%, and the four units weigh about 1 : 2.17 : 4.5 : 9.2 at tt. Each 1 um trim switch leaves about 0.5 fF of junction in series with its unit when off, which removes about 15% of the 3 fF unit. The switches are to scale with their units. At ss_cold the lone NMOS a1 tie leaves 74 mV on C1a after a bit-0 sample, so the ``trim`` bench rejects its shares there.
+
+Trim ratio read from the sampled voltage
+   The ratio taken as the sampled over the shared voltage read +9% at tt, because the switch charge on a1 acts as a gain error. The ``trim`` bench fits three successive shares to a retention factor and an offset, and takes the ratio from the retention. At the default tolerance a 1 ns step limit moved single codes by up to 0.7%, so the bench runs at ``reltol`` 1e-4 with a 3 ns limit, within 0.04% of a 0.1 ns reference.
