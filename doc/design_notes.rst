@@ -24,6 +24,9 @@ Static decode in every branch
 Device bypass moved the held outputs
    ``.option bypass=1`` cut a 5.3 us window of the step bench at tt from 486.8 to 409.8 CPU seconds, but the held outputs after two active frames moved by 18 mV (``v1``) and 30 mV (``vout``) against the same window without it. Bypass is not used. These windows ran before the port fix described below, with every ``neg`` line undefined, which changes the circuit's state but not the comparison.
 
+Step error at tt above the limit after this round
+   With the changes of this round the step error at tt reads 2.70% of full step with two active frames before the input step and 2.56% with one, against 1.94% for the landed circuit (``signoff sim signoff/elvaquad.toml step --corner tt``). The gain-boosted OTA gave 2.80% and 2.82%. The measured response runs ahead of the ideal by up to 8.5 mV in frames 2 to 4 and falls about 7 mV short near its peak (frames 9 to 11). The change that moved it (the enable decode and the gated bits, the I capacitor cell, the second comparator stage or the shorter start-up) is not isolated yet.
+
 Maximum time step
    ngspice takes the print step of ``tran`` (1 ns) as its maximum time step unless one is given. An explicit maximum of 10 ns cut the same 5.3 us window from 486.8 to 439.8 CPU seconds (9.7%), and the held outputs moved by less than 0.06 mV. A maximum of 25 ns saved nothing more (531.3 against 514.6 s on a 6.3 us window of the corrected circuit, outputs within 0.05 mV). The step bench uses 10 ns.
 
@@ -35,6 +38,9 @@ Amplifiers and bias
 
 Low OTA gain with lvt PMOS
    The first OTA used ``pfet_01v8_lvt`` current sources and cascodes, whose gm/gds of 8 to 25 gave 44 dB. Regular ``pfet_01v8`` (gm/gds of 40 to 100) raised it to about 56 dB at tt. The plan's 66 dB is still not reached (see the open items in the README).
+
+Gain lost at the top of the output range
+   The OTA's cascode gate comes from a W/L = 1 diode, and at ss_hot its output PMOS cascode leaves saturation above about 1.2 V, so the ``ota`` bench reads 29.2 dB at 1.25 V (51.5 dB worst at tt). Two redesigns were tried and neither landed. Wider, lower-current cascodes biased from a top-source replica reached 62.8 to 71 dB, but the folding pole fell near 57 MHz and ``pm`` dropped to 5.8 degrees at ff_cold. Gain boosters on all four cascodes reached 70.6 to 80.7 dB with 69 to 73 degrees of phase margin at every corner, but the complete EOC transfer then settled in 51.1 ns at tt and 72.8 ns at ss_hot against 28.4 and 43.1 ns for the original OTA (``eoc``, schematic), from the boosters' slow settling, and over 20 seeds its offset sigma rose to 3.2 mV and six seeds fell below 66 dB. The original OTA stays, and the row ``ota_gain`` stands pending.
 
 Non-dominant poles too low
    With 75 uA cascode branches and long devices, the folding and mirror poles sat near 400 MHz, and integrator 1 in reset at array code 0 had 48.5 degrees. The cascode branches now carry about 150 uA with shorter cascode, source and mirror devices, which gives 70.3 degrees in the ``pm`` bench at tt.

@@ -136,7 +136,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R2
      - The OTA's cascode bias falls to 0.165 V at ss_hot, so its gain drops to 26 dB at 1.25 V, and integrator 2 leaks.
      - serious
-     - OTA_FIX
+     - *open*: a gain-boosted OTA reached 70.6 dB or more at every corner but slowed the EOC transfer to 51 ns at tt, so it did not land (design notes).
      - ``ota`` bench at every corner (row ``ota_gain``, at least 66 dB over 0.55 to 1.25 V).
    * - R3
      - The negative network's gain depends on the input's sign (+0.64% and +3.08% at tt) because the plate balancing used MOS capacitors.
@@ -171,7 +171,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R9
      - ``pm`` loads the OTAs with stand-in switches, and neither ``pm`` nor ``eoc`` has the comparator on vout.
      - moderate
-     - PM_FIX ``eoc`` carries branch C and the comparator with its track switch open, because calibration never holds ``smp`` across an EOC.
+     - ``pm`` carries the real branches in each phase state and the comparator with its track switch closed. ``eoc`` carries branch C and the comparator with its track switch open, because calibration never holds ``smp`` across an EOC.
      - ``pm`` and ``eoc`` at every corner.
    * - R10
      - The step bench cost 47 to 78 CPU minutes a corner, half of it in the start-up wait.
