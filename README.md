@@ -25,48 +25,37 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures at tt from the first cut, on the schematic with junction areas and estimated wire loads. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Each figure names the run that made it.
+Figures on the schematic from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER` in this round, with junction areas and estimated wire loads. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. No full `signoff run` was made on this round's circuit.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | 1.94% of full step | 2% | `signoff sim signoff/elvaquad.toml step --corner tt` |
-| whole circuit | supply power at 1 MS/s | 2.34 mW | 5.5 mW | same run |
-| whole circuit | output range after release | 0.779 to 1.088 V | 0.55 to 1.25 V | same run, read again by the current `benches/step_measure.py` |
-| branch, ota, intcap | EOC settling to 0.1%, 0.4 V step | 27.5 ns | 45 ns | `signoff sim signoff/elvaquad.toml eoc --corner tt` |
-| ota, intcap | phase margin, worst of 16 loops | 70.3 deg | 60 deg | `signoff sim signoff/elvaquad.toml pm --corner tt` |
-| bias, ota | start-up, slowest of three cases | 0.088 us | 15 us | `signoff sim signoff/elvaquad.toml startup --corner tt` |
-| branch | charge error, worst of eight conversions | 2.12 LSB | goal 1 LSB | `signoff run signoff/elvaquad.toml`, branch bench at tt |
-| branch | sign change between frames | 0.011 LSB | 0.5 LSB | same run |
-| phases | blanking gap | 2.32 ns | 1.0 to 4.0 ns | same run |
-| comparator | residual offset | -0.125 mV | 1 mV | `signoff sim signoff/elvaquad.toml comparator --corner tt` |
-| comparator | hold droop over 25 us | -0.0024 mV | 0.1 mV | same run |
-| controller | bench failures | 0 | 0 | `make -s logic-bench` |
-| controller | unknown outputs after reset | 0 | 0 | `make -s reset-test` |
+| whole circuit | step error at tt, lowpass Fs/16, Q = 1, 16 samples | 2.70% of full step, **missed** (1.94% before this round) | 2% | `step --corner tt` |
+| whole circuit | output offset (`offset_mv`) at tt | -2.4 mV | | same run |
+| whole circuit | supply power at tt | 2.34 mW | 5.5 mW | same run |
+| whole circuit | CPU of the step run at tt (`cpu_s`) | 2078 s on a loaded machine; 1146 s for the one-frame variant | | same run |
+| branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | tt 28.4, ss_cold 181, ss_hot 43.1, ff_cold 22.3, ff_hot 25.6 ns | 45 ns | `eoc` |
+| ota, intcap | phase margin with real branch and comparator loads, worst case | tt 74.6, ss_cold 78.1, ss_hot 76.6, ff_cold 75.4, ff_hot 75.8 deg | 60 deg | `pm` |
+| ota | open-loop gain over 0.55 to 1.25 V | tt 51.5, ss_hot 29.2 dB | 66 dB | `ota` |
+| ota | input offset over 20 seeds at tt | mean -0.36 mV, sigma 2.05 mV, worst -4.33 mV | | `ota --samples 20` |
+| comparator | residual offset over 20 seeds at tt | worst -0.42 mV | 1 mV | `comparator --samples 20` |
+| comparator | track time at ss_cold | 401 ns | 500 ns | `comparator` |
+| icap | highpass transfer error | 0.29 to 0.33% at tt, ss_cold, ff_cold; 0.54% at ss_hot, 0.50% at ff_hot | 0.5% | `highpass` |
+| branch | two samplers on vout, residual | under 0.1% at every corner but ss_cold (29.1%) | 0.1% | `sampling` |
+| branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
+| branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
 
-The step error is mostly a fixed offset of about -5 mV at the output, which comes from the fixed charge that each conversion leaves on the summing nodes. An LSB of the branch bench is 1 pF times 0.3 V over 256 (1.17 fC).
+The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
-Block figures at the other corners, from one `signoff run signoff/elvaquad.toml` on a clean clone:
-
-| Figure | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|
-| step error (% of full step, limit 2) | 19.9 | 2.99 | 2.17 | 3.43 |
-| supply power (mW) | 1.46 | 2.22 | 2.47 | 3.82 |
-| EOC settling (ns) | 46.4 | 39.9 | 21.9 | 22.9 |
-| phase margin (deg) | 74.3 | 74.1 | 68.1 | 70.0 |
-| start-up (us) | 0.092 | 0.131 | 0.082 | 0.100 |
-| comparator offset (mV) | -0.125 | 0.125 | -0.125 | 0.125 |
-| comparator droop (mV) | -0.006 | -0.061 | 0.003 | -0.067 |
-| branch charge error (LSB) | 73.0 | 4.76 | 12.4 | 10.5 |
-| branch sign change (LSB) | 2.80 | 0.003 | 0.017 | 0.009 |
+The crossings of the ranges are in `doc/crossings.rst`.
 
 ### Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The main ones:
+Everything not met or not built is listed in `signoff/pending`, which CI prints, except the step error at tt, which this round moved above its limit and which is therefore a failure. The main ones:
 
-- The branch ties to vref and to the summing node are lone lvt NMOS devices. At ss_cold and 1.62 V their threshold, raised by the body effect, leaves almost no drive, so the branch fails there and EOC settling takes 46.4 ns. They need transmission gates.
-- The branch offsets and gains were tuned at tt alone, so the step rows at the other corners are not met yet.
-- The OTA's DC gain is about 56 dB at tt against the 66 dB of its budget. This figure comes from an operating-point run outside the project's benches.
-- The real-number model, calibration, the DNL bench, the layout of the F2 branch and its OTA, and the controller's place-and-route flow are not built yet.
+- The step error at tt is 2.70% of full step against 2%, and the change that moved it is not isolated yet.
+- The branch's ties are lone lvt NMOS devices, which fail at ss_cold. A transmission-gate branch with an explicit early-EOC phase and registered phase requests was built and mended ss_cold, but lost its gain balance (-3.5% at tt), so it did not land (`doc/design_notes.rst`).
+- The OTA's gain is 29 to 52 dB against 66 dB. A gain-boosted OTA met the gain but slowed EOC settling, so it did not land.
+- The real-number model, calibration, the DNL bench, the layout of the F2 branch and its OTA with their analog configurations, and the controller's place-and-route flow are not built yet.
 
 ## Using it
 
@@ -76,7 +65,7 @@ To run the default programme (the compiler, then the whole circuit with its cont
 
     make step
 
-It takes about 75 CPU minutes, and its figures and frame-by-frame record (`step_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
+It takes about 20 to 35 CPU minutes, and its figures and frame-by-frame record (`step_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
 
 To run every test, as continuous integration does:
 
@@ -92,22 +81,11 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The whole circuit is simulated frame by frame, so the step bench dominates. Times are wall seconds of each ngspice run during one `signoff run` on 8 cores shared by every bench and corner, which is close to CPU time because no run was starved for a core, except the step runs, which shared the machine with a tenth simulation.
-
-| Bench | tt | ss_hot | Slowest corner |
-|---|---|---|---|
-| step (34 frames, whole circuit) | 4667 s | 3694 s | 4667 s (tt) |
-| branch | 185 s | 177 s | 185 s |
-| eoc | 121 s | 127 s | 147 s |
-| comparator | 16 s | 16 s | 16 s |
-| pm | 14 s | 12 s | 18 s |
-| startup | 6 s | 6 s | 8 s |
-| logic, reset | under 1 s | | |
-
-The step times are the analysis times that ngspice reported (4175 s at ss_cold, 4600 s at ff_cold, 4295 s at ff_hot). The run that made the step error above took 4488 s at tt. The whole-circuit transient costs about 85 s of CPU a simulated microsecond, far over the 10 CPU minutes a corner that the plan allowed. The seven branches take most of it, in proportion to their MOSFET count.
+The step bench simulates 19.3 us: a start-up wait of one frame, written through the `WAIT` register, two active frames before the input step and 16 after it, with a 10 ns maximum time step. At tt it took 1146 CPU seconds with one frame before the step and 2078 s with two on a loaded machine (`cpu_s`). The other corners and the CPU sum of the whole CI were not measured in this round. The design notes give what each change saved on a fixed window.
 
 ## Documents
 
 - `doc/registers.rst`: the controller's registers and start-up.
 - `doc/design_review.rst`: the cases found by the design review and what covers each.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
+- `doc/crossings.rst`: the shortest bench of each block at the crossings of the ranges.
