@@ -24,8 +24,11 @@ Static decode in every branch
 Device bypass moved the held outputs
    ``.option bypass=1`` cut a 5.3 us window of the step bench at tt from 486.8 to 409.8 CPU seconds, but the held outputs after two active frames moved by 18 mV (``v1``) and 30 mV (``vout``) against the same window without it. Bypass is not used. These windows ran before the port fix described below, with every ``neg`` line undefined, which changes the circuit's state but not the comparison.
 
-Step error at tt above the limit after this round
-   With the changes of this round the step error at tt reads 2.70% of full step with two active frames before the input step and 2.56% with one, against 1.94% for the landed circuit (``signoff sim signoff/elvaquad.toml step --corner tt``). The gain-boosted OTA gave 2.80% and 2.82%. The measured response runs ahead of the ideal by up to 8.5 mV in frames 2 to 4 and falls about 7 mV short near its peak (frames 9 to 11). The change that moved it (the enable decode and the gated bits, the I capacitor cell, the second comparator stage or the shorter start-up) is not isolated yet.
+Programme applied as the integrators were released
+   With a one-frame start-up wait the commit reached the active registers on the same clock edge that released both integrators and enabled the branches, so the array code of integrator 1 (0 to 1) and every ``pos`` and ``neg`` line switched while the integrators let go. ``v1`` jumped by +11.3 mV at that edge, and the step error at tt read 2.70% of full step (``signoff sim signoff/elvaquad.toml step --corner tt``). A fit of the frame equations to the error gave an initial +11.7 mV on ``v1`` and a constant -5.1 mV on ``vout``, within 0.9 mV. The landed bench of the earlier round had hidden this, because its commit landed 15 frames before the release. Outside RUN the controller now applies a commit in slot 18 and releases the integrators in slot 19, so the programme is in place while they are still held. In a 1.25 us window the release then moved ``v1`` by less than 1 mV, and the step error at tt fell to 2.06% (2161 CPU seconds).
+
+Offset of the step response
+   After that mend, the step error at tt is set by an output offset near -5 mV that is already present in frame 0. A fit gives a fixed charge of about -1.8 mV a frame on integrator 2 (1 pF) and -0.95 mV a frame on integrator 1 (3 pF), and with F1 at code 0 the second sets the offset of ``vout`` (-q1/c, about -5 mV). The negative network converts with a charge error that depends on its input level. On the ``branch`` deck at tt with the input moved to vref + 0.3, + 0.15, - 0.15 and - 0.3 V, its gain error from code 1 to 255 reads +1.04%, -1.17%, +4.59% and +3.00%, against +0.53%, +0.72%, +0.40% and +0.11% for the positive network. The landed branch is only balanced at vref + 0.3 V, which is the open item of both-sign conversion.
 
 Maximum time step
    ngspice takes the print step of ``tran`` (1 ns) as its maximum time step unless one is given. An explicit maximum of 10 ns cut the same 5.3 us window from 486.8 to 439.8 CPU seconds (9.7%), and the held outputs moved by less than 0.06 mV. A maximum of 25 ns saved nothing more (531.3 against 514.6 s on a 6.3 us window of the corrected circuit, outputs within 0.05 mV). The step bench uses 10 ns.

@@ -13,7 +13,8 @@ Writing a programme
 Writes to the code, sign, array and mode registers go to shadow registers and
 have no effect on the biquad until you commit them. Writing 1 to ``COMMIT``
 makes every shadow register take effect together on the clock edge that starts
-the next slot 0 of the frame. You can spread the writes over as many frames as
+the next slot 0 of the frame while the filter runs, or the next slot 18 before
+it runs. You can spread the writes over as many frames as
 your bus needs. Note that a programme applied one register at a time could
 pass through codes whose poles lie outside the unit circle, which is why there
 is no other way to change the programme.
@@ -71,10 +72,12 @@ of frames in ``WAIT``, 16 frames (16 us at 1 MS/s) after reset, to let the bias
 settle. The slowest start-up of the bias and both OTAs is well under one frame
 (``startup`` bench), so a testbench can write a shorter wait before its first
 commit. The trims stay at code 8 throughout.
-Once the wait has ended, the integrators are released at the first slot 0 at
-which ``SKIP_CAL`` is set and a commit has been applied. From that slot 0 the
-branches with non-zero codes are enabled, ``HOLD_I`` takes its programmed
-value, and ``cal_done`` goes high.
+Once the wait has ended, the filter starts running at the first slot 0 at
+which ``SKIP_CAL`` is set and a commit has been applied. In slot 18 of the
+frame before, the programme is applied, the branches with non-zero codes are
+enabled and ``HOLD_I`` takes its programmed value, with both integrators still
+held. The integrators are released in slot 19, so that no array or enable
+switches while they are released, and ``cal_done`` goes high at slot 0.
 
 Phase requests
 --------------
@@ -83,8 +86,9 @@ The controller drives ``soc``, ``s``, ``t`` and ``eoc`` in the slot that they
 request, shortly after the rising clock edge, and ``phases`` gates them with
 the blanking window that follows the same edge. Each serial bit changes at the
 start of its S slot and is low in an idle branch. The enables (``pos`` and
-``neg`` of each branch), array codes and trims change only at slot 0 and go
-straight to the analog core.
+``neg`` of each branch), array codes and trims change only at slot 0 while the
+filter runs, or at slot 18 before it starts, and go straight to the analog
+core.
 
 Calibration timing
 ------------------

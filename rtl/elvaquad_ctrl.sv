@@ -50,7 +50,7 @@ module elvaquad_ctrl (
   state_t state, state_next;
   logic [4:0] slot, slot_next;
   logic [4:0] wait_frames, wait_length;
-  logic frame_start, apply, wait_over;
+  logic frame_start, apply, wait_over, entering;
 
   // Shadow registers
   logic [BRANCHES-1:0][7:0] code_shadow;
@@ -74,8 +74,10 @@ module elvaquad_ctrl (
   assign frame_start = slot == 5'(SLOTS - 1);
   assign slot_next = frame_start ? 5'd0 : slot + 5'd1;
 
-  // Commits land on the edge that starts slot 0
-  assign apply = frame_start && commit_pending;
+  // Commits land on the edge that starts slot 0 while running
+  // Outside RUN they land two slots earlier, so that the arrays and branch lines have settled
+  // before the integrators are released in slot 19.
+  assign apply = commit_pending && (state == RUN ? frame_start : slot_next == 5'(SLOTS - 2));
   assign code_next = apply ? code_shadow : code_active;
   assign sign_next = apply ? sign_shadow : sign_active;
   assign kd_next = apply ? kd_shadow : kd_active;
@@ -89,15 +91,17 @@ module elvaquad_ctrl (
   end
 
   assign code_read = code_shadow[reg_addr[2:0]];
-  assign enable_next = state_next == RUN ? code_nonzero : '0;
+  assign enable_next = state_next == RUN || entering ? code_nonzero : '0;
 
   // Start-up and mode sequence
   assign wait_over = state != STARTUP || wait_frames >= wait_length;
+  assign entering = state != RUN && wait_over && skip_cal && (committed || apply)
+                    && slot_next >= 5'(SLOTS - 2);
 
   always_comb begin
     state_next = state;
     if (frame_start && wait_over) begin
-      if (skip_cal && (committed || commit_pending))
+      if (skip_cal && committed)
         state_next = RUN;
       else if (state == STARTUP)
         state_next = CALIBRATE;
@@ -220,9 +224,9 @@ module elvaquad_ctrl (
       neg <= enable_next & sign_next;
       kd <= kd_next;
       kb <= kb_next;
-      rst1 <= state_next != RUN;
-      rst2 <= state_next != RUN;
-      hold_i <= state_next == RUN ? hold_next : 1'b1;
+      rst1 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
+      rst2 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
+      hold_i <= state_next == RUN || entering ? hold_next : 1'b1;
       cal_done <= state_next == RUN;
     end
   end

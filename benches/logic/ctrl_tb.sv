@@ -35,7 +35,7 @@ module ctrl_tb;
   logic [6:0] shadow_sign, active_sign;
   logic [2:0] shadow_kd, shadow_kb, active_kd, active_kb;
   logic shadow_hold, active_hold;
-  logic skip_ref, pending_ref, committed_ref, run_ref;
+  logic skip_ref, pending_ref, committed_ref, run_ref, entering_ref;
   int wait_ref;
   logic [6:0] last_bits;
   int output_changes;
@@ -65,6 +65,7 @@ module ctrl_tb;
     pending_ref = 1'b0;
     committed_ref = 1'b0;
     run_ref = 1'b0;
+    entering_ref = 1'b0;
     last_bits = '0;
     wait_ref = STARTUP_FRAMES;
   endtask
@@ -73,20 +74,24 @@ module ctrl_tb;
   always @(posedge clk) begin
     if (rst_n) begin
       slot_ref = (slot_ref + 1) % SLOTS;
-      if (slot_ref == 0) begin
-        frame_ref++;
-        if (pending_ref) begin
-          active_code = shadow_code;
-          active_sign = shadow_sign;
-          active_kd = shadow_kd;
-          active_kb = shadow_kb;
-          active_hold = shadow_hold;
-          pending_ref = 1'b0;
-          committed_ref = 1'b1;
-        end
-        if (frame_ref >= wait_ref && skip_ref && committed_ref)
-          run_ref = 1'b1;
+      if (slot_ref == 0) frame_ref++;
+
+      // Commits land in slot 0 while running and in slot 18 otherwise
+      if (pending_ref && (run_ref ? slot_ref == 0 : slot_ref == SLOTS - 2)) begin
+        active_code = shadow_code;
+        active_sign = shadow_sign;
+        active_kd = shadow_kd;
+        active_kb = shadow_kb;
+        active_hold = shadow_hold;
+        pending_ref = 1'b0;
+        committed_ref = 1'b1;
       end
+      if (slot_ref == 0 && frame_ref >= wait_ref && skip_ref && committed_ref)
+        run_ref = 1'b1;
+
+      // Lines settle in slot 18 and the integrators are released in slot 19 before RUN
+      entering_ref = !run_ref && frame_ref + 1 >= wait_ref && skip_ref && committed_ref
+                     && slot_ref >= SLOTS - 2;
       #2 if (rst_n) check_outputs();
     end
   end
@@ -98,7 +103,7 @@ module ctrl_tb;
     flat = active_code;
     for (int b = 0; b < 7; b++)
       nonzero[b] = flat[8 * b +: 8] != 8'd0;
-    enabled = run_ref ? nonzero : 7'd0;
+    enabled = run_ref || entering_ref ? nonzero : 7'd0;
 
     // Frame sequence
     if (soc !== (slot_ref == 0)) fail($sformatf("soc %b", soc));
@@ -122,8 +127,10 @@ module ctrl_tb;
     if (pos !== (enabled & ~active_sign)) fail($sformatf("pos %b", pos));
     if (neg !== (enabled & active_sign)) fail($sformatf("neg %b", neg));
     if (kd !== active_kd || kb !== active_kb) fail($sformatf("kd %0d kb %0d", kd, kb));
-    if (hold_i !== (run_ref ? active_hold : 1'b1)) fail($sformatf("hold_i %b", hold_i));
-    if (rst1 !== !run_ref || rst2 !== !run_ref) fail($sformatf("rst1 %b rst2 %b", rst1, rst2));
+    if (hold_i !== (run_ref || entering_ref ? active_hold : 1'b1)) fail($sformatf("hold_i %b", hold_i));
+    if (rst1 !== !(run_ref || entering_ref && slot_ref == SLOTS - 1)
+        || rst2 !== !(run_ref || entering_ref && slot_ref == SLOTS - 1))
+      fail($sformatf("rst1 %b rst2 %b", rst1, rst2));
     if (cal_done !== run_ref) fail($sformatf("cal_done %b", cal_done));
 
     // Calibration lines idle, trims at mid-scale
@@ -140,7 +147,7 @@ module ctrl_tb;
     #3;
     if (rst_n && programme_lines !== programme_last) begin
       output_changes++;
-      if (slot_ref != 0) fail("programme outputs changed outside slot 0");
+      if (slot_ref != 0 && slot_ref != SLOTS - 2) fail("programme outputs changed outside slots 0 and 18");
     end
     programme_last = programme_lines;
   end
@@ -183,7 +190,10 @@ module ctrl_tb;
   endtask
 
   task automatic wait_frame_slot(input int frame, input int slot);
-    while (!(frame_ref == frame && slot_ref == slot)) @(posedge clk);
+    while (!(frame_ref == frame && slot_ref == slot)) begin
+      @(posedge clk);
+      #1;
+    end
   endtask
 
   task automatic load_programme(input logic [6:0][7:0] codes, input logic [6:0] signs,
@@ -225,6 +235,13 @@ module ctrl_tb;
     read_check(4'hA, 8'h03);
     wait_frame_slot(STARTUP_FRAMES - 1, 10);
     if (rst1 !== 1'b1 || (pos | neg) !== '0) fail("integrators released before the wait ended");
+    wait_frame_slot(STARTUP_FRAMES - 1, 18);
+    #3;
+    if (rst1 !== 1'b1 || pos !== 7'b0001001 || neg !== 7'b1010110 || kd !== 3'd2 || kb !== 3'd5)
+      fail("lines not settled with the integrators held in slot 18");
+    wait_frame_slot(STARTUP_FRAMES - 1, 19);
+    #3;
+    if (rst1 !== 1'b0 || rst2 !== 1'b0 || cal_done !== 1'b0) fail("integrators not released in slot 19");
     wait_frame_slot(STARTUP_FRAMES, 0);
     #3;
     if (rst1 !== 1'b0 || pos !== 7'b0001001 || neg !== 7'b1010110 || cal_done !== 1'b1 || hold_i !== 1'b0)
