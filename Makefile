@@ -12,14 +12,28 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all cosim logic-bench reset-test synth test-python step signoff pending test crossings clean
+.PHONY: all layout layout-picture cosim logic-bench reset-test synth test-python step signoff pending test crossings clean
 
-all: cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
+all: layout cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
 cosim: $(BUILD)/step_logic.vvp
 
 $(BUILD):
 	mkdir -p $(BUILD)
+
+# Drawn core cells
+LAYOUTS := $(BUILD)/gds/ota.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS): layout/draw_core.py | $(BUILD)
+	$(PYTHON) layout/draw_core.py $(BUILD)/gds
+
+# Picture of the OTA for the documents, with KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-picture: $(BUILD)/gds/ota.gds
+	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/gds/ota.gds doc/ota_layout.png
 
 # Default step programme
 $(BUILD)/step_program.json $(BUILD)/step_program.svh: $(COMPILER) | $(BUILD)
@@ -82,5 +96,6 @@ pending:
 test: all test-python signoff pending
 
 clean:
+	rm -f $(LAYOUTS)
 	rm -f $(BUILD)/step_logic.vvp $(BUILD)/step_program.json $(BUILD)/step_program.svh
 	rm -f $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp $(BUILD)/synth.log
