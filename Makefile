@@ -22,18 +22,19 @@ $(BUILD):
 	mkdir -p $(BUILD)
 
 # Drawn core cells
-LAYOUTS := $(BUILD)/gds/ota.gds
+LAYOUTS := $(BUILD)/gds/ota.gds $(BUILD)/gds/branch.gds
 
 layout: $(LAYOUTS)
 
 $(LAYOUTS): layout/draw_core.py | $(BUILD)
 	$(PYTHON) layout/draw_core.py $(BUILD)/gds
 
-# Picture of the OTA for the documents, with KLayout's Python module
+# Pictures of the drawn cells for the documents, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-layout-picture: $(BUILD)/gds/ota.gds
+layout-picture: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/gds/ota.gds doc/ota_layout.png
+	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/gds/branch.gds doc/branch_layout.png
 
 # Default step programme
 $(BUILD)/step_program.json $(BUILD)/step_program.svh: $(COMPILER) | $(BUILD)

@@ -3,8 +3,16 @@
 .subckt branch vin vsum vref vcal ps pt psoc peoc bit pos neg cal t0 t1 t2 t3 vdd vss
 
 * C1a and C1b with the binary trim on C1b
-xc1a a1 a2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-xc1b b1 b2 sky130_fd_pr__cap_mim_m3_1 w=21.94 l=21.94 $ 976 fF, so that code 8 adds the missing 24 fF
+* Four interleaved units each, sized for the area and perimeter capacitance of one 22.2 um and
+* one 21.94 um plate
+xc1a0 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005 $ 1 pF in all
+xc1a1 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005
+xc1a2 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005
+xc1a3 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005
+xc1b0 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875 $ 976 fF in all, so that code 8 adds the missing 24 fF
+xc1b1 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875
+xc1b2 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875
+xc1b3 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875
 xtrim0 b1 x0 sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 $ 3 fF, one trim step
 xtrim1 b1 x1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6 fF
 xtrim2 b1 x2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF
