@@ -131,3 +131,21 @@ Trim units diluted by their switches
 
 Trim ratio read from the sampled voltage
    The ratio taken as the sampled over the shared voltage read +9% at tt, because the switch charge on a1 acts as a gain error. The ``trim`` bench fits three successive shares to a retention factor and an offset, and takes the ratio from the retention. At the default tolerance a 1 ns step limit moved single codes by up to 0.7%, so the bench runs at ``reltol`` 1e-4 with a 3 ns limit, within 0.04% of a 0.1 ns reference.
+
+Layout
+------
+
+Dummies kept by LVS
+   The first OTA layout tied the dummy gates to a supply while both diffusion ends sat on a signal net, so LVS counted them as devices (16 PMOS against 8). Sign-off drops a dummy only when its gate, source and drain share one net. Each dummy's gate is now on the net of its diffusion, which adds a small gate capacitance to ``folda``, ``foldb``, ``mirror``, ``out`` and ``tail``.
+
+Routing length cost phase margin
+   The first OTA layout placed all 56 folding-source fingers in one 70 um row, and every row's metal 2 ran across to metal 3 columns beside it. That gave 637 fF of wiring, 89 fF on each folding node and 67.2 degrees at tt. Two rows of folding sources turned about their centre, with each track starting at its first contact, brought it to 448 fF, 70 fF on each folding node, 68.4 degrees and 3056 um2 (from 4195 um2).
+
+Off-grid capacitor units
+   Centring an 11.005 um MIM unit on the 5 nm grid put its edges 2.5 nm off the grid, so via2 and via4 snapped to illegal sizes, and a 5 nm gap between the lower row's top plates and their metal 4 stubs left ``a1`` open in LVS. Every unit is now placed by its lower-left corner on the grid, and every via centre is snapped.
+
+Via enclosure and wide metal 4
+   The metal 4 lines from the plate columns ended at the via centre, so half of each via3 stuck out of metal 4. They now run past the via by the enclosure. The 3.31 um top plate of the largest trim unit counts as wide metal 4, which needs 0.4 um of spacing, so the bottom-plate via3 landing was moved out by 0.1 um.
+
+MIM edge capacitance of the units
+   Magic extracts about 10.8 fF between the plates of a lone 11 um unit on top of the model's own perimeter term, so the four units of C1a and of C1b each gain about 43 fF (about 4%), twice what one large plate gets. The C1b/C1a ratio moves by about 0.05%, but the branch's absolute gain and the smallest trim unit (about 1 fF on 3 fF) move with it.
