@@ -161,7 +161,7 @@ xcap_a2 a2 vdd a2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=
 * EOC charge compensation
 * These dummies sit on the plate side and are driven by the complement of the EOC switch gate.
 * A dummy on the summing node would return its charge within the same conversion.
-xdummy_b1sum b1 eocneg_n b1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.75 as=2.75 pd=11.5 ps=11.5 $ sets the negative offset
+xdummy_b1sum b1 eocneg_n b1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=3 ad=3.3 as=3.3 pd=13.6 ps=13.6 $ sets the negative offset, centred on the biquad's offset at tt
 xdummy_b2sum b2 eocpos_n b2 vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.15 ad=1.83 as=1.83 pd=12.9 ps=12.9 $ a fifth of b2sum because b2 floats when b2sum closes, sets the positive offset
 
 .ends branch

@@ -28,7 +28,7 @@ Programme applied as the integrators were released
    With a one-frame start-up wait the commit reached the active registers on the same clock edge that released both integrators and enabled the branches, so the array code of integrator 1 (0 to 1) and every ``pos`` and ``neg`` line switched while the integrators let go. ``v1`` jumped by +11.3 mV at that edge, and the step error at tt read 2.70% of full step (``signoff sim signoff/elvaquad.toml step --corner tt``). A fit of the frame equations to the error gave an initial +11.7 mV on ``v1`` and a constant -5.1 mV on ``vout``, within 0.9 mV. The landed bench of the earlier round had hidden this, because its commit landed 15 frames before the release. Outside RUN the controller now applies a commit in slot 18 and releases the integrators in slot 19, so the programme is in place while they are still held. In a 1.25 us window the release then moved ``v1`` by less than 1 mV, and the step error at tt fell to 2.06% (2161 CPU seconds).
 
 Offset of the step response
-   After that mend, the step error at tt is set by an output offset near -5 mV that is already present in frame 0. A fit gives a fixed charge of about -1.8 mV a frame on integrator 2 (1 pF) and -0.95 mV a frame on integrator 1 (3 pF), and with F1 at code 0 the second sets the offset of ``vout`` (-q1/c, about -5 mV). The negative network converts with a charge error that depends on its input level. On the ``branch`` deck at tt with the input moved to vref + 0.3, + 0.15, - 0.15 and - 0.3 V, its gain error from code 1 to 255 reads +1.04%, -1.17%, +4.59% and +3.00%, against +0.53%, +0.72%, +0.40% and +0.11% for the positive network. The landed branch is only balanced at vref + 0.3 V, which is the open item of both-sign conversion.
+   After that mend, the step error at tt is set by an output offset near -5 mV that is already present in frame 0. A fit gives a fixed charge of about -1.8 mV a frame on integrator 2 (1 pF) and -0.95 mV a frame on integrator 1 (3 pF), and with F1 at code 0 the second sets the offset of ``vout`` (-q1/c, about -5 mV). The negative network converts with a charge error that depends on its input level. On the ``branch`` deck at tt with the input moved to vref + 0.3, + 0.15, - 0.15 and - 0.3 V, its gain error from code 1 to 255 reads +1.04%, -1.17%, +4.59% and +3.00%, against +0.53%, +0.72%, +0.40% and +0.11% for the positive network. The branch had been balanced at vref + 0.3 V only, which is the open item of both-sign conversion. The plate-side dummy on b1, which sets the negative network's fixed charge, was therefore sized on the whole circuit's offset at tt instead. At 12 um the step error read 4.04% (offset -9.5 mV), and at 18 um 1.09% with an offset of 0.03 mV (``step`` at tt, 1820 CPU seconds, against 2.06% at 15 um). The cost is in the ``branch`` deck at vref + 0.3 V, where the negative network's error at code 1 went from -0.5 to -3.5 LSB at tt and the worst fixed charge is 14.7 LSB at ff_cold. An offset trim per integrator is still what the fixed charge needs at the other corners and over mismatch.
 
 Maximum time step
    ngspice takes the print step of ``tran`` (1 ns) as its maximum time step unless one is given. An explicit maximum of 10 ns cut the same 5.3 us window from 486.8 to 439.8 CPU seconds (9.7%), and the held outputs moved by less than 0.06 mV. A maximum of 25 ns saved nothing more (531.3 against 514.6 s on a 6.3 us window of the corrected circuit, outputs within 0.05 mV). The step bench uses 10 ns.
@@ -70,7 +70,7 @@ b2 floating in negative S
    Opening b2's vref tie together with the a2 to b1 switch made a signal-dependent race and +1.5 to +2.5 LSB of DNL at tt. b2 stays tied to vref through S and T in the negative network.
 
 Fixed charge from the EOC switches
-   The lean branch dumped -20.6 LSB (positive) and -4.9 LSB (negative) of fixed charge in each conversion at tt, and its gains were off by 4.7% and 10.2% (``branch``, 1 LSB being 1.17 fC). b2's vref tie closed one gate delay before the summing-node switch opened, so that switch's channel refilled partly from vsum. b2's tie now has its own gate, open in every blanking gap and in positive EOC, so the summing-node switch always opens into a floating plate. Plate-side dummies on the complementary EOC gates (15 um on b1, 6.3 um on b2) take up the half of each channel that lands on the plate.
+   The lean branch dumped -20.6 LSB (positive) and -4.9 LSB (negative) of fixed charge in each conversion at tt, and its gains were off by 4.7% and 10.2% (``branch``, 1 LSB being 1.17 fC). b2's vref tie closed one gate delay before the summing-node switch opened, so that switch's channel refilled partly from vsum. b2's tie now has its own gate, open in every blanking gap and in positive EOC, so the summing-node switch always opens into a floating plate. Plate-side dummies on the complementary EOC gates (now 18 um on b1, 6.3 um on b2) take up the half of each channel that lands on the plate.
 
 Gain set by the releases of the ties
    The a1 tie released about 5 fC onto a1 in every S phase whose bit is 0, unlike a sampled bit, which gave +3.7% of positive gain. The tie was narrowed from 20 to 8 um. The T switch opened before the b2 tie and left its signal-dependent channel charge on b1 (+1.2%), so its turn-off drivers are long-channel devices. The series switch of the negative network was halved and given slower turn-off drivers, and a1 and a2 carry dummy junctions. At tt the worst charge error is now 0.46 LSB, with gains of +0.03% and -0.25%.

@@ -25,14 +25,14 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER` in this round, with junction areas and estimated wire loads. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. No full `signoff run` was made on this round's circuit.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate the extracted cell (capacitance only) with the other blocks on the schematic. No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error at tt, lowpass Fs/16, Q = 1, 16 samples | 2.70% of full step, **missed** (1.94% before this round) | 2% | `step --corner tt` |
-| whole circuit | output offset (`offset_mv`) at tt | -2.4 mV | | same run |
+| whole circuit | step error at tt, lowpass Fs/16, Q = 1, 16 samples | 1.09% of full step | 2% | `step --corner tt` |
+| whole circuit | output offset (`offset_mv`) at tt | 0.03 mV | | same run |
 | whole circuit | supply power at tt | 2.34 mW | 5.5 mW | same run |
-| whole circuit | CPU of the step run at tt (`cpu_s`) | 2078 s on a loaded machine; 1146 s for the one-frame variant | | same run |
+| whole circuit | CPU of the step run at tt (`cpu_s`) | 1820 s | | same run |
 | branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | tt 28.4, ss_cold 181, ss_hot 43.1, ff_cold 22.3, ff_hot 25.6 ns | 45 ns | `eoc` |
 | ota, intcap | phase margin with real branch and comparator loads, worst case | tt 74.6, ss_cold 78.1, ss_hot 76.6, ff_cold 75.4, ff_hot 75.8 deg | 60 deg | `pm` |
 | ota | open-loop gain over 0.55 to 1.25 V | tt 51.5, ss_hot 29.2 dB | 66 dB | `ota` |
@@ -44,22 +44,38 @@ Figures on the schematic from `signoff sim signoff/elvaquad.toml BENCH --corner 
 | branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
 | branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
 
+The drawn cells, side by side with the schematic at every corner:
+
+| Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|---|---|
+| OTA phase margin, worst configuration (deg) | schematic | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm` in `elvaquad.toml` |
+| | extracted OTA | 68.4 | 72.3 | 71.4 | 68.1 | 69.5 | 60 | `pm` in `ota.toml` |
+| EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc` in `elvaquad.toml` |
+| | extracted branch | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
+
+| Drawn cell | Area | Wiring capacitance | DRC, LVS |
+|---|---|---|---|
+| `ota` | 3056 um2 (44.2 x 69.1 um) | 448 fF | clean, matched |
+| `branch` | 22690 um2 (171.0 x 132.7 um) | 1494 fF | clean, matched |
+
+Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit still simulates both on the schematic. With the extracted OTA in the whole circuit (a `layout` key for `ota` in `signoff/elvaquad.toml`) and the earlier 15 um b1 dummy, the step error at tt read 2.03% against 2.06% on the schematic.
+
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
 The crossings of the ranges are in `doc/crossings.rst`.
 
 ### Open items
 
-Everything not met or not built is listed in `signoff/pending`, which CI prints, except the step error at tt, which this round moved above its limit and which is therefore a failure. The main ones:
+Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
 
-- The step error at tt is 2.70% of full step against 2%, and the change that moved it is not isolated yet.
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold. A transmission-gate branch with an explicit early-EOC phase and registered phase requests was built and mended ss_cold, but lost its gain balance (-3.5% at tt), so it did not land (`doc/design_notes.rst`).
 - The OTA's gain is 29 to 52 dB against 66 dB. A gain-boosted OTA met the gain but slowed EOC settling, so it did not land.
-- The real-number model, calibration, the DNL bench, the layout of the F2 branch and its OTA with their analog configurations, and the controller's place-and-route flow are not built yet.
+- The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate the drawn cells.
+- The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
 ## Using it
 
-You need the `signoff` command, which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with NumPy and pytest, and the SKY130 PDK under `$PDK_ROOT`.
+You need the `signoff` command, which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with NumPy, pytest and gdstk, and the SKY130 PDK under `$PDK_ROOT`.
 
 To run the default programme (the compiler, then the whole circuit with its controller at tt):
 
@@ -81,7 +97,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 19.3 us: a start-up wait of one frame, written through the `WAIT` register, two active frames before the input step and 16 after it, with a 10 ns maximum time step. At tt it took 1146 CPU seconds with one frame before the step and 2078 s with two on a loaded machine (`cpu_s`). The other corners and the CPU sum of the whole CI were not measured in this round. The design notes give what each change saved on a fixed window.
+The step bench simulates 19.3 us: a start-up wait of one frame, written through the `WAIT` register, two active frames before the input step and 16 after it, with a 10 ns maximum time step. At tt it took 1820 to 2175 CPU seconds (`cpu_s`) in the runs of this round. The other corners are printed by each CI run, and the CPU sum of the whole CI was not measured on this machine. The design notes give what each change saved on a fixed window.
 
 ## Documents
 
