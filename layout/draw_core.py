@@ -531,7 +531,7 @@ def branch(library):
     # EOC switches and their charge dummies
     switches_sum = Row("n", [
         switch("vsum", "b1", "eocneg", 32, 0.15, 7),
-        switch("b1", "b1", "eocneg_n", 15, 0.15, 3),
+        switch("b1", "b1", "eocneg_n", 18, 0.15, 3),
         switch("vsum", "b2", "eocpos", 32, 0.15, 7),
         switch("b2", "b2", "eocpos_n", 6.3, 0.15, 1),
     ], lvt=True)
