@@ -29,10 +29,9 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error at tt, lowpass Fs/16, Q = 1, 16 samples | 1.09% of full step | 2% | `step --corner tt` |
-| whole circuit | output offset (`offset_mv`) at tt | 0.03 mV | | same run |
+| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.94%, ss_cold 22.0%, ss_hot 2.07%, ff_cold 2.19%, ff_hot 1.69% of full step | 2% | `step` in the clean-clone CI run of this round |
 | whole circuit | supply power at tt | 2.34 mW | 5.5 mW | same run |
-| whole circuit | CPU of the step run at tt (`cpu_s`) | 1820 s | | same run |
+| whole circuit | CPU of the step run (`cpu_s`) | tt 2041, ss_cold 2200, ss_hot 1872, ff_cold 2224, ff_hot 2091 s | | same run |
 | branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | tt 28.4, ss_cold 181, ss_hot 43.1, ff_cold 22.3, ff_hot 25.6 ns | 45 ns | `eoc` |
 | ota, intcap | phase margin with real branch and comparator loads, worst case | tt 74.6, ss_cold 78.1, ss_hot 76.6, ff_cold 75.4, ff_hot 75.8 deg | 60 deg | `pm` |
 | ota | open-loop gain over 0.55 to 1.25 V | tt 51.5, ss_hot 29.2 dB | 66 dB | `ota` |
@@ -97,7 +96,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 19.3 us: a start-up wait of one frame, written through the `WAIT` register, two active frames before the input step and 16 after it, with a 10 ns maximum time step. At tt it took 1820 to 2175 CPU seconds (`cpu_s`) in the runs of this round. The other corners are printed by each CI run, and the CPU sum of the whole CI was not measured on this machine. The design notes give what each change saved on a fixed window.
+The step bench simulates 19.3 us: a start-up wait of one frame, written through the `WAIT` register, two active frames before the input step and 16 after it, with a 10 ns maximum time step. In the clean-clone CI run of this round it took 1872 to 2224 CPU seconds a corner, 174 CPU minutes over the five corners. That whole CI run took 46.7 minutes on 8 cores and 258 CPU minutes, above the aim of 200, so the step bench must get cheaper before the extracted core is added to it. The design notes give what each change saved on a fixed window.
 
 ## Documents
 
