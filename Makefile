@@ -12,9 +12,9 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all layout layout-picture cosim logic-bench reset-test synth test-python step signoff pending test crossings clean
+.PHONY: all layout extracted layout-picture cosim logic-bench reset-test synth test-python step signoff pending test crossings clean
 
-all: layout cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
+all: layout extracted cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
 cosim: $(BUILD)/step_logic.vvp
 
@@ -26,8 +26,21 @@ LAYOUTS := $(BUILD)/gds/ota.gds $(BUILD)/gds/branch.gds
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS): layout/draw_core.py | $(BUILD)
+$(LAYOUTS) &: layout/draw_core.py | $(BUILD)
 	$(PYTHON) layout/draw_core.py $(BUILD)/gds
+
+# Extracted core for the whole circuit
+# Magic writes every finger as its own device and every small coupling as its own capacitor, which
+# tripled the CPU of the step bench. The reduced netlist merges the fingers and takes couplings
+# under 0.2 fF to ground.
+EXTRACTED := $(BUILD)/extracted/reduced/ota.spice
+
+extracted: $(EXTRACTED)
+
+$(BUILD)/extracted/reduced/%.spice: $(BUILD)/gds/%.gds cells/%.spice layout/reduce_extracted.py
+	mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/reduce_extracted.py $(BUILD)/extracted/$*.spice $@
 
 # Pictures of the drawn cells for the documents, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -66,7 +79,7 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 # Default programme on the whole circuit at tt
-step: cosim
+step: cosim extracted
 	signoff sim signoff/elvaquad.toml step --corner tt
 
 # Sign-off of every configuration

@@ -1,5 +1,13 @@
 EOC transfer of the F2 branch into the second integrator
 
+* Blocks, which a configuration replaces by the cells that it lists
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/intcap.spice
+.include ../cells/branch.spice
+.include ../cells/phases.spice
+.include ../cells/comparator.spice
+
 * Supplies and reference through their source impedances
 vdd vdd 0 {vdd}
 vrefsrc vref_src 0 {vref}

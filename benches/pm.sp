@@ -1,5 +1,13 @@
 OTA loop phase margin in integrator feedback with the branch loads
 
+* Blocks, which a configuration replaces by the cells that it lists
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/intcap.spice
+.include ../cells/branch.spice
+.include ../cells/icap.spice
+.include ../cells/comparator.spice
+
 * Integrator 1 with its loads
 .subckt integ1 vdd vss vref k0 k1 k2 rst rstb ps peoc en bit params: mv=0 mi=0
 xbias vdd vss ib vdd vdd bias

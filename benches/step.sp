@@ -3,7 +3,7 @@ Elvaquad step response, whole circuit with its controller
 .include controller_cosim.spice
 
 * supplies, reference through its own source impedance
-.param tstep = 3.16u
+.param tstep = 2.16u
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vrefsrc vref_src 0 {vref}
@@ -51,17 +51,17 @@ ccmp cmp_out 0 5f
 .control
 set num_threads=1
 save vout v1 vin vdd soc sample_valid rst2 vdd#branch
-tran 1n 19.3u 0 10n
+tran 1n 18.3u 0 10n
 
 * check that the controller ran
-meas tran vsupply avg v(vdd) from=9.15u to=19.15u
+meas tran vsupply avg v(vdd) from=8.15u to=18.15u
 let half = vsupply / 2
 meas tran soc_first when v(soc)=$&half rise=1
 let first_soc_us = soc_first * 1e6
 echo "first_soc_us = $&first_soc_us"
 
 * supply power over the last ten frames
-meas tran idd avg vdd#branch from=9.15u to=19.15u
+meas tran idd avg vdd#branch from=8.15u to=18.15u
 let power_mw = -idd * vsupply * 1e3
 echo "power_mw = $&power_mw"
 

@@ -33,6 +33,18 @@ Offset of the step response
 Maximum time step
    ngspice takes the print step of ``tran`` (1 ns) as its maximum time step unless one is given. An explicit maximum of 10 ns cut the same 5.3 us window from 486.8 to 439.8 CPU seconds (9.7%), and the held outputs moved by less than 0.06 mV. A maximum of 25 ns saved nothing more (531.3 against 514.6 s on a 6.3 us window of the corrected circuit, outputs within 0.05 mV). The step bench uses 10 ns.
 
+Sparse solver
+   ngspice used its default Sparse 1.3 solver. On a 2.5 us window of the step bench at tt (reset, programme and two active frames) it took 241 CPU seconds, of which 168 s went to loading the matrix, 40.6 s to factoring and 16.6 s to solving. With KLU (``options = "klu"`` in each configuration) the same window took 160 s, and ``v1`` and ``vout`` stayed within 0.04 mV of the Sparse run at every point.
+
+Two active frames before the step
+   Once the programme was applied in slot 18 of the start-up frame, the integrators were released a frame earlier than before, so the step bench ran two active frames ahead of the input step where one was meant. The step now comes at 2.16 us and the bench simulates 18.3 us.
+
+Extracted core tripled the step bench
+   Magic writes every finger as its own device and every coupling as its own capacitor. The extracted branch held 200 devices against 103 in the schematic, the OTA 157 against 18, and each branch 1308 coupling capacitors, 641 of them under 0.1 fF. The 2.5 us window took 482 CPU seconds with the extracted core against 160 s on the schematic. Merging the fingers of each device (``layout/reduce_extracted.py``) brought it to 316 s with the held outputs within 0.01 mV. Taking the 901 couplings under 0.2 fF of each branch to ground at both ends brought it to 216 s, and moved the held ``vout`` by 0.06 mV and ``v1`` by 0.09 mV. A threshold of 0.5 fF moved ``vout`` by 3.8 mV, so 0.2 fF is used. The block configurations ``branch`` and ``ota`` simulate Magic's own extraction, unreduced.
+
+Time points at the falling clock edge
+   Of the accepted time points of that window, 62% fall within 5 ns after a rising clock edge and 29% within 5 ns after a falling edge, where only the clock buffers and the phase generator's delay line switch. The delay line toggles on both edges.
+
 Co-simulation ports shifted by a copy-edit
    When the enable decode moved into the controller, the port list of ``controller_cosim`` was edited twice by one substitution, so it named the ``pos`` lines twice and dropped ``cal``. The ``neg`` lines of every branch were left to the undefined level of the output bridges, 0.84 V, and after two active frames ``vout`` stood 0.16 V above vref where the ideal is 0.03 V below. A diagnostic window of the step bench showed it, and the port list was corrected.
 
@@ -149,3 +161,6 @@ Via enclosure and wide metal 4
 
 MIM edge capacitance of the units
    Magic extracts about 10.8 fF between the plates of a lone 11 um unit on top of the model's own perimeter term, so the four units of C1a and of C1b each gain about 43 fF (about 4%), twice what one large plate gets. The C1b/C1a ratio moves by about 0.05%, but the branch's absolute gain and the smallest trim unit (about 1 fF on 3 fF) move with it.
+
+Drawn branch too slow to open its T switch
+   With the extracted branch in the whole circuit, the step error at tt read 53.9% with a 76 mV output offset (``step`` at tt, KLU, 18.3 us bench), and the ``branch`` deck read -120.7 LSB at code 127 and +30.4 LSB at code 128 against 0.25 and 0.06 LSB on the schematic. The T switch's NMOS half is turned off by a 0.42/1 um driver, long on purpose so that it opens after the b2 tie. The drawn ``tpos`` and ``tpos_n`` carry 40 and 60 fF of wiring, which the schematic lacks, so the T switch was still closed when the next S pulse began and C1b followed a1 by 45 mV. With that driver, its PMOS partner and the negative network's two series-switch drivers three times as wide (a scratch copy of schematic and extraction), the drawn branch read +4.8% and +4.5% of gain and 18 LSB at worst at tt, most of it the units' edge capacitance. Those drivers must be sized with their drawn wiring, and the units for their edge capacitance, before the drawn branch enters the whole circuit. Until then only the drawn OTA is simulated extracted there.

@@ -176,5 +176,5 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R10
      - The step bench cost 47 to 78 CPU minutes a corner, half of it in the start-up wait.
      - serious for delivery
-     - The ``WAIT`` register, a 10 ns maximum time step, and the enable decode moved into the controller (design notes).
+     - The ``WAIT`` register, a 10 ns maximum time step, the enable decode moved into the controller, the KLU solver, one active frame before the step, and a reduced extracted netlist with merged fingers (design notes). At tt the bench takes 1179 CPU seconds on the schematic and 1295 s with the extracted OTA.
      - ``step`` prints ``cpu_s`` at every corner; the README's CPU table.

@@ -72,12 +72,13 @@ of frames in ``WAIT``, 16 frames (16 us at 1 MS/s) after reset, to let the bias
 settle. The slowest start-up of the bias and both OTAs is well under one frame
 (``startup`` bench), so a testbench can write a shorter wait before its first
 commit. The trims stay at code 8 throughout.
-Once the wait has ended, the filter starts running at the first slot 0 at
-which ``SKIP_CAL`` is set and a commit has been applied. In slot 18 of the
-frame before, the programme is applied, the branches with non-zero codes are
-enabled and ``HOLD_I`` takes its programmed value, with both integrators still
-held. The integrators are released in slot 19, so that no array or enable
-switches while they are released, and ``cal_done`` goes high at slot 0.
+Outside the running state a commit is applied at the next slot 18 after it is
+written. Once the wait has ended, the filter starts running at the first slot 0
+at which ``SKIP_CAL`` is set and a commit has been applied. In slot 18 of the
+frame before, the branches with non-zero codes are enabled and ``HOLD_I`` takes
+its programmed value, with both integrators still held. The integrators are
+released in slot 19, so that no array or enable switches while they are
+released, and ``cal_done`` goes high at slot 0.
 
 Phase requests
 --------------

@@ -25,13 +25,14 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate the extracted cell (capacitance only) with the other blocks on the schematic. No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.94%, ss_cold 22.0%, ss_hot 2.07%, ff_cold 2.19%, ff_hot 1.69% of full step | 2% | `step` in the clean-clone CI run of this round |
-| whole circuit | supply power at tt | 2.34 mW | 5.5 mW | same run |
-| whole circuit | CPU of the step run (`cpu_s`) | tt 2041, ss_cold 2200, ss_hot 1872, ff_cold 2224, ff_hot 2091 s | | same run |
+| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.571% (output offset -0.47 mV) | 2% | `step` at tt, 18.3 us bench, extracted OTA |
+| whole circuit | step error, same | tt 0.94%, ss_cold 22.0%, ss_hot 2.07%, ff_cold 2.19%, ff_hot 1.69% of full step | 2% | `step`, last CI run |
+| whole circuit | supply power at tt | 2.34 mW | 5.5 mW | `step` at tt, extracted OTA |
+| whole circuit | CPU of the step run (`cpu_s`) | tt 1295 s with the extracted OTA, 1179 s on the schematic | | `step` at tt, 18.3 us bench, KLU |
 | branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | tt 28.4, ss_cold 181, ss_hot 43.1, ff_cold 22.3, ff_hot 25.6 ns | 45 ns | `eoc` |
 | ota, intcap | phase margin with real branch and comparator loads, worst case | tt 74.6, ss_cold 78.1, ss_hot 76.6, ff_cold 75.4, ff_hot 75.8 deg | 60 deg | `pm` |
 | ota | open-loop gain over 0.55 to 1.25 V | tt 51.5, ss_hot 29.2 dB | 66 dB | `ota` |
@@ -47,9 +48,12 @@ The drawn cells, side by side with the schematic at every corner:
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|---|---|
-| OTA phase margin, worst configuration (deg) | schematic | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm` in `elvaquad.toml` |
+| Step error at tt (% of full step) | schematic | 0.577 | | | | | 2 | `step`, 18.3 us bench, KLU |
+| | extracted OTA, reduced | 0.571 | | | | | 2 | `step` in `elvaquad.toml`, same bench |
+| | extracted OTA and branch, reduced | 53.9 | | | | | 2 | same, scratch configuration |
+| OTA phase margin, worst configuration (deg) | schematic | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
 | | extracted OTA | 68.4 | 72.3 | 71.4 | 68.1 | 69.5 | 60 | `pm` in `ota.toml` |
-| EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc` in `elvaquad.toml` |
+| EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
 | | extracted branch | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
 
 | Drawn cell | Area | Wiring capacitance | DRC, LVS |
@@ -57,7 +61,7 @@ The drawn cells, side by side with the schematic at every corner:
 | `ota` | 3056 um2 (44.2 x 69.1 um) | 448 fF | clean, matched |
 | `branch` | 22690 um2 (171.0 x 132.7 um) | 1494 fF | clean, matched |
 
-Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit still simulates both on the schematic. With the extracted OTA in the whole circuit (a `layout` key for `ota` in `signoff/elvaquad.toml`) and the earlier 15 um b1 dummy, the step error at tt read 2.03% against 2.06% on the schematic.
+Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit simulates the drawn OTA and the schematic branch. `make extracted` extracts the OTA with `signoff extract` and reduces the netlist with `layout/reduce_extracted.py`, which merges the fingers of each device and takes couplings under 0.2 fF to ground at both ends, so that the whole circuit costs about as much as on the schematic (design notes). The drawn branch is not used there yet, because with its drawn wiring its T switch opens too late and the step error at tt reads 53.9%.
 
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
@@ -67,9 +71,9 @@ The crossings of the ranges are in `doc/crossings.rst`.
 
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
 
-- The branch's ties are lone lvt NMOS devices, which fail at ss_cold. A transmission-gate branch with an explicit early-EOC phase and registered phase requests was built and mended ss_cold, but lost its gain balance (-3.5% at tt), so it did not land (`doc/design_notes.rst`).
-- The OTA's gain is 29 to 52 dB against 66 dB. A gain-boosted OTA met the gain but slowed EOC settling, so it did not land.
-- The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate the drawn cells.
+- The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
+- The OTA's gain is 29 to 58 dB against 66 dB.
+- The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
 ## Using it
@@ -80,7 +84,7 @@ To run the default programme (the compiler, then the whole circuit with its cont
 
     make step
 
-It takes about 20 to 35 CPU minutes, and its figures and frame-by-frame record (`step_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
+It takes about 20 to 25 CPU minutes, and its figures and frame-by-frame record (`step_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
 
 To run every test, as continuous integration does:
 
@@ -96,7 +100,15 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 19.3 us: a start-up wait of one frame, written through the `WAIT` register, two active frames before the input step and 16 after it, with a 10 ns maximum time step. In the clean-clone CI run of this round it took 1872 to 2224 CPU seconds a corner, 174 CPU minutes over the five corners. That whole CI run took 46.7 minutes on 8 cores and 258 CPU minutes, above the aim of 200, so the step bench must get cheaper before the extracted core is added to it. The design notes give what each change saved on a fixed window.
+The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1179 CPU seconds on the schematic and 1295 s with the extracted OTA (`signoff sim`, one core each, with other runs on the machine). In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, it took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
+
+| Change | 2.5 us window at tt |
+|---|---|
+| Sparse solver, schematic | 241 s |
+| KLU solver, schematic | 160 s |
+| KLU, Magic's extraction of OTA and branch | 482 s |
+| KLU, fingers merged | 316 s |
+| KLU, fingers merged, couplings under 0.2 fF to ground | 216 s |
 
 ## Documents
 
