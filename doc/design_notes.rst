@@ -93,6 +93,9 @@ Lone NMOS ties at the slow corner
 Transmission-gate branch did not hold its gain
    A branch with lvt transmission gates on every tie and EOC switch, an explicit early-EOC phase (plate ties released before the summing-node switches), a bit latch, and no MOS plate-balancing devices brought the worst conversion error at ss_cold from 73 to 5.3 LSB and the sign-change error there to 0.003 LSB (``branch`` at every corner). Its gains moved to -3.8% (positive) and +3.8% (negative) at tt, and the whole-circuit step error at tt to 16.5% with a 19 mV offset, because the removed devices had balanced the plate parasitics. A 30 fF MIM load on a2 brought the negative gain to +0.33% and the sign dependence to 0.88% at tt, but the positive network stayed at -3.5%, with 8.4 LSB at code 1 from an asymmetry between the a1 tie's release after a bit-0 sample (+2.4 mV on C1a) and the S switch's after a bit-1 sample (-2.45 mV). Opening the a2 tie after the T switch, and slowing the a1 tie, each made it worse (12 LSB at code 1). That cell therefore did not land, and the branch still has lone NMOS ties. The registered ``phases`` cell, whose earlier bit timing needs the branch's bit latch, stayed with it.
 
+Second transmission-gate branch lost the whole circuit's offset
+   A second branch made every tie (a1, a2, b1 and b2 to vref, b1 and b2 to the summing node) and every trim switch a transmission gate, kept the plate-balancing devices and re-trimmed them (a1 tie NMOS 14 um, a1 dummy 60 um, a2 dummy 132 um, b1 and b2 plate dummies 22.4 and 11.5 um). Each tie's PMOS half opens first, through a two-inverter driver, so that the charge left on a plate is the NMOS channel's, as before. On the ``branch`` deck the worst error at ss_cold fell from 73.5 to 8.3 LSB and the sign-change error to 0.0019 LSB, ``sampling`` at ss_cold read 0.067% and ``trim`` at ss_cold accepted its shares, while at tt the worst error stayed at 3.7 LSB (negative code 1) with gains of -0.01% and +0.88%. In the whole circuit at tt, with the extracted OTA, the step error read 17.7% with an output offset of +30.3 mV (``step``, 2198 CPU seconds against 1295 s), because the negative network's fixed charge depends on the input level and the deck balances it at vref + 0.3 V only. The branch grew from 103 to 137 devices, and its drawing (DRC clean, LVS matched) from 22690 to 32630 um2, with extracted EOC settling of 35.4, 61.7, 45.5, 27.7 and 33.3 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. That cell did not land. Its offset must be balanced on the whole circuit over the input levels that the biquad sees, which an offset trim per integrator would take over.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 

@@ -131,7 +131,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R1
      - Every tie near 0.9 V is a lone lvt NMOS. At ss_cold and 1.62 V the bit-0 sample loop has a time constant near 29 ns and the EOC loop about 8 kOhm, which gives most of the 73 LSB branch error and the 19.9% step error there.
      - serious
-     - *open*: lvt transmission gates on every tie and EOC switch were built and brought the branch's worst error at ss_cold from 73 to 5.3 LSB, but without the removed balancing devices the positive network's gain moved to -3.5% at tt and the whole-circuit step error at tt to 16.5%, so that cell did not land (design notes).
+     - *open*: lvt transmission gates on every tie and EOC switch were built twice. The first cell removed the balancing devices, and the whole-circuit step error at tt reached 16.5%. The second kept and re-trimmed them and brought the branch's worst error at ss_cold to 8.3 LSB, but the whole-circuit step error at tt reached 17.7% with a +30.3 mV offset. Neither landed (design notes).
      - ``branch`` and ``eoc`` at ss_cold; rows ``branch_sign_change``, ``eoc_settle``, ``trim_covers``, ``ratio_untrimmed`` and ``two_samplers`` stand pending there.
    * - R2
      - The OTA's cascode bias falls to 0.165 V at ss_hot, so its gain drops to 26 dB at 1.25 V, and integrator 2 leaks.
