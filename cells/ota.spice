@@ -1,4 +1,4 @@
-* Folded-cascode OTA
+* Two-stage integrator OTA
 
 .subckt ota vdd vss inp inn out ib
 
@@ -15,8 +15,8 @@ xpb3 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * Input pair and tail
 xtail tail vbn1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 30 units, about 300 uA
-xinp folda inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ weak inversion for gm above 2 mS, low Vt for tail headroom
-xinn foldb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ as xinp
+xinn folda inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ weak inversion for gm above 2 mS, low Vt for tail headroom
+xinp foldb inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ on the first-stage output side, since the output stage inverts
 
 * Folding current sources
 xtopa folda ib vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7  $ 35 units, leaves about 150 uA for the cascode
@@ -24,12 +24,20 @@ xtopb foldb ib vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=20.3 as=21.7
 
 * PMOS cascodes
 xpca mirror vbp2 folda vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ short, keeps the folding pole high for 60 degrees at unity feedback
-xpcb out vbp2 foldb vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ as xpca
+xpcb first vbp2 foldb vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ as xpca
 
 * NMOS cascode mirror
 xnca mirror vbn2 srca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ gm near 1.5 mS for a low source pole
-xncb out vbn2 srcb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ as xnca
+xncb first vbn2 srcb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ as xnca
 xnma srca mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ short, keeps the mirror pole high
 xnmb srcb mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ as xnma
+
+* Output stage
+xdrv out first vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ short, keeps its gate small so the second pole stays above the loop crossover
+xload out ib vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82  $ 56 units, about 560 uA, a single device so the output reaches 1.25 V at 1.62 V
+
+* Miller compensation
+xcc first zc sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ about 1.3 pF, sets the loop bandwidth of the EOC transfer
+xrz zc out vss sky130_fd_pr__res_high_po_1p41 l=0.8  $ about 460 Ohm, a little above 1/gm of xdrv, moves the zero into the left half-plane
 
 .ends
