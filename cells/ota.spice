@@ -7,14 +7,14 @@ xpref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 
 * Tail and cascode gate bias
 xpb1 vbn1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 10 uA
-xnb1 vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.915 as=3.915 pd=27.58 ps=27.58  $ 1/30 of the tail
+xnb1 vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.915 as=3.915 pd=27.58 ps=27.58  $ 1/36 of the tail, whose 0.27 V of Vds gives it less current than its ratio
 xpb2 vbn2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 10 uA
 xnb2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ weak diode leaves the mirror about 0.28 V of Vds
 xnb3 vbp2 vbn1 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.915 as=3.915 pd=27.58 ps=27.58  $ matches xnb1, 10 uA
 xpb3 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode leaves the top sources about 0.33 V
 
 * Input pair and tail
-xtail tail vbn1 vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42  $ 30 units, about 300 uA
+xtail tail vbn1 vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42  $ about 300 uA, long and wide for a low gds, since its common-mode gain reaches the output through both stages
 xinn folda inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ weak inversion for gm above 2 mS, low Vt for tail headroom
 xinp foldb inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ on the first-stage output side, since the output stage inverts
 
