@@ -26,7 +26,7 @@ LAYOUTS := $(BUILD)/gds/ota.gds $(BUILD)/gds/branch.gds
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS): layout/draw_core.py | $(BUILD)
+$(LAYOUTS): layout/draw_core.py layout/miller_resistor.gds | $(BUILD)
 	$(PYTHON) layout/draw_core.py $(BUILD)/gds
 
 # Pictures of the drawn cells for the documents, with KLayout's Python module

@@ -45,7 +45,7 @@ TAP_HEIGHT = 0.41
 GRID = 0.005
 
 # Columns nearest the devices, for the nets whose capacitance costs phase margin
-NEAR_FIRST = ["folda", "foldb", "mirror", "out", "srca", "srcb", "tail"]
+NEAR_FIRST = ["folda", "foldb", "mirror", "first", "out", "srca", "srcb", "tail"]
 
 
 def snap(value):
@@ -334,7 +334,7 @@ def ota(library):
 
     # PMOS cascodes, three fingers an island in ABBA order
     cascode_a = lone("folda", "mirror", "vbp2", 5, 0.25, fingers=3)
-    cascode_b = lone("foldb", "out", "vbp2", 5, 0.25, fingers=3)
+    cascode_b = lone("foldb", "first", "vbp2", 5, 0.25, fingers=3)
     cascode_top = Row("p", [
         cascode_a, cascode_b, cascode_b, cascode_a,
         lone("vdd", "vbp2", "vbp2", 1, 1),
@@ -342,7 +342,7 @@ def ota(library):
 
     # NMOS cascodes, two fingers an island in ABBA order
     lower_a = lone("srca", "mirror", "vbn2", 5, 0.5, fingers=2)
-    lower_b = lone("srcb", "out", "vbn2", 5, 0.5, fingers=2)
+    lower_b = lone("srcb", "first", "vbn2", 5, 0.5, fingers=2)
     cascode_bottom = Row("n", [
         lower_a, lower_b, lower_b, lower_a,
         lone("vss", "vbn2", "vbn2", 0.6, 2),
@@ -357,31 +357,84 @@ def ota(library):
     # Input pair, common centroid
     pair = Row("n", [
         shared_source("tail", ["folda", "foldb", "foldb", "folda"] * 2,
-                      {"folda": "inp", "foldb": "inn"}, 5, 0.35, lvt=True),
+                      {"folda": "inn", "foldb": "inp"}, 5, 0.35, lvt=True),
     ])
 
-    # Tail and its bias diode
-    tail = Row("n", [
-        shared_source("vss", ["tail"] * 6, {"tail": "vbn1"}, 5, 0.5),
-        Island(2, 0.5, ["vbn1", "vbn1", "vss", "vbp2", "vbp2"], ["vbn1", "vbn1", "vbn1", "vbp2"]),
-    ])
+    # Tail in four rows, the last with its bias diode and the cascode bias sink
+    tail_rows = [Row("n", [shared_source("vss", ["tail"] * 12, {"tail": "vbn1"}, 5, 1)]) for _ in range(3)]
+    tail_rows.append(Row("n", [
+        shared_source("vss", ["tail"] * 12, {"tail": "vbn1"}, 5, 1),
+        Island(4.5, 1, ["vbn1", "vbn1", "vss", "vbn1", "vss", "vss"], ["vbn1", "vbn1", "vbn1", "vbn1", "vss"]),
+        Island(4.5, 1, ["vbp2", "vbp2", "vss", "vbp2", "vss", "vss"], ["vbp2", "vbn1", "vbn1", "vbn1", "vss"]),
+    ]))
+
+    # Output stage, the load in two rows
+    load_rows = [Row("p", [lone("vdd", "out", "ib", 4, 0.5, fingers=28)]) for _ in range(2)]
+    # Widen the driver's contacted regions, because its short gates bring the dummies' pads too close
+    driver_island = lone("vss", "out", "first", 5, 0.18, fingers=12)
+    driver_island.region = 0.4
+    driver = Row("n", [driver_island])
 
     # Stack the PMOS rows in one well over the NMOS rows, a tap beside every row
     bands = [
         TapRow("n", "vdd"), sources_upper, sources_lower, TapRow("n", "vdd"), cascode_top, TapRow("n", "vdd"),
+        load_rows[0], load_rows[1], TapRow("n", "vdd"),
         "well gap",
         TapRow("p", "vss"), cascode_bottom, mirror_bottom, TapRow("p", "vss"),
-        pair, tail, TapRow("p", "vss"),
+        pair, driver, TapRow("p", "vss"),
+        tail_rows[0], tail_rows[1], TapRow("p", "vss"), tail_rows[2], tail_rows[3], TapRow("p", "vss"),
     ]
     tracks = []
     width, well = stack(cell, bands, tracks)
     box(cell, NWELL, -0.4, well[1], width + 0.4, well[0])
 
+    # Place the Miller resistor and capacitor right of the columns
+    nets = {net for net, _, _ in tracks}
+    columns_right = width + 1.5 + (len(nets) - 1) * COLUMN_PITCH + COLUMN_WIDTH / 2
+    bottom = min(y for _, y, _ in tracks)
+    middle = snap(bottom / 2)
+    resistor_x = snap(columns_right + 3.0)
+    cap_x = on_grid(resistor_x + RESISTOR_HALF_WIDTH + 2.5 + MILLER_CAP / 2 + RIM, MILLER_CAP)
+    cap_y = on_grid(middle, MILLER_CAP)
+    first_y = snap(middle - 1.4)
+    zc_y = snap(middle + 1.4)
+    out_y = snap(cap_y - MILLER_CAP / 2 - RIM - 1.0)
+
     # Join the rows through met3 and label the ports there
-    print("ota: routing", len({net for net, _, _ in tracks}), "nets")
-    draw_columns(cell, tracks, width + 1.5, ["vdd", "vss", "inp", "inn", "out", "ib"])
+    print("ota: routing", len(nets), "nets")
+    columns = draw_columns(cell, tracks, width + 1.5, ["vdd", "vss", "inp", "inn", "out", "ib"],
+                           extra={"out": [out_y], "first": [first_y]})
+
+    # Resistor from Magic's generator (miller_resistor.tcl), its terminals stacked up to met4
+    print("ota: placing the Miller network")
+    resistor = gdstk.read_gds(str(Path(__file__).with_name("miller_resistor.gds"))).cells[0]
+    for polygon in resistor.polygons:
+        if polygon.layer != 235:
+            cell.add(polygon.copy().translate(resistor_x, middle))
+    for y in (first_y, zc_y):
+        square(cell, VIA1, resistor_x, y, 0.15)
+        box(cell, MET2, resistor_x - 0.2, y - 0.2, resistor_x + 0.2, y + 0.2)
+        square(cell, VIA2, resistor_x, y, 0.2)
+        box(cell, MET3, resistor_x - 0.3, y - 0.3, resistor_x + 0.3, y + 0.3)
+        square(cell, VIA3, resistor_x, y, 0.2)
+
+    # First-stage output from its column to the resistor in met4
+    box(cell, MET4, columns["first"] - 0.2, first_y - 0.2, resistor_x + 0.2, first_y + 0.2)
+    square(cell, VIA3, columns["first"], first_y, 0.2)
+
+    # Capacitor, top plate to the resistor in met4, bottom plate down to the output in met3 and met4
+    mim(cell, cap_x, cap_y, MILLER_CAP)
+    box(cell, MET4, resistor_x - 0.2, zc_y - 0.2, cap_x, zc_y + 0.2)
+    box(cell, MET3, cap_x - 0.3, out_y - 0.3, cap_x + 0.3, cap_y)
+    square(cell, VIA3, cap_x, out_y, 0.2)
+    box(cell, MET4, columns["out"] - 0.2, out_y - 0.2, cap_x + 0.2, out_y + 0.2)
+    square(cell, VIA3, columns["out"], out_y, 0.2)
     return cell
 
+
+# Miller network (um)
+MILLER_CAP = 25
+RESISTOR_HALF_WIDTH = 1.48
 
 # Branch capacitor array (um)
 UNIT_A = 11.005
