@@ -39,4 +39,5 @@ xload out ib vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=56 ad=32.48 as=33.64
 * Miller compensation
 xrz first zc vss sky130_fd_pr__res_high_po_1p41 l=0.8  $ about 460 Ohm, a little above 1/gm of xdrv, moves the zero into the left half-plane
 xcc zc out sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ about 1.3 pF, sets the loop bandwidth of the EOC transfer, bottom plate on the output so its parasitic joins the load
+
 .ends
