@@ -37,7 +37,7 @@ xdrv out first vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15
 xload out ib vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82  $ 56 units, about 560 uA, a single device so the output reaches 1.25 V at 1.62 V
 
 * Miller compensation
-xrz first zc vss sky130_fd_pr__res_high_po_1p41 l=0.8  $ about 460 Ohm, a little above 1/gm of xdrv, moves the zero into the left half-plane
-xcc zc out sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ about 1.3 pF, sets the loop bandwidth of the EOC transfer, bottom plate on the output so its parasitic joins the load
+xrz first zc vss sky130_fd_pr__res_high_po_1p41 l=1.6  $ about 640 Ohm, well above 1/gm of xdrv, so the left half-plane zero falls near the output pole of integrator 2 at ff with the drawn wiring
+xcc zc out sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ about 1.4 pF, low enough for the EOC transfer at ss_hot and high enough for the drawn integrator 1 at reset, bottom plate on the output so its parasitic joins the load
 
 .ends

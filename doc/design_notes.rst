@@ -141,6 +141,22 @@ Dummies kept by LVS
 Routing length cost phase margin
    The first OTA layout placed all 56 folding-source fingers in one 70 um row, and every row's metal 2 ran across to metal 3 columns beside it. That gave 637 fF of wiring, 89 fF on each folding node and 67.2 degrees at tt. Two rows of folding sources turned about their centre, with each track starting at its first contact, brought it to 448 fF, 70 fF on each folding node, 68.4 degrees and 3056 um2 (from 4195 um2).
 
+Extracted two-stage OTA below 60 degrees
+   The first drawn two-stage OTA (Rz of about 460 Ohm at l = 0.8 um, Cc of 25 x 25 um) read 52.7 degrees at ff_cold and 54.0 degrees at ff_hot on ``signoff run signoff/ota.toml``, worst in integrator 2 at reset, against 64.3 degrees on the schematic. The heavier load of integrator 2 lowers the output pole, and the wiring on ``first`` and the folding nodes adds phase near the 250 to 360 MHz crossover. Scratch runs of the extracted ``pm`` deck at ff_cold, with the resistor and capacitor edited in the extracted netlist (``ngspice -b run.sp`` in a copy of ``build/signoff/ota.sim.pm/spec/pm/ff_cold``), gave these worst figures at reset, where the worst case of every full run lay:
+
+   ========  ========  ==============  ==============
+   Rz l      Cc        integrator 1    integrator 2
+   ========  ========  ==============  ==============
+   0.8 um    25 um     58.7 degrees    52.7 degrees
+   1.6 um    25 um     58.1 degrees    60.6 degrees
+   2.4 um    25 um     38.5 degrees    64.0 degrees
+   1.2 um    26 um     63.7 degrees    60.1 degrees
+   1.6 um    27 um     64.4 degrees    66.3 degrees
+   1.6 um    26 um     61.5 degrees    63.5 degrees
+   ========  ========  ==============  ==============
+
+   A larger Rz pulls the left half-plane zero down onto the output pole, which helps integrator 2, but it also pushes the crossover of the lighter integrator 1 up into the folding poles, so Cc must grow with it. Cc of 27 x 27 um made the EOC transfer settle in 46.6 ns at ss_hot (``signoff sim signoff/elvaquad.toml eoc --corner ss_hot --samples 0``), over the 45 ns limit. The OTA carries Rz at l = 1.6 um (about 640 Ohm) and Cc of 26 x 26 um (about 1.4 pF), which settles in 43.9 ns at ss_hot.
+
 Off-grid capacitor units
    Centring an 11.005 um MIM unit on the 5 nm grid put its edges 2.5 nm off the grid, so via2 and via4 snapped to illegal sizes, and a 5 nm gap between the lower row's top plates and their metal 4 stubs left ``a1`` open in LVS. Every unit is now placed by its lower-left corner on the grid, and every via centre is snapped.
 

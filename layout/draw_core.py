@@ -433,7 +433,7 @@ def ota(library):
 
 
 # Miller network (um)
-MILLER_CAP = 25
+MILLER_CAP = 26
 RESISTOR_HALF_WIDTH = 1.48
 
 # Branch capacitor array (um)

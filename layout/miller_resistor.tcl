@@ -4,7 +4,7 @@
 load miller_resistor -silent
 box 0 0 0 0
 set parameters [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set parameters l 0.8
+dict set parameters l 1.6
 dict set parameters nx 1
 sky130::sky130_fd_pr__res_high_po_1p41_draw $parameters
 save miller_resistor
