@@ -21,4 +21,20 @@ highpass transfer (%)      0.43        0.91        0.30        0.39
 I switch (kOhm)            1.21        0.42        0.40        0.41
 =========================  ==========  ==========  ==========  ==========
 
-The ``ota`` bench exited non-zero at every crossing only because its ``ota_gain`` row misses there, and ``highpass`` at ff, 105 C, 1.62 V because its transfer error (0.91%) misses 0.5%, which follows the OTA's gain. The ``branch`` bench misses at ss, -40 C with passives low exactly as at ss_cold, from the lone NMOS ties. These cases are the rows ``ota_gain``, ``highpass_transfer``, ``branch_sign_change`` and ``branch_charge`` of ``signoff/pending``. No case new to the crossings was found, so no row was added for them.
+The ``ota`` bench exited non-zero at every crossing only because its ``ota_gain`` row misses there, and ``highpass`` at ff, 105 C, 1.62 V because its transfer error (0.91%) misses 0.5%, which follows the OTA's gain. The ``branch`` bench misses at ss, -40 C with passives low exactly as at ss_cold, from the lone NMOS ties. At that run these cases were the rows ``ota_gain``, ``highpass_transfer``, ``branch_sign_change`` and ``branch_charge`` of ``signoff/pending``. No case new to the crossings was found, so no row was added for them.
+
+The OTA was then made two-stage, and its ``ota``, ``pm`` and ``highpass`` benches were run again at the same crossings with the extracted OTA (``signoff sim benches/crossings.toml BENCH --corner CORNER``):
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     ss, -40 C,  ff, 105 C,  tt, passives  tt, passives
+                           1.62 V,     1.62 V      high        low
+                           passives
+                           low
+=========================  ==========  ==========  ==========  ==========
+ota gain, worst (dB)       86.2        65.4        90.0        88.7
+pm, worst (deg)            71.4        71.2        74.6        69.4
+highpass transfer (%)      0.014       0.068       0.008       0.011
+I switch (kOhm)            1.21        0.42        0.40        0.41
+=========================  ==========  ==========  ==========  ==========
+
+The two-stage OTA misses its 66 dB gain at ff, 105 C and 1.62 V by 0.6 dB, a case that none of the five corners holds. It is listed in ``signoff/pending`` as ``ota_gain_ff_low_supply``.

@@ -55,7 +55,13 @@ Low OTA gain with lvt PMOS
    The first OTA used ``pfet_01v8_lvt`` current sources and cascodes, whose gm/gds of 8 to 25 gave 44 dB. Regular ``pfet_01v8`` (gm/gds of 40 to 100) raised it to about 56 dB at tt. The plan's 66 dB is still not reached (see the open items in the README).
 
 Gain lost at the top of the output range
-   The OTA's cascode gate comes from a W/L = 1 diode, and at ss_hot its output PMOS cascode leaves saturation above about 1.2 V, so the ``ota`` bench reads 29.2 dB at 1.25 V (51.5 dB worst at tt). Two redesigns were tried and neither landed. Wider, lower-current cascodes biased from a top-source replica reached 62.8 to 71 dB, but the folding pole fell near 57 MHz and ``pm`` dropped to 5.8 degrees at ff_cold. Gain boosters on all four cascodes reached 70.6 to 80.7 dB with 69 to 73 degrees of phase margin at every corner, but the complete EOC transfer then settled in 51.1 ns at tt and 72.8 ns at ss_hot against 28.4 and 43.1 ns for the original OTA (``eoc``, schematic), from the boosters' slow settling, and over 20 seeds its offset sigma rose to 3.2 mV and six seeds fell below 66 dB. The original OTA stays, and the row ``ota_gain`` stands pending.
+   The OTA's cascode gate comes from a W/L = 1 diode, and at ss_hot its output PMOS cascode leaves saturation above about 1.2 V, so the ``ota`` bench reads 29.2 dB at 1.25 V (51.5 dB worst at tt). Two redesigns were tried and neither landed. Wider, lower-current cascodes biased from a top-source replica reached 62.8 to 71 dB, but the folding pole fell near 57 MHz and ``pm`` dropped to 5.8 degrees at ff_cold. Gain boosters on all four cascodes reached 70.6 to 80.7 dB with 69 to 73 degrees of phase margin at every corner, but the complete EOC transfer then settled in 51.1 ns at tt and 72.8 ns at ss_hot against 28.4 and 43.1 ns for the original OTA (``eoc``, schematic), from the boosters' slow settling, and over 20 seeds its offset sigma rose to 3.2 mV and six seeds fell below 66 dB. The OTA is now two-stage. The folded cascode drives an internal node (``first``) that no PMOS cascode has to stack under, and a common-source stage (60/0.18 um NMOS against a 224/0.5 um PMOS load of about 560 uA) drives ``out``, with a Miller network of about 640 Ohm and 1.4 pF. Its gain reads 70.9 dB worst (ss_hot) and 87.4 to 91.5 dB at the other corners with the extracted OTA (``ota`` at each corner). Each OTA draws about 1.15 mA at tt against 0.65 mA before.
+
+Common-mode gain in the gain reading
+   The ``ota`` bench drives ``inp`` alone, so its reading holds the OTA's common-mode gain too. With a 120/1 um tail the two-stage OTA read 62.8 dB at ss_hot at 1.25 V, although a deck with ``inn`` held gave 82.5 dB of differential gain and +0.6 dB of common-mode gain, set by a tail conductance of 135 uS at 0.27 V of Vds. A 480/1 um tail with 13.5/1 um bias devices keeps about 300 uA and reads 70.7 dB there.
+
+Miller network of the two-stage OTA
+   A 0.35 um wide resistor of 1.46 kOhm put the compensation zero near 100 MHz, below the crossover, and the loop crossed at 720 MHz with 21.6 degrees. With Cc of 2.5 pF and about 416 Ohm the margin was 67.3 degrees, but the EOC loop, whose bandwidth is set by the first stage's gm over Cc, settled in 43.8 ns at tt. A cascode (Ahuja) compensation was unstable. About 460 Ohm and 1.3 pF met every row on the schematic.
 
 Non-dominant poles too low
    With 75 uA cascode branches and long devices, the folding and mirror poles sat near 400 MHz, and integrator 1 in reset at array code 0 had 48.5 degrees. The cascode branches now carry about 150 uA with shorter cascode, source and mirror devices, which gives 70.3 degrees in the ``pm`` bench at tt.

@@ -136,7 +136,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R2
      - The OTA's cascode bias falls to 0.165 V at ss_hot, so its gain drops to 26 dB at 1.25 V, and integrator 2 leaks.
      - serious
-     - *open*: a gain-boosted OTA reached 70.6 dB or more at every corner but slowed the EOC transfer to 51 ns at tt, so it did not land (design notes).
+     - A two-stage OTA, whose output stage needs no cascode under the top of the range, reads 70.9 dB or more at every corner, extracted. A gain-boosted OTA had slowed the EOC transfer to 51 ns at tt (design notes).
      - ``ota`` bench at every corner (row ``ota_gain``, at least 66 dB over 0.55 to 1.25 V).
    * - R3
      - The negative network's gain depends on the input's sign (+0.64% and +3.08% at tt) because the plate balancing used MOS capacitors.

@@ -29,17 +29,17 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.571% (output offset -0.47 mV) | 2% | `step` at tt, 18.3 us bench, extracted OTA |
-| whole circuit | step error, same | tt 0.94%, ss_cold 22.0%, ss_hot 2.07%, ff_cold 2.19%, ff_hot 1.69% of full step | 2% | `step`, last CI run |
-| whole circuit | supply power at tt | 2.34 mW | 5.5 mW | `step` at tt, extracted OTA |
-| whole circuit | CPU of the step run (`cpu_s`) | tt 1295 s with the extracted OTA, 1179 s on the schematic | | `step` at tt, 18.3 us bench, KLU |
-| branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | tt 28.4, ss_cold 181, ss_hot 43.1, ff_cold 22.3, ff_hot 25.6 ns | 45 ns | `eoc` |
-| ota, intcap | phase margin with real branch and comparator loads, worst case | tt 74.6, ss_cold 78.1, ss_hot 76.6, ff_cold 75.4, ff_hot 75.8 deg | 60 deg | `pm` |
-| ota | open-loop gain over 0.55 to 1.25 V | tt 51.5, ss_hot 29.2 dB | 66 dB | `ota` |
-| ota | input offset over 20 seeds at tt | mean -0.36 mV, sigma 2.05 mV, worst -4.33 mV | | `ota --samples 20` |
+| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.953%, ss_cold 21.5%, ss_hot 1.54%, ff_cold 2.54%, ff_hot 2.29% of full step | 2% | `step` at each corner, extracted OTA |
+| whole circuit | output offset in the same runs | tt +0.78, ss_cold +34.9, ss_hot -1.3, ff_cold +6.0, ff_hot +4.7 mV | | same runs |
+| whole circuit | supply power at tt | 4.21 mW | 5.5 mW | `step` at tt |
+| whole circuit | CPU of the step run (`cpu_s`) | tt 1200, ss_cold 1102, ss_hot 947, ff_cold 1134, ff_hot 1095 s | aim 1200 s | same runs, one core each |
+| branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | ss_hot 43.2, ff_cold 20.0 ns (extracted OTA); tt 27.0, ff_hot 20.8 ns (schematic OTA); ss_cold 180.4 ns (schematic OTA with the first Miller network) | 45 ns | `eoc` at each corner |
+| ota, intcap | phase margin with real branch and comparator loads, worst case | tt 72.0, ss_cold 82.0, ss_hot 79.5, ff_cold 61.4, ff_hot 62.9 deg | 60 deg | `pm` in `ota.toml`, extracted OTA |
+| ota | open-loop gain over 0.55 to 1.25 V | tt 89.6, ss_cold 87.4, ss_hot 70.9, ff_cold 91.5, ff_hot 87.6 dB | 66 dB | `ota` at each corner, extracted OTA |
+| ota | input offset over 20 seeds at tt | sigma 2.06 mV, -3.05 to +4.17 mV | | `ota --samples 20`, schematic OTA with the first Miller network |
 | comparator | residual offset over 20 seeds at tt | worst -0.42 mV | 1 mV | `comparator --samples 20` |
 | comparator | track time at ss_cold | 401 ns | 500 ns | `comparator` |
-| icap | highpass transfer error | 0.29 to 0.33% at tt, ss_cold, ff_cold; 0.54% at ss_hot, 0.50% at ff_hot | 0.5% | `highpass` |
+| icap | highpass transfer error | ss_hot 0.057%, ff_hot 0.065% (extracted OTA); tt 0.009%, ss_cold 0.014%, ff_cold 0.008% (schematic OTA with the first Miller network) | 0.5% | `highpass` at each corner |
 | branch | two samplers on vout, residual | under 0.1% at every corner but ss_cold (29.1%) | 0.1% | `sampling` |
 | branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
 | branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
@@ -48,17 +48,18 @@ The drawn cells, side by side with the schematic at every corner:
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|---|---|
-| Step error at tt (% of full step) | schematic | 0.577 | | | | | 2 | `step`, 18.3 us bench, KLU |
-| | extracted OTA, reduced | 0.571 | | | | | 2 | `step` in `elvaquad.toml`, same bench |
-| | extracted OTA and branch, reduced | 53.9 | | | | | 2 | same, scratch configuration |
-| OTA phase margin, worst configuration (deg) | schematic | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
-| | extracted OTA | 68.4 | 72.3 | 71.4 | 68.1 | 69.5 | 60 | `pm` in `ota.toml` |
+| Step error (% of full step) | extracted two-stage OTA, reduced | 0.953 | 21.5 | 1.54 | 2.54 | 2.29 | 2 | `step` in `elvaquad.toml`, 18.3 us bench |
+| | schematic, folded-cascode OTA | 0.577 | | | | | 2 | `step`, same bench, scratch configuration |
+| | extracted folded-cascode OTA | 0.571 | 20.3 | 1.81 | 2.27 | 1.77 | 2 | clean-clone CI run of 2e45622 |
+| | extracted folded-cascode OTA and branch | 53.9 | | | | | 2 | `step`, scratch configuration |
+| OTA phase margin, worst configuration (deg) | schematic, folded-cascode OTA | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
+| | extracted two-stage OTA | 72.0 | 82.0 | 79.5 | 61.4 | 62.9 | 60 | `signoff run signoff/ota.toml` |
 | EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
 | | extracted branch | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
 
 | Drawn cell | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| `ota` | 3056 um2 (44.2 x 69.1 um) | 448 fF | clean, matched |
+| `ota` | 11297 um2 (96.3 x 117.4 um) | 1048 fF | clean, matched |
 | `branch` | 22690 um2 (171.0 x 132.7 um) | 1494 fF | clean, matched |
 
 Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit simulates the drawn OTA and the schematic branch. `make extracted` extracts the OTA with `signoff extract` and reduces the netlist with `layout/reduce_extracted.py`, which merges the fingers of each device and takes couplings under 0.2 fF to ground at both ends, so that the whole circuit costs about as much as on the schematic (design notes). The drawn branch is not used there yet, because with its drawn wiring its T switch opens too late and the step error at tt reads 53.9%.
@@ -72,7 +73,7 @@ The crossings of the ranges are in `doc/crossings.rst`.
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
-- The OTA's gain is 29 to 58 dB against 66 dB.
+- The fixed charge of each conversion sets an output offset that varies over the corners, and no offset trim is built yet.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
@@ -100,7 +101,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1179 CPU seconds on the schematic and 1295 s with the extracted OTA (`signoff sim`, one core each, with other runs on the machine). In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, it took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
+The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of an intermediate commit of this round (2e45622, with the earlier folded-cascode OTA extracted) took 42 minutes on 8 cores, and its step bench took 1535 to 1788 CPU seconds a corner while the machine was oversubscribed. A process monitor counted 158 CPU minutes for that run, but it started 16 minutes late and missed the processes that had ended by then. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
 
 | Change | 2.5 us window at tt |
 |---|---|
