@@ -100,8 +100,8 @@ xa vin_a sum2 vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
 xh vin_h sum2 vref vcal ps pt psoc peoc bit vdd 0 0 0 0 0 vdd vdd 0 branch
 
 * I capacitor, its far plate stepped after each reset
-* vout starts near 0.85 V for the step up to about 1.25 V, and near 0.95 V for the step down to
-* about 0.55 V, the two ends of the output range.
+* vout starts near 0.85 V for the step up and near 0.95 V for the step down. The two transfers are
+* not equal: at tt they end near 1.18 V and 0.49 V, so the step down leaves the output range.
 visrc i_src 0 pwl(0 {vref} 200n {vref} 202n {vref+0.05} 1300n {vref+0.05} 1302n {vref})
 ri i_src iplate 20
 xcapi sum2 iplate sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

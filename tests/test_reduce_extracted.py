@@ -6,14 +6,15 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
-import reduce_extracted as mf  # noqa: E402
+import reduce_extracted  # noqa: E402
 
 HEAD = ["* cell, extracted by Magic", ".subckt cell a b g vss"]
 TAIL = [".ends cell"]
 
 
 def devices(lines):
-    return [mf.parse_mos(line) for line in lines if mf.parse_mos(line)]
+    parsed = (reduce_extracted.parse_mos(line) for line in lines)
+    return [device for device in parsed if device]
 
 
 def test_fingers_drawn_both_ways_round_are_summed_per_net():
@@ -23,7 +24,7 @@ def test_fingers_drawn_both_ways_round_are_summed_per_net():
         "X3 a g b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=2 as=2 ps=8 w=5 l=0.15",
         "Cw0 a b 1e-15",
     ] + TAIL
-    merged, fingers, count = mf.merge_fingers(lines)
+    merged, fingers, count = reduce_extracted.merge_fingers(lines)
     assert (fingers, count) == (3, 1)
     (name, nets, model, params), = devices(merged)
     assert name == "X1" and nets == ["a", "g", "b", "vss"]
@@ -42,7 +43,7 @@ def test_unequal_fingers_gates_and_lengths_stay_apart():
         "X4 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.5",
         "X5 a g b vss sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
     ] + TAIL
-    merged, fingers, count = mf.merge_fingers(lines)
+    merged, fingers, count = reduce_extracted.merge_fingers(lines)
     assert (fingers, count) == (5, 5)
 
 
@@ -51,7 +52,7 @@ def test_shorted_dummy_splits_its_junctions():
         "X1 a a a vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=6 w=1 l=0.15",
         "X2 a a a vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=6 w=1 l=0.15",
     ] + TAIL
-    merged, _, _ = mf.merge_fingers(lines)
+    merged, _, _ = reduce_extracted.merge_fingers(lines)
     (_, _, _, params), = devices(merged)
     assert params["ad"] == pytest.approx(4) and params["as"] == pytest.approx(4)
     assert params["nf"] == 2
@@ -63,7 +64,7 @@ def test_continuation_lines_are_read():
         "+ as=1 ps=4 w=5 l=0.15",
         "X2 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15",
     ] + TAIL
-    _, counts = mf.reduce(lines)
+    _, counts = reduce_extracted.reduce(lines)
     assert (counts["fingers"], counts["devices"]) == (2, 1)
 
 
@@ -81,7 +82,7 @@ def test_small_couplings_go_to_ground_and_totals_hold():
         "X5 vss vss sky130_fd_pr__cap_mim_m3_1 l=11 w=11",
         "X6 a b sky130_fd_pr__cap_mim_m3_1 l=11 w=11",
     ] + TAIL
-    reduced, counts = mf.reduce(lines, coupling_min=0.2e-15)
+    reduced, counts = reduce_extracted.reduce(lines, coupling_min=0.2e-15)
     caps = capacitors(reduced)
     assert caps[("a", "g")] == pytest.approx(3e-16)
     assert caps[("a", "vss")] == pytest.approx(2.1e-15)
@@ -95,7 +96,7 @@ def test_small_couplings_go_to_ground_and_totals_hold():
 
 def test_threshold_keeps_couplings_at_and_above_it():
     lines = HEAD + ["Cw0 a b 2e-16", "Cw1 a g 1.99e-16"] + TAIL
-    reduced, _ = mf.reduce(lines, coupling_min=2e-16)
+    reduced, _ = reduce_extracted.reduce(lines, coupling_min=2e-16)
     caps = capacitors(reduced)
     assert ("a", "b") in caps and ("a", "g") not in caps
 
@@ -107,18 +108,18 @@ def test_threshold_keeps_couplings_at_and_above_it():
     "X1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l 0.15",
 ])
 def test_garbled_device_fails(bad):
-    with pytest.raises(mf.NetlistError):
-        mf.reduce(HEAD + [bad] + TAIL)
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.reduce(HEAD + [bad] + TAIL)
 
 
 @pytest.mark.parametrize("bad", ["Cw0 a b", "Cw0 a b 1f", "Cw0 a b 1e-15 extra"])
 def test_garbled_capacitor_fails(bad):
-    with pytest.raises(mf.NetlistError):
-        mf.reduce(HEAD + [bad] + TAIL)
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.reduce(HEAD + [bad] + TAIL)
 
 
 def test_missing_or_empty_file_fails(tmp_path):
-    assert mf.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+    assert reduce_extracted.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
-    assert mf.main([str(empty), str(tmp_path / "out.spice")]) == 1
+    assert reduce_extracted.main([str(empty), str(tmp_path / "out.spice")]) == 1
