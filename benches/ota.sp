@@ -32,14 +32,20 @@ xcmp vdd 0 out vref hi lo lo hi cmpout ibc comparator
 cwout out 0 60f
 cwsum sum 0 40f
 
-* Transconductance copy, output held at vref by an ammeter
+* Transconductance copy, output held at vref
 vgin gin 0 dc {vref} ac 0
 xgm vdd 0 gin vref gout ib1 ota
 vgout gout vref dc 0
 
+* Hold the first stage's output at ac ground
+* The 1 F capacitor reaches the copy's internal node by its flattened name, so its ammeter reads
+* the first stage's short-circuit current.
+vfirst xgm.first gfirst dc 0
+cfirst gfirst 0 1
+
 .control
 set num_threads=1
-save v(out) v(sum) v(inp) i(vgout)
+save v(out) v(sum) v(inp) i(vfirst)
 
 * Offset in unity feedback
 op
@@ -63,12 +69,12 @@ end
 let gain_min_db = $gain_min
 print gain_min_db
 
-* Transconductance at 10 Hz
+* First-stage transconductance at 10 Hz
 alter vinp acmag = 0
 alter vgin acmag = 1
 ac lin 1 10 10
-let gm_ms = 1000*abs(i(vgout))
-print gm_ms
+let gm1_ms = 1000*abs(i(vfirst))
+print gm1_ms
 
 * Slew, falling output from 1.2 V
 * A 1 H inductor passes under 0.1 uA in the 120 ns window, and 1e12 H stalls the time step.

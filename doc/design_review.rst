@@ -73,8 +73,8 @@ First round
    * - DR12
      - EOC settling closes only while the OTA's gm stays at or above about 1.15 mS at the slow corners.
      - moderate
-     - The OTA budget states gm at ss_hot.
-     - ``eoc`` at every corner.
+     - The OTA budget states gm at ss_hot. With the two-stage OTA the EOC loop's bandwidth is the first stage's gm over the Miller capacitor, so the ``ota`` bench reads that gm with the first stage's output held at ac ground, and the row ``ota_gm`` holds it at 2.0 mS or more.
+     - ``eoc`` and ``ota`` at every corner.
 
 Second round
 ------------

@@ -36,6 +36,7 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | ss_hot 43.2, ff_cold 20.0 ns (extracted OTA); tt 27.0, ff_hot 20.8 ns (schematic OTA); ss_cold 180.4 ns (schematic OTA with the first Miller network) | 45 ns | `eoc` at each corner |
 | ota, intcap | phase margin with real branch and comparator loads, worst case | tt 72.0, ss_cold 82.0, ss_hot 79.5, ff_cold 61.4, ff_hot 62.9 deg | 60 deg | `pm` in `ota.toml`, extracted OTA |
 | ota | open-loop gain over 0.55 to 1.25 V | tt 89.6, ss_cold 87.4, ss_hot 70.9, ff_cold 91.5, ff_hot 87.6 dB | 66 dB | `ota` at each corner, extracted OTA |
+| ota | first-stage transconductance | tt 2.44, ss_cold 2.06, ss_hot 2.15, ff_cold 2.80, ff_hot 2.85 mS | 2.0 mS | `ota` at each corner, extracted OTA |
 | ota | input offset over 20 seeds at tt | sigma 2.06 mV, -3.05 to +4.17 mV | | `ota --samples 20`, schematic OTA with the first Miller network |
 | comparator | residual offset over 20 seeds at tt | worst -0.42 mV | 1 mV | `comparator --samples 20` |
 | comparator | track time at ss_cold | 401 ns | 500 ns | `comparator` |
