@@ -102,6 +102,50 @@ Transmission-gate branch did not hold its gain
 Second transmission-gate branch lost the whole circuit's offset
    A second branch made every tie (a1, a2, b1 and b2 to vref, b1 and b2 to the summing node) and every trim switch a transmission gate, kept the plate-balancing devices and re-trimmed them (a1 tie NMOS 14 um, a1 dummy 60 um, a2 dummy 132 um, b1 and b2 plate dummies 22.4 and 11.5 um). Each tie's PMOS half opens first, through a two-inverter driver, so that the charge left on a plate is the NMOS channel's, as before. On the ``branch`` deck the worst error at ss_cold fell from 73.5 to 8.3 LSB and the sign-change error to 0.0019 LSB, ``sampling`` at ss_cold read 0.067% and ``trim`` at ss_cold accepted its shares, while at tt the worst error stayed at 3.7 LSB (negative code 1) with gains of -0.01% and +0.88%. In the whole circuit at tt, with the extracted OTA, the step error read 17.7% with an output offset of +30.3 mV (``step``, 2198 CPU seconds against 1295 s), because the negative network's fixed charge depends on the input level and the deck balances it at vref + 0.3 V only. The branch grew from 103 to 137 devices, and its drawing (DRC clean, LVS matched) from 22690 to 32630 um2, with extracted EOC settling of 35.4, 61.7, 45.5, 27.7 and 33.3 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. That cell did not land. Its offset must be balanced on the whole circuit over the input levels that the biquad sees, which an offset trim per integrator would take over.
 
+Gain at both input signs
+   The ``branch_sign`` bench converts codes 1 and 255 with the input 0.15 and 0.3 V above and below vref and takes each network's gain from the two. On the landed branch it reads the following (``branch_sign``, scratch copies of ``elvaquad.toml``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Network
+        - +0.3 V
+        - -0.3 V
+        - +0.15 V
+        - -0.15 V
+        - Worst difference
+      * - tt
+        - positive
+        - -0.31%
+        - -0.10%
+        - -0.23%
+        - +0.45%
+        - 0.69%
+      * - tt
+        - negative
+        - +0.12%
+        - +3.80%
+        - -0.84%
+        - +5.38%
+        - 6.21%
+      * - ss_cold
+        - positive
+        - -15.87%
+        - -7.93%
+        - -10.31%
+        - -0.23%
+        - 10.08%
+      * - ss_cold
+        - negative
+        - -22.47%
+        - -21.77%
+        - -12.53%
+        - -7.14%
+        - 5.39%
+
+   At tt the negative network's difference nearly doubles from 0.3 to 0.15 V. A nonlinear plate capacitance would give the opposite trend, so most of it is a charge that differs between a bit of 1 and a bit of 0. In the landed cell a bit of 1 is sampled through the S switch and a bit of 0 through the a1 tie, and the two release different charges onto C1a. Their difference scales with the code like a gain, but it does not change sign with the input. The bench's three branches load the phase lines as in the ``branch`` deck. Without the third branch the positive gain at +0.3 V read -1.11% instead of -0.31%, so the landed balance also depends on the phase edges' rate.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 

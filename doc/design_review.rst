@@ -142,7 +142,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
      - The negative network's gain depends on the input's sign (+0.64% and +3.08% at tt) because the plate balancing used MOS capacitors.
      - serious
      - *open*: the MOS capacitors were removed in the transmission-gate cell, and a 30 fF MIM load on a2 brought its sign dependence to 0.88% at tt. That cell did not land (R1), so the landed branch still carries them, and the ``branch`` bench still converts at one level.
-     - *open*: no landed bench converts at both signs.
+     - ``branch_sign`` at every corner (row ``branch_gain_sign``), pending.
    * - R4
      - The fixed charge of each conversion becomes an output offset, and each active branch also dumps 1 pF times the OTA's mismatch offset.
      - serious

@@ -41,6 +41,7 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | comparator | track time at ss_cold | 401 ns | 500 ns | `comparator` |
 | icap | highpass transfer error | ss_hot 0.057%, ff_hot 0.065% (extracted OTA); tt 0.009%, ss_cold 0.014%, ff_cold 0.008% (schematic OTA with the first Miller network) | 0.5% | `highpass` at each corner |
 | branch | two samplers on vout, residual | under 0.1% at every corner but ss_cold (29.1%) | 0.1% | `sampling` |
+| branch | gain difference between input signs, worst network at 0.15 and 0.3 V from vref | tt 6.21%, ss_cold 10.1% | 0.25% | `branch_sign` at tt and ss_cold |
 | branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
 | branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
 
