@@ -146,6 +146,53 @@ Gain at both input signs
 
    At tt the negative network's difference nearly doubles from 0.3 to 0.15 V. A nonlinear plate capacitance would give the opposite trend, so most of it is a charge that differs between a bit of 1 and a bit of 0. In the landed cell a bit of 1 is sampled through the S switch and a bit of 0 through the a1 tie, and the two release different charges onto C1a. Their difference scales with the code like a gain, but it does not change sign with the input. The bench's three branches load the phase lines as in the ``branch`` deck. Without the third branch the positive gain at +0.3 V read -1.11% instead of -0.31%, so the landed balance also depends on the phase edges' rate.
 
+Third transmission-gate branch did not hold its balance
+   A third branch kept the second one's transmission-gate ties, EOC switches and trim PMOS halves. A bit of 0 is sampled through the S switch from a vref leg that copies the input leg, so the S switch closes in every S slot and releases the same charge onto a1 whichever the bit, and the a1 tie serves only SOC and negative T. The MOS capacitors are gone. a1 and a2 carry off NMOS and PMOS devices whose junctions copy those that b1 carries and they lack, and b1's EOC dummy is a 27 fF MIM unit on the complementary gate, matched by 27 fF MIM units from a1 and a2 to ground. The S switch's turn-off drivers are 0.84/0.6 um, so that it opens after the plate ties. The cell has 141 transistors against 103.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Landed branch
+        - Third branch
+      * - worst charge error (``branch``)
+        - tt
+        - 3.53 LSB
+        - 4.06 LSB (positive network 0.36 LSB)
+      * - worst charge error (``branch``)
+        - ss_cold
+        - 73.5 LSB
+        - 26.2 LSB (positive network 2.3 LSB)
+      * - sign change (``branch``)
+        - ss_cold
+        - 2.8 LSB
+        - 0.0023 LSB
+      * - gain difference between signs (``branch_sign``)
+        - tt
+        - 6.21%
+        - 1.49%
+      * - gain difference between signs (``branch_sign``)
+        - ss_cold
+        - 10.08%
+        - 3.47%
+      * - EOC settling (``eoc``)
+        - ss_cold
+        - 181 ns
+        - 51.6 ns
+      * - two samplers (``sampling``)
+        - ss_cold
+        - 27.8%
+        - 0.00045%
+      * - trim margin (``trim``)
+        - ss_cold
+        - no figure
+        - +1.88%
+
+   Each figure of the third branch comes from one ``signoff sim`` run of a scratch copy of ``elvaquad.toml`` that names the cell. The bit-symmetric S path removed most of the charge that followed the bit. An earlier version with the S switch's original fast drivers read 1.84% at tt and 1.06% at ss_cold, and the negative network's difference at tt still nearly doubled from 0.3 to 0.15 V. The long drivers moved most of the remainder into the positive network (1.36% at 0.3 V and 1.49% at 0.15 V at tt) and raised ss_cold to 3.47%, while drivers of 0.84/0.35 um read 5.97% there. The MIM unit on b1 does not follow the EOC switch's channel charge over the corners. It centres the negative network's fixed charge on the landed branch's -3.5 LSB at tt (-3.6 LSB), but leaves about -25 LSB at ss_cold. Wider PMOS halves on the EOC paths (20 and 24 um) and stronger tie drivers brought ``eoc`` at ss_cold to 44.7 ns, but moved the worst error at tt to 7.1 LSB. At tt the negative network's step from code 127 to 128 is 8.3 LSB, and its gain at vref + 0.3 V reads +0.56% on the ``branch`` deck, where code 255 is the fourth frame, against -1.37% on ``branch_sign``, where it is the second (+0.74% against +0.12% on the landed branch), so the negative network depends on the frames before it, which the SOC reset should clear.
+
+   That cell did not land, and no ``step`` run was made with it, because the branch deck did not reach its bars at tt. Its balance rests on the order in which gates a fraction of a nanosecond apart open the S switch, the series switch and the plate ties, and that order moves with the corner and with every driver's load. The next attempt should take the order from ``phases`` (an explicit plate-release edge ahead of the S and T releases, like the early-EOC phase that the design review asks for under R4) before the plates are balanced.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 

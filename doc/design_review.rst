@@ -131,7 +131,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R1
      - Every tie near 0.9 V is a lone lvt NMOS. At ss_cold and 1.62 V the bit-0 sample loop has a time constant near 29 ns and the EOC loop about 8 kOhm, which gives most of the 73 LSB branch error and the 19.9% step error there.
      - serious
-     - *open*: lvt transmission gates on every tie and EOC switch were built twice. The first cell removed the balancing devices, and the whole-circuit step error at tt reached 16.5%. The second kept and re-trimmed them and brought the branch's worst error at ss_cold to 8.3 LSB, but the whole-circuit step error at tt reached 17.7% with a +30.3 mV offset. Neither landed (design notes).
+     - *open*: lvt transmission gates on every tie and EOC switch were built twice. The first cell removed the balancing devices, and the whole-circuit step error at tt reached 16.5%. The second kept and re-trimmed them and brought the branch's worst error at ss_cold to 8.3 LSB, but the whole-circuit step error at tt reached 17.7% with a +30.3 mV offset. A third, with a bit-symmetric S path and junction replicas in place of the MOS capacitors, brought the worst error at ss_cold to 26.2 LSB and met ``sampling`` and ``trim`` there, but missed the branch's bars at tt. None landed (design notes).
      - ``branch`` and ``eoc`` at ss_cold; rows ``branch_sign_change``, ``eoc_settle``, ``trim_covers``, ``ratio_untrimmed`` and ``two_samplers`` stand pending there.
    * - R2
      - The OTA's cascode bias falls to 0.165 V at ss_hot, so its gain drops to 26 dB at 1.25 V, and integrator 2 leaks.
@@ -141,7 +141,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R3
      - The negative network's gain depends on the input's sign (+0.64% and +3.08% at tt) because the plate balancing used MOS capacitors.
      - serious
-     - *open*: the MOS capacitors were removed in the transmission-gate cell, and a 30 fF MIM load on a2 brought its sign dependence to 0.88% at tt. That cell did not land (R1), so the landed branch still carries them, and the ``branch`` bench still converts at one level.
+     - *open*: the MOS capacitors were removed in the transmission-gate cell, and a 30 fF MIM load on a2 brought its sign dependence to 0.88% at tt. That cell did not land (R1). A third balanced the plates with junction replicas and MIM units and read 1.49% at tt and 3.47% at ss_cold on ``branch_sign``, against 6.21% and 10.08% for the landed branch, which still carries the MOS capacitors. It did not land either.
      - ``branch_sign`` at every corner (row ``branch_gain_sign``), pending.
    * - R4
      - The fixed charge of each conversion becomes an output offset, and each active branch also dumps 1 pF times the OTA's mismatch offset.
