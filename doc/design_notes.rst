@@ -189,7 +189,7 @@ Third transmission-gate branch did not hold its balance
         - no figure
         - +1.88%
 
-   Each figure of the third branch comes from one ``signoff sim`` run of a scratch copy of ``elvaquad.toml`` that names the cell. The bit-symmetric S path removed most of the charge that followed the bit. An earlier version with the S switch's original fast drivers read 1.84% at tt and 1.06% at ss_cold, and the negative network's difference at tt still nearly doubled from 0.3 to 0.15 V. The long drivers moved most of the remainder into the positive network (1.36% at 0.3 V and 1.49% at 0.15 V at tt) and raised ss_cold to 3.47%, while drivers of 0.84/0.35 um read 5.97% there. The MIM unit on b1 does not follow the EOC switch's channel charge over the corners. It centres the negative network's fixed charge on the landed branch's -3.5 LSB at tt (-3.6 LSB), but leaves about -25 LSB at ss_cold. Wider PMOS halves on the EOC paths (20 and 24 um) and stronger tie drivers brought ``eoc`` at ss_cold to 44.7 ns, but moved the worst error at tt to 7.1 LSB. At tt the negative network's step from code 127 to 128 is 8.3 LSB, and its gain at vref + 0.3 V reads +0.56% on the ``branch`` deck, where code 255 is the fourth frame, against -1.37% on ``branch_sign``, where it is the second (+0.74% against +0.12% on the landed branch), so the negative network depends on the frames before it, which the SOC reset should clear.
+   Each figure of the third branch comes from one ``signoff sim`` run of a scratch copy of ``elvaquad.toml`` that names the cell. The bit-symmetric S path removed most of the charge that followed the bit. An earlier version with the S switch's original fast drivers read 1.84% at tt and 1.06% at ss_cold, and the negative network's difference at tt still nearly doubled from 0.3 to 0.15 V. The long drivers moved most of the remainder into the positive network (1.36% at 0.3 V and 1.49% at 0.15 V at tt) and raised ss_cold to 3.47%, while drivers of 0.84/0.35 um read 5.97% there. The MIM unit on b1 does not follow the EOC switch's channel charge over the corners. It centres the negative network's fixed charge on the landed branch's -3.5 LSB at tt (-3.6 LSB), but leaves about -25 LSB at ss_cold. Wider PMOS halves on the EOC paths (20 and 24 um) and stronger tie drivers brought ``eoc`` at ss_cold to 44.7 ns, but moved the worst error at tt to 7.1 LSB. At tt the negative network's step from code 127 to 128 is 8.3 LSB. Its gain at vref + 0.3 V also follows the sign of a third branch on the same phase lines, which changes their load. It reads -1.37% beside a positive branch and +0.54% beside a negative one, against +0.12% and +0.19% for the landed branch (scratch decks converting codes 1 and 255 twice, which also showed no change from one pair of frames to the next).
 
    That cell did not land, and no ``step`` run was made with it, because the branch deck did not reach its bars at tt. Its balance rests on the order in which gates a fraction of a nanosecond apart open the S switch, the series switch and the plate ties, and that order moves with the corner and with every driver's load. The next attempt should take the order from ``phases`` (an explicit plate-release edge ahead of the S and T releases, like the early-EOC phase that the design review asks for under R4) before the plates are balanced.
 
