@@ -102,6 +102,97 @@ Transmission-gate branch did not hold its gain
 Second transmission-gate branch lost the whole circuit's offset
    A second branch made every tie (a1, a2, b1 and b2 to vref, b1 and b2 to the summing node) and every trim switch a transmission gate, kept the plate-balancing devices and re-trimmed them (a1 tie NMOS 14 um, a1 dummy 60 um, a2 dummy 132 um, b1 and b2 plate dummies 22.4 and 11.5 um). Each tie's PMOS half opens first, through a two-inverter driver, so that the charge left on a plate is the NMOS channel's, as before. On the ``branch`` deck the worst error at ss_cold fell from 73.5 to 8.3 LSB and the sign-change error to 0.0019 LSB, ``sampling`` at ss_cold read 0.067% and ``trim`` at ss_cold accepted its shares, while at tt the worst error stayed at 3.7 LSB (negative code 1) with gains of -0.01% and +0.88%. In the whole circuit at tt, with the extracted OTA, the step error read 17.7% with an output offset of +30.3 mV (``step``, 2198 CPU seconds against 1295 s), because the negative network's fixed charge depends on the input level and the deck balances it at vref + 0.3 V only. The branch grew from 103 to 137 devices, and its drawing (DRC clean, LVS matched) from 22690 to 32630 um2, with extracted EOC settling of 35.4, 61.7, 45.5, 27.7 and 33.3 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. That cell did not land. Its offset must be balanced on the whole circuit over the input levels that the biquad sees, which an offset trim per integrator would take over.
 
+Gain at both input signs
+   The ``branch_sign`` bench converts codes 1 and 255 with the input 0.15 and 0.3 V above and below vref and takes each network's gain from the two. On the landed branch it reads the following (``branch_sign``, scratch copies of ``elvaquad.toml``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Network
+        - +0.3 V
+        - -0.3 V
+        - +0.15 V
+        - -0.15 V
+        - Worst difference
+      * - tt
+        - positive
+        - -0.31%
+        - -0.10%
+        - -0.23%
+        - +0.45%
+        - 0.69%
+      * - tt
+        - negative
+        - +0.12%
+        - +3.80%
+        - -0.84%
+        - +5.38%
+        - 6.21%
+      * - ss_cold
+        - positive
+        - -15.87%
+        - -7.93%
+        - -10.31%
+        - -0.23%
+        - 10.08%
+      * - ss_cold
+        - negative
+        - -22.47%
+        - -21.77%
+        - -12.53%
+        - -7.14%
+        - 5.39%
+
+   At tt the negative network's difference nearly doubles from 0.3 to 0.15 V. A nonlinear plate capacitance would give the opposite trend, so most of it is a charge that differs between a bit of 1 and a bit of 0. In the landed cell a bit of 1 is sampled through the S switch and a bit of 0 through the a1 tie, and the two release different charges onto C1a. Their difference scales with the code like a gain, but it does not change sign with the input. The bench's three branches load the phase lines as in the ``branch`` deck. Without the third branch the positive gain at +0.3 V read -1.11% instead of -0.31%, so the landed balance also depends on the phase edges' rate.
+
+Third transmission-gate branch did not hold its balance
+   A third branch kept the second one's transmission-gate ties, EOC switches and trim PMOS halves. A bit of 0 is sampled through the S switch from a vref leg that copies the input leg, so the S switch closes in every S slot and releases the same charge onto a1 whichever the bit, and the a1 tie serves only SOC and negative T. The MOS capacitors are gone. a1 and a2 carry off NMOS and PMOS devices whose junctions copy those that b1 carries and they lack, and b1's EOC dummy is a 27 fF MIM unit on the complementary gate, matched by 27 fF MIM units from a1 and a2 to ground. The S switch's turn-off drivers are 0.84/0.6 um, so that it opens after the plate ties. The cell has 141 transistors against 103.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Landed branch
+        - Third branch
+      * - worst charge error (``branch``)
+        - tt
+        - 3.53 LSB
+        - 4.06 LSB (positive network 0.36 LSB)
+      * - worst charge error (``branch``)
+        - ss_cold
+        - 73.5 LSB
+        - 26.2 LSB (positive network 2.3 LSB)
+      * - sign change (``branch``)
+        - ss_cold
+        - 2.8 LSB
+        - 0.0023 LSB
+      * - gain difference between signs (``branch_sign``)
+        - tt
+        - 6.21%
+        - 1.49%
+      * - gain difference between signs (``branch_sign``)
+        - ss_cold
+        - 10.08%
+        - 3.47%
+      * - EOC settling (``eoc``)
+        - ss_cold
+        - 181 ns
+        - 51.6 ns
+      * - two samplers (``sampling``)
+        - ss_cold
+        - 27.8%
+        - 0.00045%
+      * - trim margin (``trim``)
+        - ss_cold
+        - no figure
+        - +1.88%
+
+   Each figure of the third branch comes from one ``signoff sim`` run of a scratch copy of ``elvaquad.toml`` that names the cell. The bit-symmetric S path removed most of the charge that followed the bit. An earlier version with the S switch's original fast drivers read 1.84% at tt and 1.06% at ss_cold, and the negative network's difference at tt still nearly doubled from 0.3 to 0.15 V. The long drivers moved most of the remainder into the positive network (1.36% at 0.3 V and 1.49% at 0.15 V at tt) and raised ss_cold to 3.47%, while drivers of 0.84/0.35 um read 5.97% there. The MIM unit on b1 does not follow the EOC switch's channel charge over the corners. It centres the negative network's fixed charge on the landed branch's -3.5 LSB at tt (-3.6 LSB), but leaves about -25 LSB at ss_cold. Wider PMOS halves on the EOC paths (20 and 24 um) and stronger tie drivers brought ``eoc`` at ss_cold to 44.7 ns, but moved the worst error at tt to 7.1 LSB. At tt the negative network's step from code 127 to 128 is 8.3 LSB. Its gain at vref + 0.3 V also follows the sign of a third branch on the same phase lines, which changes their load. It reads -1.37% beside a positive branch and +0.54% beside a negative one, against +0.12% and +0.19% for the landed branch (scratch decks converting codes 1 and 255 twice, which also showed no change from one pair of frames to the next).
+
+   That cell did not land, and no ``step`` run was made with it, because the branch deck did not reach its bars at tt. Its balance rests on the order in which gates a fraction of a nanosecond apart open the S switch, the series switch and the plate ties, and that order moves with the corner and with every driver's load. The next attempt should take the order from ``phases`` (an explicit plate-release edge ahead of the S and T releases, like the early-EOC phase that the design review asks for under R4) before the plates are balanced.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 
