@@ -30,7 +30,10 @@ module elvaquad_ctrl (
   output logic        az,
   output logic        cmp_clk,
   output logic        cmp_en,
-  input  logic        cmp_out
+  input  logic        cmp_out,
+  output logic [11:0] offset,
+  output logic [1:0]  offset_pos,
+  output logic [1:0]  offset_neg
 );
 
   localparam int BRANCHES = 7;
@@ -44,6 +47,8 @@ module elvaquad_ctrl (
   localparam logic [3:0] ADDR_CONTROL = 4'hA;
   localparam logic [3:0] ADDR_STATUS = 4'hB;
   localparam logic [3:0] ADDR_WAIT = 4'hC;
+  localparam logic [3:0] ADDR_OFFSET1 = 4'hD;
+  localparam logic [3:0] ADDR_OFFSET2 = 4'hE;
 
   typedef enum logic [1:0] {STARTUP, CALIBRATE, RUN} state_t;
 
@@ -57,6 +62,7 @@ module elvaquad_ctrl (
   logic [6:0] sign_shadow;
   logic [2:0] kd_shadow, kb_shadow;
   logic hold_shadow;
+  logic [1:0][6:0] offset_shadow;
   logic skip_cal;
   logic commit_pending;
   logic committed;
@@ -66,6 +72,10 @@ module elvaquad_ctrl (
   logic [6:0] sign_active, sign_next;
   logic [2:0] kd_active, kb_active, kd_next, kb_next;
   logic hold_active, hold_next;
+  logic [1:0][6:0] offset_active, offset_next;
+  logic [11:0] offset_code;
+  logic [1:0] offset_up, offset_down;
+  logic [7:0] offset1_read, offset2_read;
   logic [BRANCHES-1:0] code_nonzero, enable_next;
   logic [BRANCHES-1:0] code_bit;
   logic [7:0] code_read;
@@ -83,6 +93,7 @@ module elvaquad_ctrl (
   assign kd_next = apply ? kd_shadow : kd_active;
   assign kb_next = apply ? kb_shadow : kb_active;
   assign hold_next = apply ? hold_shadow : hold_active;
+  assign offset_next = apply ? offset_shadow : offset_active;
 
   // Branch lines from the next codes
   for (genvar b = 0; b < BRANCHES; b++) begin : g_branch
@@ -91,6 +102,17 @@ module elvaquad_ctrl (
   end
 
   assign code_read = code_shadow[reg_addr[2:0]];
+
+  // Offset trim lines, sign and magnitude, idle at magnitude zero
+  for (genvar i = 0; i < 2; i++) begin : g_offset
+    assign offset_code[6 * i +: 6] = offset_next[i][5:0];
+    assign offset_up[i] = |offset_next[i][5:0] && !offset_next[i][6];
+    assign offset_down[i] = |offset_next[i][5:0] && offset_next[i][6];
+  end
+
+  assign offset1_read = {offset_shadow[0][6], 1'b0, offset_shadow[0][5:0]};
+  assign offset2_read = {offset_shadow[1][6], 1'b0, offset_shadow[1][5:0]};
+
   assign enable_next = state_next == RUN || entering ? code_nonzero : '0;
 
   // Start-up and mode sequence
@@ -132,6 +154,7 @@ module elvaquad_ctrl (
       kd_shadow <= '0;
       kb_shadow <= '0;
       hold_shadow <= 1'b1;
+      offset_shadow <= '0;
       skip_cal <= 1'b0;
       wait_length <= STARTUP_FRAMES;
       commit_pending <= 1'b0;
@@ -149,6 +172,8 @@ module elvaquad_ctrl (
           end
           ADDR_MODE: hold_shadow <= reg_wdata[0];
           ADDR_WAIT: wait_length <= reg_wdata[4:0];
+          ADDR_OFFSET1: offset_shadow[0] <= {reg_wdata[7], reg_wdata[5:0]};
+          ADDR_OFFSET2: offset_shadow[1] <= {reg_wdata[7], reg_wdata[5:0]};
           ADDR_CONTROL: begin
             skip_cal <= reg_wdata[1];
             if (reg_wdata[0])
@@ -171,6 +196,8 @@ module elvaquad_ctrl (
       ADDR_CONTROL: reg_rdata = {6'd0, skip_cal, commit_pending};
       ADDR_STATUS: reg_rdata = {6'd0, state == RUN, cal_done};
       ADDR_WAIT: reg_rdata = {3'd0, wait_length};
+      ADDR_OFFSET1: reg_rdata = offset1_read;
+      ADDR_OFFSET2: reg_rdata = offset2_read;
       default: reg_rdata = 8'd0;
     endcase
   end
@@ -183,12 +210,14 @@ module elvaquad_ctrl (
       kd_active <= '0;
       kb_active <= '0;
       hold_active <= 1'b1;
+      offset_active <= '0;
     end else begin
       code_active <= code_next;
       sign_active <= sign_next;
       kd_active <= kd_next;
       kb_active <= kb_next;
       hold_active <= hold_next;
+      offset_active <= offset_next;
     end
   end
 
@@ -209,6 +238,9 @@ module elvaquad_ctrl (
       rst2 <= 1'b1;
       hold_i <= 1'b1;
       cal_done <= 1'b0;
+      offset <= '0;
+      offset_pos <= '0;
+      offset_neg <= '0;
     end else begin
       soc <= slot_next == 5'd0;
       s <= slot_next[0] && slot_next <= 5'd15;
@@ -228,6 +260,9 @@ module elvaquad_ctrl (
       rst2 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
       hold_i <= state_next == RUN || entering ? hold_next : 1'b1;
       cal_done <= state_next == RUN;
+      offset <= offset_code;
+      offset_pos <= offset_up;
+      offset_neg <= offset_down;
     end
   end
 

@@ -20,6 +20,8 @@ module ctrl_tb;
   logic [27:0] trim;
   logic [2:0] kd, kb;
   logic rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en;
+  logic [11:0] offset;
+  logic [1:0] offset_pos, offset_neg;
 
   elvaquad_ctrl dut (.*);
 
@@ -35,6 +37,7 @@ module ctrl_tb;
   logic [6:0] shadow_sign, active_sign;
   logic [2:0] shadow_kd, shadow_kb, active_kd, active_kb;
   logic shadow_hold, active_hold;
+  logic [1:0][6:0] shadow_offset, active_offset;
   logic skip_ref, pending_ref, committed_ref, run_ref, entering_ref;
   int wait_ref;
   logic [6:0] last_bits;
@@ -61,6 +64,8 @@ module ctrl_tb;
     active_kb = '0;
     shadow_hold = 1'b1;
     active_hold = 1'b1;
+    shadow_offset = '0;
+    active_offset = '0;
     skip_ref = 1'b0;
     pending_ref = 1'b0;
     committed_ref = 1'b0;
@@ -83,6 +88,7 @@ module ctrl_tb;
         active_kd = shadow_kd;
         active_kb = shadow_kb;
         active_hold = shadow_hold;
+        active_offset = shadow_offset;
         pending_ref = 1'b0;
         committed_ref = 1'b1;
       end
@@ -100,6 +106,9 @@ module ctrl_tb;
     logic [6:0] nonzero, enabled;
     logic [6:0] expected_bits;
     logic [55:0] flat;
+    logic [13:0] offset_flat;
+    logic [5:0] magnitude;
+    logic negative;
     flat = active_code;
     for (int b = 0; b < 7; b++)
       nonzero[b] = flat[8 * b +: 8] != 8'd0;
@@ -133,6 +142,18 @@ module ctrl_tb;
       fail($sformatf("rst1 %b rst2 %b", rst1, rst2));
     if (cal_done !== run_ref) fail($sformatf("cal_done %b", cal_done));
 
+    // Offset trims, applied with the programme
+    offset_flat = active_offset;
+    for (int i = 0; i < 2; i++) begin
+      magnitude = offset_flat[7 * i +: 6];
+      negative = offset_flat[7 * i + 6];
+      if (offset[6 * i +: 6] !== magnitude
+          || offset_pos[i] !== (magnitude != 0 && !negative)
+          || offset_neg[i] !== (magnitude != 0 && negative))
+        fail($sformatf("offset %0d: code %h, pos %b, neg %b", i + 1, offset[6 * i +: 6],
+                       offset_pos[i], offset_neg[i]));
+    end
+
     // Calibration lines idle, trims at mid-scale
     if (trim !== {7{4'b1000}}) fail($sformatf("trim %h", trim));
     if (cal !== '0 || cal_pol !== 1'b0 || smp !== 1'b0 || az !== 1'b0
@@ -141,8 +162,8 @@ module ctrl_tb;
   endtask
 
   // Count edges on which the programme outputs change
-  logic [19:0] programme_lines, programme_last;
-  assign programme_lines = {pos, neg, kd, kb};
+  logic [35:0] programme_lines, programme_last;
+  assign programme_lines = {pos, neg, kd, kb, offset, offset_pos, offset_neg};
   always @(posedge clk) begin
     #3;
     if (rst_n && programme_lines !== programme_last) begin
@@ -166,6 +187,8 @@ module ctrl_tb;
     end
     if (address == 4'h9) shadow_hold = value[0];
     if (address == 4'hC) wait_ref = value[4:0];
+    if (address == 4'hD) shadow_offset[0] = {value[7], value[5:0]};
+    if (address == 4'hE) shadow_offset[1] = {value[7], value[5:0]};
     if (address == 4'hA) begin
       skip_ref = value[1];
       if (value[0]) pending_ref = 1'b1;
@@ -214,8 +237,11 @@ module ctrl_tb;
     // Skip bit clear: idle after the wait, trims at 8
     $display("case: reset with calibration not skipped");
     apply_reset();
-    if (rst1 !== 1'b1 || rst2 !== 1'b1 || (pos | neg) !== '0 || hold_i !== 1'b1 || trim !== {7{4'b1000}})
+    if (rst1 !== 1'b1 || rst2 !== 1'b1 || (pos | neg) !== '0 || hold_i !== 1'b1 || trim !== {7{4'b1000}}
+        || offset !== '0 || (offset_pos | offset_neg) !== '0)
       fail("reset values");
+    read_check(4'hD, 8'h00);
+    read_check(4'hE, 8'h00);
     load_programme(first_codes, 7'b1010110, 3'd2, 3'd5, 1'b0);
     write_register(4'hA, 8'h01);
     wait_frame_slot(STARTUP_FRAMES + 3, 5);
@@ -231,6 +257,10 @@ module ctrl_tb;
     read_check(4'h7, 8'h56);
     read_check(4'h8, 8'h52);
     read_check(4'h9, 8'h00);
+    write_register(4'hD, 8'hC5);
+    write_register(4'hE, 8'h3F);
+    read_check(4'hD, 8'h85);
+    read_check(4'hE, 8'h3F);
     write_register(4'hA, 8'h03);
     read_check(4'hA, 8'h03);
     wait_frame_slot(STARTUP_FRAMES - 1, 10);
@@ -239,6 +269,8 @@ module ctrl_tb;
     #3;
     if (rst1 !== 1'b1 || pos !== 7'b0001001 || neg !== 7'b1010110 || kd !== 3'd2 || kb !== 3'd5)
       fail("lines not settled with the integrators held in slot 18");
+    if (offset !== {6'd63, 6'd5} || offset_pos !== 2'b10 || offset_neg !== 2'b01)
+      fail("offset trims not applied in slot 18");
     wait_frame_slot(STARTUP_FRAMES - 1, 19);
     #3;
     if (rst1 !== 1'b0 || rst2 !== 1'b0 || cal_done !== 1'b0) fail("integrators not released in slot 19");
@@ -261,6 +293,9 @@ module ctrl_tb;
     wait_frame_slot(STARTUP_FRAMES + 10, 9);
     write_register(4'h8, 8'h01);
     write_register(4'h9, 8'h01);
+    wait_frame_slot(STARTUP_FRAMES + 11, 2);
+    write_register(4'hD, 8'h80);
+    write_register(4'hE, 8'h81);
     if (output_changes != 0) fail("programme changed before commit");
     wait_frame_slot(STARTUP_FRAMES + 11, 12);
     write_register(4'hA, 8'h03);
@@ -268,6 +303,8 @@ module ctrl_tb;
     #4;
     if (pos !== 7'b0110001 || neg !== 7'b0001010 || kd !== 3'd1 || kb !== 3'd0 || hold_i !== 1'b1)
       fail("new programme not complete at slot 0");
+    if (offset !== {6'd1, 6'd0} || offset_pos !== 2'b00 || offset_neg !== 2'b10)
+      fail("new offset trims not complete at slot 0");
     wait_frame_slot(STARTUP_FRAMES + 14, 0);
     if (output_changes != 1) fail($sformatf("programme outputs changed on %0d edges", output_changes));
 

@@ -16,14 +16,17 @@ module reset_tb;
   logic [27:0] trim;
   logic [2:0] kd, kb;
   logic rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en;
+  logic [11:0] offset;
+  logic [1:0] offset_pos, offset_neg;
 
   elvaquad_ctrl dut (.*);
 
   always #25 clk = ~clk;
 
-  logic [84:0] outputs, unknown;
+  logic [100:0] outputs, unknown;
   assign outputs = {reg_rdata, cal_done, sample_valid, soc, s, t, eoc, bits, pos, neg, cal,
-                    trim, kd, kb, rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en};
+                    trim, kd, kb, rst1, rst2, cal_pol, hold_i, smp, az, cmp_clk, cmp_en,
+                    offset, offset_pos, offset_neg};
 
   task automatic sample();
     for (int index = 0; index < $bits(outputs); index++)
