@@ -30,7 +30,10 @@ xlogic clk rst_n cmp_out soc s t eoc
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
 + trim6_0 trim6_1 trim6_2 trim6_3
 + kd0 kd1 kd2 kb0 kb1 kb2 rst1 rst2 cal_pol hold_i
-+ smp az cmp_clk cmp_en sample_valid cal_done vdd 0 controller_cosim
++ smp az cmp_clk cmp_en sample_valid cal_done
++ offset1_0 offset1_1 offset1_2 offset1_3 offset1_4 offset1_5
++ offset2_0 offset2_1 offset2_2 offset2_3 offset2_4 offset2_5
++ offset1_pos offset1_neg offset2_pos offset2_neg vdd 0 controller_cosim
 
 * biquad core
 xdut vdd 0 vref vin vout v1 clk soc s t eoc
@@ -43,7 +46,9 @@ xdut vdd 0 vref vin vout v1 clk soc s t eoc
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
 + trim6_0 trim6_1 trim6_2 trim6_3
 + kd0 kd1 kd2 kb0 kb1 kb2 rst1 rst2 cal_pol hold_i
-+ smp az cmp_clk cmp_en cmp_out elvaquad
++ smp az cmp_clk cmp_en cmp_out
++ offset1_0 offset1_1 offset1_2 offset1_3 offset1_4 offset1_5 offset1_pos offset1_neg
++ offset2_0 offset2_1 offset2_2 offset2_3 offset2_4 offset2_5 offset2_pos offset2_neg elvaquad
 
 * comparator output load, one controller input
 ccmp cmp_out 0 5f

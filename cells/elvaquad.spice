@@ -11,10 +11,12 @@
 + trim6_0 trim6_1 trim6_2 trim6_3
 + kd0 kd1 kd2 kb0 kb1 kb2 rst1 rst2 cal_pol hold_i
 + smp az cmp_clk cmp_en cmp_out
++ offset1_0 offset1_1 offset1_2 offset1_3 offset1_4 offset1_5 offset1_pos offset1_neg
++ offset2_0 offset2_1 offset2_2 offset2_3 offset2_4 offset2_5 offset2_pos offset2_neg
 
 * switching control lines enter through kit buffers
-* The enables, signs and array codes change only while the integrators are held in reset, so
-* they come straight from the logic.
+* The enables, signs, array codes and offset codes change only at slot 0 or while the
+* integrators are held in reset, so they come straight from the logic.
 xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 xbsoc soc vss vss vdd vdd soc_b sky130_fd_sc_hd__buf_2
 xbs s vss vss vdd vdd s_b sky130_fd_sc_hd__buf_2
@@ -43,10 +45,14 @@ xphases clk_b soc_b s_b t_b eoc_b ps pt psoc peoc vdd vss phases
 * integrator 1: D array, output v1
 xota1 vdd vss vref sum1 v1 ib_ota1 ota
 xarrd sum1 v1 kd0 kd1 kd2 rst1_b rst1_n vdd vss intcap
+xofs1 sum1 vref psoc ps pt peoc offset1_pos offset1_neg
++ offset1_0 offset1_1 offset1_2 offset1_3 offset1_4 offset1_5 vdd vss offset_trim
 
 * integrator 2: B array, output vout
 xota2 vdd vss vref sum2 vout ib_ota2 ota
 xarrb sum2 vout kb0 kb1 kb2 rst2_b rst2_n vdd vss intcap
+xofs2 sum2 vref psoc ps pt peoc offset2_pos offset2_neg
++ offset2_0 offset2_1 offset2_2 offset2_3 offset2_4 offset2_5 vdd vss offset_trim
 
 * branches A C F1 F2 G H J
 xbra v1 sum2 vref vcal ps pt psoc peoc bit0_b pos0 neg0 cal0 trim0_0 trim0_1 trim0_2 trim0_3 vdd vss branch

@@ -26,7 +26,10 @@ module step_host (
   output logic        cmp_clk,
   output logic        cmp_en,
   output logic        sample_valid,
-  output logic        cal_done
+  output logic        cal_done,
+  output logic [11:0] offset,
+  output logic [1:0]  offset_pos,
+  output logic [1:0]  offset_neg
 );
 
   logic [3:0] reg_addr;
