@@ -14,8 +14,8 @@ xunit5 top q5 sky130_fd_pr__cap_mim_m3_1 w=6.458 l=6.458 $ 88.3 fF
 
 * Coupling capacitor into the switched plate p
 * While p is held by the summing node, top divides each 0.9 V step by about 3, so the full
-* code of 63 steps is 45 LSB: two branches' worst fixed charge outside ss_cold (14.7 LSB at
-* ff_cold) plus 3 sigma of OTA offset on two branches.
+* code of 63 steps is 45 LSB. That covers the worst fixed charge of two branches outside
+* ss_cold (14.7 LSB each at ff_cold) and 3 sigma of OTA offset on two branches.
 xcouple top p sky130_fd_pr__cap_mim_m3_1 w=6.458 l=6.458 $ 88.3 fF, equal to bit 5
 
 * Tie of top to vref in SOC and S

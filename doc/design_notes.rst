@@ -153,6 +153,15 @@ Trim units diluted by their switches
 Trim ratio read from the sampled voltage
    The ratio taken as the sampled over the shared voltage read +9% at tt, because the switch charge on a1 acts as a gain error. The ``trim`` bench fits three successive shares to a retention factor and an offset, and takes the ratio from the retention. At the default tolerance a 1 ns step limit moved single codes by up to 0.7%, so the bench runs at ``reltol`` 1e-4 with a 3 ns limit, within 0.04% of a 0.1 ns reference.
 
+Offset trim
+-----------
+
+Tie charge on the switched plate
+   In the first offset trim one slowly released gate tied both the array's floating plate and the plate switched onto the summing node (p) to vref until the last S slot ended. The ties' channel charge left p 7.7 mV below vref at EOC, about 0.46 fC, which reached the summing node with every code but zero, so codes +1 and -1 summed to 0.67 LSB instead of zero and the worst sum of opposite codes was 0.79 LSB against a 0.70 LSB step (``offset_trim`` at tt). The slow release did not return the charge to vref. The array's plate is now released 50 ns before p, while p is still held, so its tie charge never reaches p. p stays tied through the T slots and opens at the gap before EOC, with a dummy of half its tie on p that the tie's own gate turns on once the tie is off. The worst sum is now 0.11 LSB at tt and at most 0.24 LSB over the corners.
+
+Step limit of the trim bench
+   With a 0.1 ns step limit the ``offset_trim`` deck took 72 s at tt for nine frames. At 0.5 ns it takes about 29 s, and the step and range moved by under 0.5% and the sums of opposite codes by 0.04 LSB. At 1 ns the C1a replica read 2.4% high, so the bench stays at 0.5 ns and ramps the replica over 20 ns.
+
 Layout
 ------
 

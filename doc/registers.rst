@@ -10,7 +10,7 @@ wrote, not what is in effect.
 Writing a programme
 -------------------
 
-Writes to the code, sign, array and mode registers go to shadow registers and
+Writes to the code, sign, array, mode and offset registers go to shadow registers and
 have no effect on the biquad until you commit them. Writing 1 to ``COMMIT``
 makes every shadow register take effect together on the clock edge that starts
 the next slot 0 of the frame while the filter runs, or the next slot 18 before
@@ -57,11 +57,33 @@ STATUS     0xB      0       0      ``cal_done`` (read only)
 STATUS     0xB      1       0      frames running with the integrators released
                                    (read only)
 WAIT       0xC      4:0     16     start-up wait in frames; takes effect at once
+OFFSET1    0xD      5:0     0x00   magnitude of integrator 1's offset trim
+OFFSET1    0xD      7       0      sign of integrator 1's offset trim, 1 for
+                                   negative
+OFFSET2    0xE      5:0     0x00   magnitude of integrator 2's offset trim
+OFFSET2    0xE      7       0      sign of integrator 2's offset trim, 1 for
+                                   negative
 =========  =======  ======  =====  ==============================================
 
-Unused bits and addresses 0xD to 0xF read as 0. A branch whose code is 0 is
+Unused bits and address 0xF read as 0. A branch whose code is 0 is
 idle (``en`` low), whatever its sign bit. ``F1`` and ``F2`` must be programmed
 negative so that they damp, and ``A`` and ``C`` must have opposite signs.
+
+Offset trims
+------------
+
+Each integrator has an offset trim that draws a fixed charge from its summing
+node in every EOC. A positive code draws charge as a positive branch does and
+raises the integrator's output, and a negative code does the opposite. One
+step is about 0.7 LSB of a branch (C1a x 0.3 V / 256, 0.69 to 0.72 LSB over
+the corners) and code 63 about 44 LSB of either sign (``offset_trim`` bench).
+At magnitude 0 the trim is idle and adds no charge, whatever its sign bit.
+
+The trim takes out the fixed charge of the branches and their share of the
+OTA's offset. In a programme whose F1 is 0, only ``OFFSET1`` moves ``vout``,
+by one step over the capacitance of branch C, and ``OFFSET2`` moves ``v1``.
+Calibration will find the codes. Until it does, they stay at the value you
+write, which is 0 after reset.
 
 Start-up
 --------
@@ -87,9 +109,9 @@ The controller drives ``soc``, ``s``, ``t`` and ``eoc`` in the slot that they
 request, shortly after the rising clock edge, and ``phases`` gates them with
 the blanking window that follows the same edge. Each serial bit changes at the
 start of its S slot and is low in an idle branch. The enables (``pos`` and
-``neg`` of each branch), array codes and trims change only at slot 0 while the
-filter runs, or at slot 18 before it starts, and go straight to the analog
-core.
+``neg`` of each branch), array codes, trims and offset codes change only at
+slot 0 while the filter runs, or at slot 18 before it starts, and go straight
+to the analog core.
 
 Calibration timing
 ------------------

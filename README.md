@@ -25,7 +25,7 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
@@ -43,6 +43,10 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | branch | two samplers on vout, residual | under 0.1% at every corner but ss_cold (29.1%) | 0.1% | `sampling` |
 | branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
 | branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
+| offset_trim | step of one code, in LSB of a branch | tt 0.704, ss_cold 0.723, ss_hot 0.723, ff_cold 0.689, ff_hot 0.686 LSB | | `offset_trim` at each corner |
+| offset_trim | range, the weaker sign at code 63 | tt 44.3, ss_cold 45.4, ss_hot 45.6, ff_cold 43.3, ff_hot 43.2 LSB | 40 LSB | same runs |
+| offset_trim | charge at code zero, worst frame | tt -0.003, ss_cold -0.002, ss_hot +0.0003, ff_cold -0.007, ff_hot +0.006 LSB | 0.05 LSB | same runs |
+| offset_trim | sum of codes +k and -k, worst of 1, 32 and 63 | tt 0.11, ss_cold 0.24, ss_hot 0.20, ff_cold 0.21, ff_hot 0.24 LSB | 0.35 LSB | same runs |
 
 The drawn cells, side by side with the schematic at every corner:
 
@@ -66,6 +70,8 @@ Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layo
 
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
+Each integrator has such a trim (`offset_trim`), which draws a programmed charge from its summing node in every EOC and adds none at code zero. Its 63 steps of about 0.7 LSB of either sign cover the worst fixed charge of two branches outside ss_cold (14.7 LSB at ff_cold) plus 3 sigma of OTA offset on two branches. It does not cover the 73.5 LSB of ss_cold, which the branch's ties must mend. Calibration, which must find the codes, is not built, so both codes stay at zero.
+
 The crossings of the ranges are in `doc/crossings.rst`.
 
 ### Open items
@@ -73,7 +79,7 @@ The crossings of the ranges are in `doc/crossings.rst`.
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
-- The fixed charge of each conversion sets an output offset that varies over the corners, and no offset trim is built yet.
+- The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that take it out stay at code zero until calibration finds their codes.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
