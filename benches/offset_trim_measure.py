@@ -60,7 +60,7 @@ def frame_charges(time, current, starts):
     return [-integrate(time, current, start - BEFORE_EOC, start + AFTER_EOC) for start in starts]
 
 
-def branch_lsb(time, replica, vdd):
+def branch_lsb(time, replica):
     """LSB of a branch, C1a x 0.3 V / 256, from the replica's charge after its step."""
     step_at = time[-1] - 0.09e-6
     charge = abs(integrate(time, replica, step_at - 0.01e-6, time[-1]))
@@ -97,7 +97,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     time, current, replica, peoc, vdd = read_waves(os.path.join(run, "offset_trim_waves.txt"))
     supply = float(np.median(vdd))
-    lsb = branch_lsb(time, replica, supply)
+    lsb = branch_lsb(time, replica)
     charges = frame_charges(time, current, eoc_starts(time, peoc, supply))
     for code, charge in zip(CODES, charges):
         print(f"code {code:+d}: {charge / lsb:+.4f} LSB")

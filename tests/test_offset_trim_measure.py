@@ -47,7 +47,7 @@ def test_frame_charges_known_answer():
     starts = om.eoc_starts(time, peoc, VDD)
     measured = om.frame_charges(time, current, starts)
     assert measured == pytest.approx(charges, rel=0.005, abs=0.01 * LSB)
-    lsb = om.branch_lsb(time, capacitor, VDD)
+    lsb = om.branch_lsb(time, capacitor)
     assert lsb == pytest.approx(LSB, rel=0.01)
 
 
@@ -113,4 +113,4 @@ def test_empty_replica_fails():
     charges = ideal_charges(0.7 * LSB)
     time, current, capacitor, peoc = make_run(charges, replica=0.0)
     with pytest.raises(om.MeasureError):
-        om.branch_lsb(time, capacitor, VDD)
+        om.branch_lsb(time, capacitor)
