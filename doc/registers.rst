@@ -80,8 +80,9 @@ the corners) and code 63 about 44 LSB of either sign (``offset_trim`` bench).
 At magnitude 0 the trim is idle and adds no charge, whatever its sign bit.
 
 The trim takes out the fixed charge of the branches and their share of the
-OTA's offset. In a programme whose F1 is 0, only ``OFFSET1`` moves ``vout``,
-by one step over the capacitance of branch C, and ``OFFSET2`` moves ``v1``.
+OTA's offset. In a programme whose F1 is 0, only ``OFFSET1`` moves the settled
+``vout``, by the charge of one step over the capacitance of branch C for each
+code, and ``OFFSET2`` moves ``v1``.
 Calibration will find the codes. Until it does, they stay at the value you
 write, which is 0 after reset.
 
