@@ -3,20 +3,79 @@
 .subckt offset_trim vsum vref psoc ps pt peoc pos neg m0 m1 m2 m3 m4 m5 vdd vss
 
 * Binary array on the floating node top, bottom plates driven between vref and vss
-* Sized for area and perimeter so that each bit doubles the last. A 1 um unit is the smallest
-* MIM, and through the coupling capacitor below it moves 0.7 LSB of a branch (C1a x 0.3 V / 256).
-xunit0 top q0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.76 fF
-xunit1 top q1 sky130_fd_pr__cap_mim_m3_1 w=1.482 l=1.482 $ 5.52 fF
-xunit2 top q2 sky130_fd_pr__cap_mim_m3_1 w=2.167 l=2.167 $ 11.0 fF
-xunit3 top q3 sky130_fd_pr__cap_mim_m3_1 w=3.138 l=3.138 $ 22.1 fF
-xunit4 top q4 sky130_fd_pr__cap_mim_m3_1 w=4.513 l=4.513 $ 44.2 fF
-xunit5 top q5 sky130_fd_pr__cap_mim_m3_1 w=6.458 l=6.458 $ 88.3 fF
+* Each bit repeats a 1 um unit, the smallest MIM, so that its weight holds at every corner. The
+* kit widens every plate by a fixed edge, which moved plates sized for area alone by a whole step
+* at ff (design notes). Through the coupling capacitor below a unit moves 0.72 to 0.83 LSB of
+* a branch (C1a x 0.3 V / 256).
+xunit0_0 top q0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
+xunit1_0 top q1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit1_1 top q1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit2_0 top q2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit2_1 top q2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit2_2 top q2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit2_3 top q2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_0 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_1 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_2 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_3 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_4 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_5 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_6 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit3_7 top q3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_0 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_1 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_2 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_3 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_4 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_5 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_6 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_7 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_8 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_9 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_10 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_11 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_12 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_13 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_14 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit4_15 top q4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_0 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_1 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_2 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_3 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_4 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_5 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_6 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_7 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_8 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_9 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_10 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_11 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_12 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_13 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_14 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_15 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_16 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_17 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_18 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_19 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_20 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_21 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_22 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_23 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_24 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_25 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_26 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_27 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_28 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_29 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_30 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xunit5_31 top q5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * Coupling capacitor into the switched plate p
-* While p is held by the summing node, top divides each 0.9 V step by about 3, so the full
-* code of 63 steps is 45 LSB. That covers the worst fixed charge of two branches outside
-* ss_cold (14.7 LSB each at ff_cold) and 3 sigma of OTA offset on two branches.
-xcouple top p sky130_fd_pr__cap_mim_m3_1 w=6.458 l=6.458 $ 88.3 fF, equal to bit 5
+* While p is held by the summing node, top divides each 0.9 V step by about 2.6, so the full
+* code of 63 steps is 45 to 52 LSB over the corners. That covers the worst fixed charge of two
+* branches outside ss_cold (14.7 LSB each at ff_cold) and 3 sigma of OTA offset on two branches.
+xcouple top p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF
 
 * Tie of top to vref in SOC and S
 * It opens 50 ns before p's, while p is still held, so its channel charge never reaches p.

@@ -157,7 +157,10 @@ Offset trim
 -----------
 
 Tie charge on the switched plate
-   In the first offset trim one slowly released gate tied both the array's floating plate and the plate switched onto the summing node (p) to vref until the last S slot ended. The ties' channel charge left p 7.7 mV below vref at EOC, about 0.46 fC, which reached the summing node with every code but zero, so codes +1 and -1 summed to 0.67 LSB instead of zero and the worst sum of opposite codes was 0.79 LSB against a 0.70 LSB step (``offset_trim`` at tt). The slow release did not return the charge to vref. The array's plate is now released 50 ns before p, while p is still held, so its tie charge never reaches p. p stays tied through the T slots and opens at the gap before EOC, with a dummy of half its tie on p that the tie's own gate turns on once the tie is off. The worst sum is now 0.11 LSB at tt and at most 0.24 LSB over the corners.
+   In the first offset trim one slowly released gate tied both the array's floating plate and the plate switched onto the summing node (p) to vref until the last S slot ended. The ties' channel charge left p 7.7 mV below vref at EOC, about 0.46 fC, which reached the summing node with every code but zero, so codes +1 and -1 summed to 0.67 LSB instead of zero and the worst sum of opposite codes was 0.79 LSB against a 0.70 LSB step (``offset_trim`` at tt, with the first array). The slow release did not return the charge to vref. The array's plate is now released 50 ns before p, while p is still held, so its tie charge never reaches p. p stays tied through the T slots and opens at the gap before EOC, with a dummy of half its tie on p that the tie's own gate turns on once the tie is off. The worst sum is now 0.04 LSB at tt and at most 0.23 LSB over the corners.
+
+Binary plates sized for the wrong edge
+   The first array sized each bit's plate for 2 fF/um2 of area and 0.19 fF/um of edge, the kit's own ngspice library. The models that sign-off loads widen every plate by a fixed edge instead (0.15 um at nominal and 0.055 um at low capacitance) with no edge term, so bit 5 outweighed bits 0 to 4 and one unit together. The step from code 31 to 32 read 1.29 steps at tt and 2.25 steps at ff_hot, a gap of more than a step (a scratch copy of the ``offset_trim`` deck with codes 31 and 32). Each bit is now a row of 1 um units, and that step reads 0.42 to 1.0 steps at tt, ff_cold, ff_hot and ss_cold.
 
 Step limit of the trim bench
    With a 0.1 ns step limit the ``offset_trim`` deck took 72 s at tt for nine frames. At 0.5 ns it takes about 29 s, and the step and range moved by under 0.5% and the sums of opposite codes by 0.04 LSB. At 1 ns the C1a replica read 2.4% high, so the bench stays at 0.5 ns and ramps the replica over 20 ns.

@@ -146,7 +146,7 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
    * - R4
      - The fixed charge of each conversion becomes an output offset, and each active branch also dumps 1 pF times the OTA's mismatch offset.
      - serious
-     - *open*: an explicit early-EOC phase was built with the transmission-gate cell and left 1.8 to 9.8 LSB of fixed charge. Each integrator now has an offset trim of 63 steps of about 0.7 LSB of either sign (registers ``OFFSET1`` and ``OFFSET2``), but the calibration that must find its code is not built, so the code stays at zero.
+     - *open*: an explicit early-EOC phase was built with the transmission-gate cell and left 1.8 to 9.8 LSB of fixed charge. Each integrator now has an offset trim of 63 steps of 0.72 to 0.83 LSB of either sign (registers ``OFFSET1`` and ``OFFSET2``), but the calibration that must find its code is not built, so the code stays at zero.
      - ``step`` prints ``offset_mv``; ``ota`` prints the offset over 20 seeds; goal ``branch_charge``; ``offset_trim`` at every corner (rows ``offset_trim_range``, ``offset_trim_zero`` and ``offset_trim_cancel``).
    * - R5
      - The I capacitor's switches are regular-threshold 2/4 um devices of about 1.1 MOhm at ss_cold, so a highpass programme loses its input term.

@@ -75,8 +75,8 @@ Offset trims
 Each integrator has an offset trim that draws a fixed charge from its summing
 node in every EOC. A positive code draws charge as a positive branch does and
 raises the integrator's output, and a negative code does the opposite. One
-step is about 0.7 LSB of a branch (C1a x 0.3 V / 256, 0.69 to 0.72 LSB over
-the corners) and code 63 about 44 LSB of either sign (``offset_trim`` bench).
+step is 0.72 to 0.83 LSB of a branch (C1a x 0.3 V / 256) over the corners, and
+code 63 is 45 to 52 LSB of either sign (``offset_trim`` bench).
 At magnitude 0 the trim is idle and adds no charge, whatever its sign bit.
 
 The trim takes out the fixed charge of the branches and their share of the

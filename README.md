@@ -43,10 +43,10 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | branch | two samplers on vout, residual | under 0.1% at every corner but ss_cold (29.1%) | 0.1% | `sampling` |
 | branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
 | branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
-| offset_trim | step of one code, in LSB of a branch | tt 0.704, ss_cold 0.723, ss_hot 0.723, ff_cold 0.689, ff_hot 0.686 LSB | | `offset_trim` at each corner |
-| offset_trim | range, the weaker sign at code 63 | tt 44.3, ss_cold 45.4, ss_hot 45.6, ff_cold 43.3, ff_hot 43.2 LSB | 40 LSB | same runs |
-| offset_trim | charge at code zero, worst frame | tt -0.003, ss_cold -0.002, ss_hot +0.0003, ff_cold -0.007, ff_hot +0.006 LSB | 0.05 LSB | same runs |
-| offset_trim | sum of codes +k and -k, worst of 1, 32 and 63 | tt 0.11, ss_cold 0.24, ss_hot 0.20, ff_cold 0.21, ff_hot 0.24 LSB | 0.35 LSB | same runs |
+| offset_trim | step of one code, in LSB of a branch | tt 0.771, ss_cold 0.826, ss_hot 0.826, ff_cold 0.718, ff_hot 0.715 LSB | | `offset_trim` at each corner |
+| offset_trim | range, the weaker sign at code 63 | tt 48.5, ss_cold 52.0, ss_hot 52.0, ff_cold 45.1, ff_hot 45.0 LSB | 40 LSB | same runs |
+| offset_trim | charge at code zero, worst frame | tt -0.003, ss_cold +0.001, ss_hot +0.0003, ff_cold -0.007, ff_hot +0.006 LSB | 0.05 LSB | same runs |
+| offset_trim | sum of codes +k and -k, worst of 1, 32 and 63 | tt 0.04, ss_cold 0.15, ss_hot 0.19, ff_cold 0.20, ff_hot 0.23 LSB | 0.35 LSB | same runs |
 
 The drawn cells, side by side with the schematic at every corner:
 
@@ -70,7 +70,7 @@ Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layo
 
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
-Each integrator has such a trim (`offset_trim`), which draws a programmed charge from its summing node in every EOC and adds none at code zero. Its 63 steps of about 0.7 LSB of either sign cover the worst fixed charge of two branches outside ss_cold (14.7 LSB at ff_cold) plus 3 sigma of OTA offset on two branches. It does not cover the 73.5 LSB of ss_cold, which the branch's ties must mend. Calibration, which must find the codes, is not built, so both codes stay at zero.
+Each integrator has such a trim (`offset_trim`), which draws a programmed charge from its summing node in every EOC and adds none at code zero. Its 63 steps of 0.72 to 0.83 LSB of either sign cover the worst fixed charge of two branches outside ss_cold (14.7 LSB at ff_cold) plus 3 sigma of OTA offset on two branches. It does not cover the 73.5 LSB of ss_cold, which the branch's ties must mend. Calibration, which must find the codes, is not built, so both codes stay at zero.
 
 With both codes at zero the step bench at tt reads 0.936% and +0.75 mV (1166 CPU seconds), against 0.953% and +0.78 mV before the trims were added (`step` at tt). With `OFFSET1` at -1, written by a copy of the step host in a scratch configuration, the same run reads 0.747% and -0.62 mV (1242 CPU seconds). The shift of -1.37 mV follows the predicted course frame by frame, and is 4% larger than the -1.32 mV predicted from the -0.81 fC that code -1 draws on the `offset_trim` bench at tt. Codes chosen by hand from the offsets above, in the same kind of scratch run, bring the failing fast corners inside the limit. `OFFSET1` at -4 gives 0.603% and +0.70 mV at ff_cold (1478 CPU seconds), and at -3 gives 0.929% and +1.00 mV at ff_hot (1373 CPU seconds), against 2.54% and 2.29% at code zero. The code-zero figures of those two corners come from the circuit before the trims were added.
 
