@@ -72,7 +72,7 @@ The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times 
 
 Each integrator has such a trim (`offset_trim`), which draws a programmed charge from its summing node in every EOC and adds none at code zero. Its 63 steps of 0.72 to 0.83 LSB of either sign cover the worst fixed charge of two branches outside ss_cold (14.7 LSB at ff_cold) plus 3 sigma of OTA offset on two branches. It does not cover the 73.5 LSB of ss_cold, which the branch's ties must mend. Calibration, which must find the codes, is not built, so both codes stay at zero.
 
-With both codes at zero the step bench at tt reads 0.936% and +0.75 mV (1166 CPU seconds), against 0.953% and +0.78 mV before the trims were added (`step` at tt). With `OFFSET1` at -1, written by a copy of the step host in a scratch configuration, the same run reads 0.747% and -0.62 mV (1242 CPU seconds). The shift of -1.37 mV follows the predicted course frame by frame, and is 4% larger than the -1.32 mV predicted from the -0.81 fC that code -1 draws on the `offset_trim` bench at tt. Codes chosen by hand from the offsets above, in the same kind of scratch run, bring the failing fast corners inside the limit. `OFFSET1` at -4 gives 0.603% and +0.70 mV at ff_cold (1478 CPU seconds), and at -3 gives 0.929% and +1.00 mV at ff_hot (1373 CPU seconds), against 2.54% and 2.29% at code zero. The code-zero figures of those two corners come from the circuit before the trims were added.
+With both codes at zero the step bench at tt reads 0.935% and +0.75 mV (1672 CPU seconds, with as many time points as the 1166 s of an earlier run), against 0.953% and +0.78 mV before the trims were added (`step` at tt). With `OFFSET1` at -1, written by a copy of the step host in a scratch configuration, the same run reads 0.808% and -0.78 mV (1516 CPU seconds). The shift of -1.53 mV follows the predicted course frame by frame, and is 3.5% larger than the -1.48 mV predicted from the -0.91 fC that code -1 draws on the `offset_trim` bench at tt. Codes chosen by hand from the offsets above, in the same kind of scratch run with the first array of the trim (design notes), whose step at these corners was 4% smaller, bring the failing fast corners inside the limit. `OFFSET1` at -4 gives 0.603% and +0.70 mV at ff_cold (1478 CPU seconds), and at -3 gives 0.929% and +1.00 mV at ff_hot (1373 CPU seconds), against 2.54% and 2.29% at code zero. The code-zero figures of those two corners come from the circuit before the trims were added.
 
 The crossings of the ranges are in `doc/crossings.rst`.
 
