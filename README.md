@@ -25,7 +25,7 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
@@ -45,6 +45,10 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | branch | gain difference between input signs, worst network at 0.15 and 0.3 V from vref | tt 6.21%, ss_cold 10.1% | 0.25% | `branch_sign` at tt and ss_cold |
 | branch | untrimmed C1b/C1a ratio error, 20 seeds at tt | -0.54 to -0.44% | 1% | `trim --samples 20` |
 | branch | trim step and range at tt | 0.26% a code, -2.65 to +1.28% | covers every seed | `trim` |
+| offset_trim | step of one code, in LSB of a branch | tt 0.771, ss_cold 0.826, ss_hot 0.826, ff_cold 0.718, ff_hot 0.715 LSB | | `offset_trim` at each corner |
+| offset_trim | range, the weaker sign at code 63 | tt 48.5, ss_cold 52.0, ss_hot 52.0, ff_cold 45.1, ff_hot 45.0 LSB | 40 LSB | same runs |
+| offset_trim | charge at code zero, worst frame | tt -0.003, ss_cold +0.001, ss_hot +0.0003, ff_cold -0.007, ff_hot +0.006 LSB | 0.05 LSB | same runs |
+| offset_trim | sum of codes +k and -k, worst of 1, 32 and 63 | tt 0.04, ss_cold 0.15, ss_hot 0.19, ff_cold 0.20, ff_hot 0.23 LSB | 0.35 LSB | same runs |
 
 The drawn cells, side by side with the schematic at every corner:
 
@@ -68,6 +72,10 @@ Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layo
 
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
+Each integrator has such a trim (`offset_trim`), which draws a programmed charge from its summing node in every EOC and adds none at code zero. Its 63 steps of 0.72 to 0.83 LSB of either sign cover the worst fixed charge of two branches outside ss_cold (14.7 LSB at ff_cold) plus 3 sigma of OTA offset on two branches. It does not cover the 73.5 LSB of ss_cold, which the branch's ties must mend. Calibration, which must find the codes, is not built, so both codes stay at zero.
+
+With both codes at zero the step bench at tt reads 0.935% and +0.75 mV (1672 CPU seconds, with as many time points as the 1166 s of an earlier run), against 0.953% and +0.78 mV before the trims were added (`step` at tt). With `OFFSET1` at -1, written by a copy of the step host in a scratch configuration, the same run reads 0.808% and -0.78 mV (1516 CPU seconds). The shift of -1.53 mV follows the predicted course frame by frame, and is 3.5% larger than the -1.48 mV predicted from the -0.91 fC that code -1 draws on the `offset_trim` bench at tt. Codes chosen by hand from the offsets above, in the same kind of scratch run with the first array of the trim (design notes), whose step at these corners was 4% smaller, bring the failing fast corners inside the limit. `OFFSET1` at -4 gives 0.603% and +0.70 mV at ff_cold (1478 CPU seconds), and at -3 gives 0.929% and +1.00 mV at ff_hot (1373 CPU seconds), against 2.54% and 2.29% at code zero. The code-zero figures of those two corners come from the circuit before the trims were added.
+
 The crossings of the ranges are in `doc/crossings.rst`.
 
 ### Open items
@@ -75,7 +83,7 @@ The crossings of the ranges are in `doc/crossings.rst`.
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
-- The fixed charge of each conversion sets an output offset that varies over the corners, and no offset trim is built yet.
+- The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that take it out stay at code zero until calibration finds their codes.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
