@@ -9,10 +9,10 @@ xc1a0 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705 $ 1 pF in all with the 
 xc1a1 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705
 xc1a2 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705
 xc1a3 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705
-xc1b0 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ 976 fF in all, so that code 8 adds the missing 24 fF
-xc1b1 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xc1b2 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xc1b3 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xc1b0 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665 $ 976 fF in all, so that code 8 adds the missing 24 fF
+xc1b1 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665
+xc1b2 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665
+xc1b3 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665
 xtrim0 b1 x0 sky130_fd_pr__cap_mim_m3_1 w=1.025 l=1.025 $ 3 fF with its extracted edge, one trim step
 xtrim1 b1 x1 sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 $ 6 fF
 xtrim2 b1 x2 sky130_fd_pr__cap_mim_m3_1 w=2.235 l=2.235 $ 12 fF

@@ -438,7 +438,7 @@ RESISTOR_HALF_WIDTH = 1.48
 
 # Branch capacitor array (um)
 UNIT_A = 10.705
-UNIT_B = 10.6
+UNIT_B = 10.665
 UNIT_PITCH = 12.8
 RIM = 0.14
 CHANNEL = 8.4

@@ -25,7 +25,7 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA and the branch are simulated extracted (capacitance only, from the reduced netlists of `make extracted`) and the other blocks on the schematic. Rows not rerun since the drawn branch entered that configuration say so in their Run column. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA and the branch are simulated extracted (capacitance only, from the reduced netlists of `make extracted`) and the other blocks on the schematic. The first table was taken before the drawn branch entered that configuration, so its whole-circuit and branch rows hold the schematic branch, and the second table gives the drawn branch's own figures. The whole circuit runs with its controller in `d_cosim`, trims held at code 8. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
 - The fixed charge of each conversion sets an output offset that varies over the corners, and no offset trim is built yet.
-- The drawn branch settles in 185.6 ns at ss_cold and 49.4 ns at ss_hot, and its negative network's gain is -3.5% at tt, which sets most of the step error there.
+- The drawn branch settles in 185.6 ns at ss_cold and 49.4 ns at ss_hot, and its two networks' gains are +0.97% and -2.53% at tt, which sets most of the step error there.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
 ## Using it
