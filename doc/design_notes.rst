@@ -208,4 +208,4 @@ Reduced netlist of the drawn branch
    Taking every coupling under 0.2 fF to ground moved the ``branch`` deck by up to 0.33 LSB against Magic's full extraction (negative network, code 1), because the plates and the summing node couple to about 60 switching lines by 0.02 to 0.2 fF each. The reduction keeps every coupling of a1, a2, b1, b2 and ``vsum`` for the branch (``--keep``, 463 couplings a branch against 343), which brings the positive network within 0.04 LSB of the full extraction and the negative one within 0.13 LSB (``branch`` at tt). It costs CPU in the whole circuit, whose step bench at tt took 1454 CPU seconds with the kept couplings against 1109 to 1235 s without them (``step`` at tt, b1 dummy of 12.6 um against 11.5 to 18 um).
 
 EOC settling with the drawn branch
-   With the drawn branch in the whole circuit the complete EOC transfer settles in 48.1 ns at ss_hot (``signoff sim signoff/elvaquad.toml eoc --corner ss_hot``), against 43.9 ns with the schematic branch, because each plate carries 90 to 120 fF of drawn wiring and junction that the schematic lacks. The drawn branch alone settles in 29.3 ns at tt and 49.4 ns at ss_hot (``signoff sim signoff/branch.toml eoc``), against 32.8 and 50.5 ns with its first turn-off drivers. The EOC path's switches or the OTA must gain about 10% at ss_hot to meet 45 ns.
+   With the drawn branch in the whole circuit the complete EOC transfer settles in 48.1 ns at ss_hot with C1b's units at 10.6 um (``signoff sim signoff/elvaquad.toml eoc --corner ss_hot``), against 43.9 ns with the schematic branch, because each plate carries 90 to 120 fF of drawn wiring and junction that the schematic lacks. The drawn branch alone settles in 29.4 ns at tt and 49.7 ns at ss_hot (``signoff sim signoff/branch.toml eoc``), against 32.8 and 50.5 ns with its first turn-off drivers. The EOC path's switches or the OTA must gain about 10% at ss_hot to meet 45 ns.

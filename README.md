@@ -57,7 +57,7 @@ The drawn cells, side by side with the schematic at every corner:
 | | extracted two-stage OTA | 72.0 | 82.0 | 79.5 | 61.4 | 62.9 | 60 | `signoff run signoff/ota.toml` |
 | EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
 | | extracted branch, first drivers | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
-| | extracted branch | 29.3 | | 49.4 | | | 45 | `eoc` in `branch.toml` |
+| | extracted branch | 29.4 | | 49.7 | | | 45 | `eoc` in `branch.toml` |
 
 | Drawn cell | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
@@ -76,7 +76,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
 - The fixed charge of each conversion sets an output offset that varies over the corners, and no offset trim is built yet.
-- The drawn branch settles in 185.6 ns at ss_cold and 49.4 ns at ss_hot, and its two networks' gains are +0.97% and -2.53% at tt, which sets most of the step error there.
+- The drawn branch settles in 185.6 ns at ss_cold and 49.7 ns at ss_hot, and its two networks' gains are +0.97% and -2.53% at tt, which sets most of the step error there.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
 ## Using it
