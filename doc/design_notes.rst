@@ -195,7 +195,7 @@ Drawn branch too slow to open its T switch
    The ``ps`` and ``pt`` inverters are now 2/0.15 and 1/0.15 um, the first stages 0.42/0.15 um (T) and 0.42/0.2 um (series), and the second stages 1/0.15 um. On the extracted branch at tt the b2 tie opens 0.46 ns after ``pt`` falls, the T switch's PMOS and NMOS halves at 1.06 and 1.83 ns, and after ``ps`` falls the series switch's halves at 0.91 and 1.90 ns, in a 2.33 ns blanking gap (crossings of 1.3 V for the NMOS gates and 0.5 V for the PMOS gates, ``branch`` deck with extra probes). This order holds on the drawn branch only. The schematic, without the wiring, opens every switch earlier and is kept for LVS.
 
 Fixed charge and negative gain of the drawn branch
-   Once its switches opened in order, the drawn branch read a fixed charge of +5.8 LSB in the positive network and +1.7 LSB in the negative one at tt, against +0.3 and -3.5 LSB on the schematic, and gains of -0.12% and -2.59% against -0.32% and +0.74% (``signoff sim signoff/elvaquad.toml branch --corner tt``). In the whole circuit at tt the step error read 5.38% with an output offset of +10.9 mV (``step``, 1109 CPU seconds). In scratch runs of ``step`` at tt the b1 plate dummy moved the offset by about 2 mV a micrometre (11.5 um gave -1.9 mV and 3.91%), and a b2 plate dummy of 3.3 um with a 13.5 um b1 dummy gave -4.7 mV and 5.96%. The b1 dummy is now 12.6 um. With it, and with C1b's units at 10.665 um (next entry but one), the ``branch`` deck reads +6.1 and +5.2 LSB of fixed charge, +0.97% and -2.53% of gain, and 127 to 128 steps of 0.81 and -0.45 LSB at tt. In the whole circuit at tt the step error now reads 2.95% with an output offset of +0.93 mV (``signoff sim signoff/elvaquad.toml step --corner tt``, 1454 CPU seconds), over the 2% limit, against 0.953% with the schematic branch.
+   Once its switches opened in order, the drawn branch read a fixed charge of +5.8 LSB in the positive network and +1.7 LSB in the negative one at tt, against +0.3 and -3.5 LSB on the schematic, and gains of -0.12% and -2.59% against -0.32% and +0.74% (``signoff sim signoff/elvaquad.toml branch --corner tt``). In the whole circuit at tt the step error read 5.38% with an output offset of +10.9 mV (``step``, 1109 CPU seconds). In scratch runs of ``step`` at tt the b1 plate dummy moved the offset by about 2 mV a micrometre (11.5 um gave -1.9 mV and 3.91%), and a b2 plate dummy of 3.3 um with a 13.5 um b1 dummy gave -4.7 mV and 5.96%. The b1 dummy is now 12.6 um. With it, and with C1b's units at 10.665 um (next entry but one), the ``branch`` deck reads +6.1 and +5.2 LSB of fixed charge, +0.97% and -2.53% of gain, and 127 to 128 steps of 0.81 and -0.45 LSB at tt. In the whole circuit at tt the step error read 2.95% with an output offset of +0.93 mV with C1b's units at 10.6 um (1454 CPU seconds), and it reads 2.82% with +1.31 mV with the final units (``signoff sim signoff/elvaquad.toml step --corner tt``, 1504 CPU seconds), over the 2% limit, against 0.953% with the schematic branch.
 
    The fixed charge does not scale with the input. With the ``branch`` deck's input at vref + 0.15 V and vref - 0.3 V (scratch copies of the deck at tt) the positive network, with C1b's units at 10.6 um, dumps the same charge, about 7 fC, and the negative network about 6 fC of the opposite sign, at every code. The gains at those levels read -2.8% and +5.2% (positive) and -8.0% and +2.5% (negative), against -0.16% and -3.5% at vref + 0.3 V, so the drawn branch converts with a level-dependent gain that the single-level deck cannot balance.
 

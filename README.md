@@ -52,7 +52,7 @@ The drawn cells, side by side with the schematic at every corner:
 | | schematic, folded-cascode OTA | 0.577 | | | | | 2 | `step`, same bench, scratch configuration |
 | | extracted folded-cascode OTA | 0.571 | 20.3 | 1.81 | 2.27 | 1.77 | 2 | clean-clone CI run of 2e45622 |
 | | extracted folded-cascode OTA and branch | 53.9 | | | | | 2 | `step`, scratch configuration |
-| | extracted two-stage OTA and branch, reduced | 2.95 | | | | | 2 | `step` in `elvaquad.toml` |
+| | extracted two-stage OTA and branch, reduced | 2.82 | | | | | 2 | `step` in `elvaquad.toml` |
 | OTA phase margin, worst configuration (deg) | schematic, folded-cascode OTA | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
 | | extracted two-stage OTA | 72.0 | 82.0 | 79.5 | 61.4 | 62.9 | 60 | `signoff run signoff/ota.toml` |
 | EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
@@ -103,7 +103,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA, and 1454 s with the drawn branch extracted too (`signoff sim`, one core, with other runs on the machine), of which about 300 s go to the couplings kept on the branch's plates (design notes). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
+The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA, and 1504 s with the drawn branch extracted too (`signoff sim`, one core, with other runs on the machine), of which about 300 s go to the couplings kept on the branch's plates (design notes). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
 
 | Change | 2.5 us window at tt |
 |---|---|
