@@ -103,7 +103,7 @@ def test_threshold_keeps_couplings_at_and_above_it():
 
 def test_couplings_of_kept_nets_stay_at_any_size():
     lines = HEAD + ["Cw0 a g 1e-17", "Cw1 b g 1e-17", "Cw2 a vss 1e-17"] + TAIL
-    reduced, counts = reduce_extracted.reduce(lines, coupling_min=2e-16, keep=["a"])
+    reduced, counts = mf.reduce(lines, coupling_min=2e-16, keep=["a"])
     caps = capacitors(reduced)
     assert caps[("a", "g")] == pytest.approx(1e-17)
     assert ("b", "g") not in caps and caps[("b", "vss")] == pytest.approx(1e-17)
