@@ -3,20 +3,20 @@
 .subckt branch vin vsum vref vcal ps pt psoc peoc bit pos neg cal t0 t1 t2 t3 vdd vss
 
 * C1a and C1b with the binary trim on C1b
-* Four interleaved units each. Magic extracts about 10 fF of edge capacitance between the plates of
-* each drawn unit, which the kit model leaves out, so the units are drawn small by that much.
-xc1a0 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705 $ 1 pF in all with the edge term and plate wiring
-xc1a1 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705
-xc1a2 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705
-xc1a3 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=10.705 l=10.705
-xc1b0 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665 $ 976 fF in all, so that code 8 adds the missing 24 fF
-xc1b1 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665
-xc1b2 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665
-xc1b3 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.665 l=10.665
-xtrim0 b1 x0 sky130_fd_pr__cap_mim_m3_1 w=1.025 l=1.025 $ 3 fF with its extracted edge, one trim step
-xtrim1 b1 x1 sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 $ 6 fF
-xtrim2 b1 x2 sky130_fd_pr__cap_mim_m3_1 w=2.235 l=2.235 $ 12 fF
-xtrim3 b1 x3 sky130_fd_pr__cap_mim_m3_1 w=3.225 l=3.225 $ 24 fF
+* Four interleaved units each, sized for the area and perimeter capacitance of one 22.2 um and
+* one 21.94 um plate
+xc1a0 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005 $ 1 pF in all
+xc1a1 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005
+xc1a2 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005
+xc1a3 a1 a2 sky130_fd_pr__cap_mim_m3_1 w=11.005 l=11.005
+xc1b0 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875 $ 976 fF in all, so that code 8 adds the missing 24 fF
+xc1b1 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875
+xc1b2 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875
+xc1b3 b1 b2 sky130_fd_pr__cap_mim_m3_1 w=10.875 l=10.875
+xtrim0 b1 x0 sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 $ 3 fF, one trim step
+xtrim1 b1 x1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6 fF
+xtrim2 b1 x2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF
+xtrim3 b1 x3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 24 fF
 
 * Trim switches
 * b2 sits at vref or on the summing node, so a lone NMOS passes it at every corner.
@@ -36,8 +36,8 @@ xsw_calp src calb vcal vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=6 ad=4.03 
 * Invert psoc, pt and bit
 xinvpsocn psoc_n psoc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvpsocp psoc_n psoc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinvptn pt_n pt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvptp pt_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 55 fF of drawn wiring, so the b2 tie opens early
+xinvptn pt_n pt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvptp pt_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinvbitn bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvbitp bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -53,17 +53,17 @@ xinvsp samp samp_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * T share gate, positive
 xndtn1 tpos_n pt ndt_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndtn2 ndt_1 pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndtp1 tpos_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, so that about 60 fF of drawn wiring makes the T switch open about 0.6 ns after the b2 tie
+xndtp1 tpos_n pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the T switch PMOS opens after the b2 tie
 xndtp2 tpos_n pos vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvtn tpos tpos_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 45 fF of drawn wiring, and the NMOS half must open well before the next S
+xinvtn tpos tpos_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the NMOS half opens after the b2 tie
 xinvtp tpos tpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * S series gate, negative
 xndsgn1 sneg_n ps ndsg_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndsgn2 ndsg_1 neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndsgp1 sneg_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slightly long, so that with about 65 fF of drawn wiring the series switch opens about 0.5 ns after the b2 tie
+xndsgp1 sneg_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays the series switch PMOS against the b2 tie
 xndsgp2 sneg_n neg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvsgn sneg sneg_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 50 fF of drawn wiring, and the NMOS half must open well before T
+xinvsgn sneg sneg_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays the NMOS half against the b2 tie
 xinvsgp sneg sneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * EOC gates, one for each sign
@@ -120,8 +120,8 @@ xndb1p2 b1ref eocpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * b2 tie, on during every phase except positive EOC
 * b2 is released in every blanking gap, on the same edge as the S and T switches. This holds
 * C1b's charge while those switches release their signal-dependent channel charge.
-xinvpsn ps_n ps vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvpsp ps_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xinvptp
+xinvpsn ps_n ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvpsp ps_n ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xndb2n1 b2tie psoc_n ndb2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide stack, so the tie opens early
 xndb2n2 ndb2_1 ps_n ndb2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndb2n3 ndb2_2 pt_n ndb2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -153,7 +153,7 @@ xsw_b2sum b2 eocpos vsum vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=5.3
 * The off and always-on devices below set the load of a1 against b1 (positive network) and of
 * a2 against b1 (negative network). Their widths were set at tt for a 127 to 128 step of one LSB.
 xdummy_a1 a1 vss vref vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=9 ad=7.09 as=7.09 pd=27.3 ps=27.3 $ off
-xcap_a1 a1 vdd a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.83 as=1.83 pd=7.9 ps=7.9 $ on, matches the EOC dummy on b1 in the positive network
+xcap_a1 a1 vdd a1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.75 as=2.75 pd=11.5 ps=11.5 $ on, matches the EOC dummy on b1 in the positive network
 xdummy_a2n a2 vss vref vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.15 nf=17 ad=13.43 as=13.43 pd=51.9 ps=51.9 $ off
 xdummy_a2p a2 vdd vref vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ off
 xcap_a2 a2 vdd a2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on, trims the negative 127 to 128 step
@@ -161,7 +161,7 @@ xcap_a2 a2 vdd a2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=
 * EOC charge compensation
 * These dummies sit on the plate side and are driven by the complement of the EOC switch gate.
 * A dummy on the summing node would return its charge within the same conversion.
-xdummy_b1sum b1 eocneg_n b1 vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 nf=3 ad=2.31 as=2.31 pd=9.5 ps=9.5 $ sets the negative offset, centred on the biquad's offset at tt
+xdummy_b1sum b1 eocneg_n b1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=3 ad=3.3 as=3.3 pd=13.6 ps=13.6 $ sets the negative offset, centred on the biquad's offset at tt
 xdummy_b2sum b2 eocpos_n b2 vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.15 ad=1.83 as=1.83 pd=12.9 ps=12.9 $ a fifth of b2sum because b2 floats when b2sum closes, sets the positive offset
 
 .ends branch

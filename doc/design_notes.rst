@@ -288,27 +288,7 @@ Via enclosure and wide metal 4
    The metal 4 lines from the plate columns ended at the via centre, so half of each via3 stuck out of metal 4. They now run past the via by the enclosure. The 3.31 um top plate of the largest trim unit counts as wide metal 4, which needs 0.4 um of spacing, so the bottom-plate via3 landing was moved out by 0.1 um.
 
 MIM edge capacitance of the units
-   Magic extracts about 10.8 fF between the plates of a lone 11 um unit on top of the model's own perimeter term, so the four units of C1a and of C1b each gained about 43 fF (about 4%), twice what one large plate gets, and the plate wiring adds about 11 fF to C1a and 7 fF to C1b. With the turn-off drivers mended the drawn branch read +5.0% and +4.4% of gain at tt. The units are now drawn small by that much (10.705 um for C1a, 10.665 um for C1b, and 1.025, 1.53, 2.235 and 3.225 um for the trim), so that area, perimeter, edge and wiring give the capacitance that the design wants. LVS takes no ideal capacitor, so the schematic carries the same sizes and on its own reads about 5% low. The replica of the integrating capacitor in the ``branch`` deck reads 1.0005 pF, and the drawn branch's gains at tt are given in the next entries.
+   Magic extracts about 10.8 fF between the plates of a lone 11 um unit on top of the model's own perimeter term, so the four units of C1a and of C1b each gain about 43 fF (about 4%), twice what one large plate gets. The C1b/C1a ratio moves by about 0.05%, but the branch's absolute gain and the smallest trim unit (about 1 fF on 3 fF) move with it.
 
 Drawn branch too slow to open its T switch
-   With the extracted branch in the whole circuit, the step error at tt read 53.9% with a 76 mV output offset (``step`` at tt, KLU, 18.3 us bench), and the ``branch`` deck read -120.7 LSB at code 127 and +30.4 LSB at code 128 against 0.25 and 0.06 LSB on the schematic. The T switch's turn-off drivers were 0.42/1 um and the series switch's 0.42/0.6 um, long so that both switches open after the b2 tie, and ``tpos``, ``tpos_n``, ``sneg`` and ``sneg_n`` carry 45 to 65 fF of drawn wiring that the schematic lacks. On the extracted branch at tt the T switch's NMOS half opened 11.9 ns after ``pt`` fell (``tpos`` through 1.3 V), where the next S pulse begins at 2.35 ns, and the series switch's NMOS half 5.3 ns after ``ps`` fell.
-
-   Shorter first stages alone did not mend it. With 0.42/0.2 um (T) and 0.42/0.3 um (series) pull-ups and 1 um second stages, the NMOS halves still opened at 2.14 and 2.46 ns, because the slow rise of ``tpos_n`` and ``sneg_n`` delays both halves, and a faster pull-up made the series switch open together with the b2 tie (0.65 against 0.63 ns) and gave 3.4 LSB at the negative 127 to 128 step. The b2 tie itself opened 0.70 ns after the phase fell, against 0.17 ns on the schematic, because ``ps_n`` and ``pt_n`` carry about 50 fF of wiring behind minimum inverters.
-
-   The ``ps`` and ``pt`` inverters are now 2/0.15 and 1/0.15 um, the first stages 0.42/0.15 um (T) and 0.42/0.2 um (series), and the second stages 1/0.15 um. On the extracted branch at tt the b2 tie opens 0.46 ns after ``pt`` falls, the T switch's PMOS and NMOS halves at 1.06 and 1.83 ns, and after ``ps`` falls the series switch's halves at 0.91 and 1.90 ns, in a 2.33 ns blanking gap (crossings of 1.3 V for the NMOS gates and 0.5 V for the PMOS gates, ``branch`` deck with extra probes). This order holds on the drawn branch only. The schematic, without the wiring, opens every switch earlier and is kept for LVS.
-
-Fixed charge and negative gain of the drawn branch
-   Once its switches opened in order, the drawn branch read a fixed charge of +5.8 LSB in the positive network and +1.7 LSB in the negative one at tt, against +0.3 and -3.5 LSB on the schematic, and gains of -0.12% and -2.59% against -0.32% and +0.74% (``signoff sim signoff/elvaquad.toml branch --corner tt``). In the whole circuit at tt the step error read 5.38% with an output offset of +10.9 mV (``step``, 1109 CPU seconds). In scratch runs of ``step`` at tt the b1 plate dummy moved the offset by about 2 mV a micrometre (11.5 um gave -1.9 mV and 3.91%), and a b2 plate dummy of 3.3 um with a 13.5 um b1 dummy gave -4.7 mV and 5.96%. The b1 dummy is now 12.6 um. With it, and with C1b's units at 10.665 um (next entry but one), the ``branch`` deck reads +6.1 and +5.2 LSB of fixed charge, +0.97% and -2.53% of gain, and 127 to 128 steps of 0.81 and -0.45 LSB at tt. In the whole circuit at tt the step error read 2.95% with an output offset of +0.93 mV with C1b's units at 10.6 um (1454 CPU seconds), and it reads 2.82% with +1.31 mV with the final units (``signoff sim signoff/elvaquad.toml step --corner tt``, 1504 CPU seconds), over the 2% limit, against 0.953% with the schematic branch.
-
-   The fixed charge does not scale with the input. With the ``branch`` deck's input at vref + 0.15 V and vref - 0.3 V (scratch copies of the deck at tt) the positive network, with C1b's units at 10.6 um, dumps the same charge, about 7 fC, and the negative network about 6 fC of the opposite sign, at every code. The gains at those levels read -2.8% and +5.2% (positive) and -8.0% and +2.5% (negative), against -0.16% and -3.5% at vref + 0.3 V, so the drawn branch converts with a level-dependent gain that the single-level deck cannot balance.
-
-   In the negative network the series node (a2 and b1) carries the plate and wiring capacitance that the schematic lacks, and a2, the bottom plate of C1a, has about 20 fF more of it to vss and vref than a1. The a2 load devices move the negative gain and the negative 127 to 128 step together, by -0.14% and +0.21 LSB for each micrometre of ``xcap_a2`` (scratch runs of the ``branch`` deck), and every b1 dummy change also moved the positive step by about 0.2 LSB a micrometre. The negative network needs a second handle, such as the C1b to C1a ratio of that network alone, before its gain and its step can both be set, and the balance must be made over the input levels that the biquad sees.
-
-Trim ratio of the drawn branch
-   With C1b's units at 10.6 um the drawn branch's untrimmed C1b to C1a ratio read -1.71% at code 8 and the trim reached only -0.45% at code 15, so the ``trim`` bench's margin was -0.34% (``signoff sim signoff/elvaquad.toml trim --corner tt``). The ratio counts the plate parasitics of b1, which exceed the wiring estimate that sized the units. C1b's units are now 10.665 um, which gives an untrimmed ratio error of -0.70%, a trim range of -2.63 to +0.56% and a margin of +0.67% at tt. The trim step is 0.21% a code, against 0.26% before the trim units were drawn small.
-
-Reduced netlist of the drawn branch
-   Taking every coupling under 0.2 fF to ground moved the ``branch`` deck by up to 0.33 LSB against Magic's full extraction (negative network, code 1), because the plates and the summing node couple to about 60 switching lines by 0.02 to 0.2 fF each. The reduction keeps every coupling of a1, a2, b1, b2 and ``vsum`` for the branch (``--keep``, 463 couplings a branch against 343), which brings the positive network within 0.04 LSB of the full extraction and the negative one within 0.13 LSB (``branch`` at tt). It costs CPU in the whole circuit, whose step bench at tt took 1454 CPU seconds with the kept couplings against 1109 to 1235 s without them (``step`` at tt, b1 dummy of 12.6 um against 11.5 to 18 um).
-
-EOC settling with the drawn branch
-   With the drawn branch in the whole circuit the complete EOC transfer settles in 48.1 ns at ss_hot with C1b's units at 10.6 um (``signoff sim signoff/elvaquad.toml eoc --corner ss_hot``), against 43.9 ns with the schematic branch, because each plate carries 90 to 120 fF of drawn wiring and junction that the schematic lacks. The drawn branch alone settles in 29.4 ns at tt and 49.7 ns at ss_hot (``signoff sim signoff/branch.toml eoc``), against 32.8 and 50.5 ns with its first turn-off drivers. The EOC path's switches or the OTA must gain about 10% at ss_hot to meet 45 ns.
+   With the extracted branch in the whole circuit, the step error at tt read 53.9% with a 76 mV output offset (``step`` at tt, KLU, 18.3 us bench), and the ``branch`` deck read -120.7 LSB at code 127 and +30.4 LSB at code 128 against 0.25 and 0.06 LSB on the schematic. The T switch's NMOS half is turned off by a 0.42/1 um driver, long on purpose so that it opens after the b2 tie. The drawn ``tpos`` and ``tpos_n`` carry 40 and 60 fF of wiring, which the schematic lacks, so the T switch was still closed when the next S pulse began and C1b followed a1 by 45 mV. With that driver, its PMOS partner and the negative network's two series-switch drivers three times as wide (a scratch copy of schematic and extraction), the drawn branch read +4.8% and +4.5% of gain and 18 LSB at worst at tt, most of it the units' edge capacitance. Those drivers must be sized with their drawn wiring, and the units for their edge capacitance, before the drawn branch enters the whole circuit. Until then only the drawn OTA is simulated extracted there.

@@ -437,13 +437,13 @@ MILLER_CAP = 26
 RESISTOR_HALF_WIDTH = 1.48
 
 # Branch capacitor array (um)
-UNIT_A = 10.705
-UNIT_B = 10.665
+UNIT_A = 11.005
+UNIT_B = 10.875
 UNIT_PITCH = 12.8
 RIM = 0.14
 CHANNEL = 8.4
 DUMMY_LIP = 0.55
-TRIM_SIZES = [1.025, 1.53, 2.235, 3.225]
+TRIM_SIZES = [1.07, 1.58, 2.3, 3.31]
 
 # Plate nets first, so that their device tracks stay short
 BRANCH_NEAR = ["a1", "a2", "b1", "b2", "vsum", "src", "vref"]
@@ -529,10 +529,10 @@ def branch(library):
         gates(0.42, 0.15, ["vdd", "zr_n", "vdd"], ["ps", "pos"]),
         gates(0.42, 0.15, ["vdd", "b2tie", "vdd", "b2tie", "vdd"], ["psoc_n", "ps_n", "pt_n", "eocneg_n"]),
         gates(0.84, 0.15, ["calb", "vdd", "psoc_n"], ["cal", "psoc"]),
-        gates(0.84, 0.15, ["vdd", "bitb"], ["bit"]),
-        gates(0.84, 0.15, ["tpos", "vdd"], ["tpos_n"]),
-        gates(0.42, 0.15, ["vdd", "tpos_n"], ["pt"]),
-        gates(0.42, 0.2, ["vdd", "sneg_n"], ["ps"]),
+        gates(0.84, 0.15, ["pt_n", "vdd", "bitb"], ["pt", "bit"]),
+        gates(0.84, 0.15, ["tpos", "vdd", "ps_n"], ["tpos_n", "ps"]),
+        gates(0.42, 1, ["vdd", "tpos_n"], ["pt"]),
+        gates(0.42, 0.6, ["vdd", "sneg_n"], ["ps"]),
     ])
     logic_p_large = Row("p", [
         gates(1, 0.15, ["vdd", "samp_n", "vdd"], ["ps", "bit"]),
@@ -544,7 +544,6 @@ def branch(library):
         gates(1, 0.15, ["tpos_n", "vdd", "sneg_n"], ["pos", "neg"]),
         gates(2, 0.15, ["samp", "vdd", "sneg"], ["samp_n", "sneg_n"]),
         gates(2, 0.15, ["eocpos", "vdd", "eocneg"], ["eocpos_n", "eocneg_n"]),
-        gates(2, 0.15, ["pt_n", "vdd", "ps_n"], ["pt", "ps"]),
     ])
 
     # PMOS halves of the input select and the plate switches
@@ -568,7 +567,7 @@ def branch(library):
     switches_a = Row("n", [
         switch("vref", "a1", "a1ref", 8, 0.15, 2),
         switch("vref", "a1", "vss", 44, 0.15, 9),
-        switch("a1", "a1", "vdd", 10, 0.15, 2),
+        switch("a1", "a1", "vdd", 15, 0.15, 3),
         switch("vref", "a2", "a2ref", 20, 0.15, 4),
         switch("vref", "a2", "vss", 85, 0.15, 17),
         switch("a2", "a2", "vdd", 3, 0.15, 1),
@@ -585,7 +584,7 @@ def branch(library):
     # EOC switches and their charge dummies
     switches_sum = Row("n", [
         switch("vsum", "b1", "eocneg", 32, 0.15, 7),
-        switch("b1", "b1", "eocneg_n", 12.6, 0.15, 3),
+        switch("b1", "b1", "eocneg_n", 18, 0.15, 3),
         switch("vsum", "b2", "eocpos", 32, 0.15, 7),
         switch("b2", "b2", "eocpos_n", 6.3, 0.15, 1),
     ], lvt=True)
@@ -593,9 +592,12 @@ def branch(library):
     # Gate logic, NMOS
     logic_n_small = Row("n", [
         gates(0.42, 0.15, ["calb", "vss", "psoc_n"], ["cal", "psoc"]),
-        gates(0.42, 0.15, ["vss", "bitb"], ["bit"]),
+        gates(0.42, 0.15, ["pt_n", "vss", "bitb"], ["pt", "bit"]),
+        gates(0.42, 0.15, ["vss", "ps_n"], ["ps"]),
         gates(0.42, 0.15, ["xr_n", "ndx_1", "vss", "ndy_1", "yr_n"], ["ps", "bitb", "neg", "pt"]),
         gates(0.42, 0.15, ["zr_n", "ndz_1", "vss"], ["ps", "pos"]),
+        gates(0.42, 1, ["vss", "tpos"], ["tpos_n"]),
+        gates(0.42, 0.6, ["vss", "sneg"], ["sneg_n"]),
     ])
     logic_n_large = Row("n", [
         gates(1, 0.15, ["samp_n", "nds_1", "vss", "ndt_1", "tpos_n"], ["ps", "bit", "pos", "pt"]),
@@ -603,8 +605,6 @@ def branch(library):
         gates(1, 0.15, ["eocneg_n", "nden_1", "vss", "ndb1_1", "b1ref"], ["peoc", "neg", "eocpos_n", "psoc_n"]),
         gates(1, 0.15, ["samp", "vss", "eocpos"], ["samp_n", "eocpos_n"]),
         gates(1, 0.15, ["vss", "eocneg"], ["eocneg_n"]),
-        gates(1, 0.15, ["tpos", "vss", "sneg"], ["tpos_n", "sneg_n"]),
-        gates(1, 0.15, ["pt_n", "vss", "ps_n"], ["pt", "ps"]),
         gates(1.5, 0.15, ["a1ref", "nda1_1", "nda1_2", "vss", "nda2_2", "nda2_1", "a2ref"],
               ["psoc_n", "xr_n", "yr_n", "zr_n", "pt_n", "psoc_n"]),
         gates(2, 0.15, ["b2tie", "ndb2_1", "ndb2_2", "ndb2_3", "vss"], ["psoc_n", "ps_n", "pt_n", "eocneg_n"]),

@@ -124,12 +124,11 @@ def merge_fingers(lines):
     return merged, sum(group["nf"] for group in groups.values()), len(groups)
 
 
-def lump_capacitors(lines, coupling_min, keep=()):
+def lump_capacitors(lines, coupling_min):
     """Take coupling capacitors under coupling_min to ground at both ends, one capacitor a net.
 
     Every net keeps its total capacitance. Each capacitor element costs about
     as much as a small device in every Newton iteration of the whole circuit.
-    Couplings that touch a net in keep stay whatever their size.
     """
     out, ground = [], OrderedDict()
     couplings = 0
@@ -141,7 +140,7 @@ def lump_capacitors(lines, coupling_min, keep=()):
             out.append(line)
             continue
         first, second, value = capacitor
-        if GROUND not in (first, second) and (value >= coupling_min or first in keep or second in keep):
+        if GROUND not in (first, second) and value >= coupling_min:
             out.append(line)
             couplings += 1
             continue
@@ -155,12 +154,12 @@ def lump_capacitors(lines, coupling_min, keep=()):
     return out[:ends[0]] + lumped + out[ends[0]:], couplings, len(lumped)
 
 
-def reduce(lines, coupling_min=COUPLING_MIN, keep=()):
+def reduce(lines, coupling_min=COUPLING_MIN):
     lines = join_continuations(lines)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("the netlist holds no subcircuit")
     merged, fingers, devices = merge_fingers(lines)
-    reduced, couplings, grounded = lump_capacitors(merged, coupling_min, keep)
+    reduced, couplings, grounded = lump_capacitors(merged, coupling_min)
     return reduced, {"fingers": fingers, "devices": devices, "couplings": couplings, "grounded": grounded}
 
 
@@ -170,13 +169,10 @@ def main(argv=None):
     parser.add_argument("reduced")
     parser.add_argument("--coupling-min", type=float, default=COUPLING_MIN,
                         help="smallest coupling capacitance kept between two nets, in F")
-    parser.add_argument("--keep", default="",
-                        help="comma-separated nets whose couplings all stay, such as charge-holding plates")
     args = parser.parse_args(argv)
     try:
         with open(args.extracted) as handle:
-            keep = [net for net in args.keep.split(",") if net]
-            reduced, counts = reduce(handle.readlines(), args.coupling_min, keep)
+            reduced, counts = reduce(handle.readlines(), args.coupling_min)
     except (OSError, NetlistError) as error:
         print(f"reduce_extracted: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA and the branch are simulated extracted (capacitance only, from the reduced netlists of `make extracted`) and the other blocks on the schematic. The first table was taken before the drawn branch entered that configuration, so its whole-circuit and branch rows hold the schematic branch, and the second table gives the drawn branch's own figures. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
@@ -58,19 +58,17 @@ The drawn cells, side by side with the schematic at every corner:
 | | schematic, folded-cascode OTA | 0.577 | | | | | 2 | `step`, same bench, scratch configuration |
 | | extracted folded-cascode OTA | 0.571 | 20.3 | 1.81 | 2.27 | 1.77 | 2 | clean-clone CI run of 2e45622 |
 | | extracted folded-cascode OTA and branch | 53.9 | | | | | 2 | `step`, scratch configuration |
-| | extracted two-stage OTA and branch, reduced | 2.82 | | | | | 2 | `step` in `elvaquad.toml` |
 | OTA phase margin, worst configuration (deg) | schematic, folded-cascode OTA | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
 | | extracted two-stage OTA | 72.0 | 82.0 | 79.5 | 61.4 | 62.9 | 60 | `signoff run signoff/ota.toml` |
 | EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
-| | extracted branch, first drivers | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
-| | extracted branch | 29.4 | | 49.7 | | | 45 | `eoc` in `branch.toml` |
+| | extracted branch | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
 
 | Drawn cell | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
 | `ota` | 11297 um2 (96.3 x 117.4 um) | 1048 fF | clean, matched |
-| `branch` | 23187 um2 (174.0 x 133.3 um) | 1567 fF | clean, matched |
+| `branch` | 22690 um2 (171.0 x 132.7 um) | 1494 fF | clean, matched |
 
-Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit simulates both drawn cells. `make extracted` extracts each with `signoff extract` and reduces the netlist with `layout/reduce_extracted.py`, which merges the fingers of each device and takes couplings under 0.2 fF to ground at both ends, except those of the branch's plates and summing node, so that the whole circuit costs about as much as on the schematic (design notes). The branch's turn-off drivers and capacitor units are sized for its drawn wiring and Magic's edge capacitance, so its schematic is a reference for LVS and reads about 5% low on its own.
+Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit simulates the drawn OTA and the schematic branch. `make extracted` extracts the OTA with `signoff extract` and reduces the netlist with `layout/reduce_extracted.py`, which merges the fingers of each device and takes couplings under 0.2 fF to ground at both ends, so that the whole circuit costs about as much as on the schematic (design notes). The drawn branch is not used there yet, because with its drawn wiring its T switch opens too late and the step error at tt reads 53.9%.
 
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
@@ -86,7 +84,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
 - The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that take it out stay at code zero until calibration finds their codes.
-- The drawn branch settles in 185.6 ns at ss_cold and 49.7 ns at ss_hot, and its two networks' gains are +0.97% and -2.53% at tt, which sets most of the step error there.
+- The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
 ## Using it
@@ -113,7 +111,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA, and 1504 s with the drawn branch extracted too (`signoff sim`, one core, with other runs on the machine), of which about 300 s go to the couplings kept on the branch's plates (design notes). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
+The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
 
 | Change | 2.5 us window at tt |
 |---|---|
