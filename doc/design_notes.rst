@@ -292,3 +292,6 @@ MIM edge capacitance of the units
 
 Drawn branch too slow to open its T switch
    With the extracted branch in the whole circuit, the step error at tt read 53.9% with a 76 mV output offset (``step`` at tt, KLU, 18.3 us bench), and the ``branch`` deck read -120.7 LSB at code 127 and +30.4 LSB at code 128 against 0.25 and 0.06 LSB on the schematic. The T switch's NMOS half is turned off by a 0.42/1 um driver, long on purpose so that it opens after the b2 tie. The drawn ``tpos`` and ``tpos_n`` carry 40 and 60 fF of wiring, which the schematic lacks, so the T switch was still closed when the next S pulse began and C1b followed a1 by 45 mV. With that driver, its PMOS partner and the negative network's two series-switch drivers three times as wide (a scratch copy of schematic and extraction), the drawn branch read +4.8% and +4.5% of gain and 18 LSB at worst at tt, most of it the units' edge capacitance. Those drivers must be sized with their drawn wiring, and the units for their edge capacitance, before the drawn branch enters the whole circuit. Until then only the drawn OTA is simulated extracted there.
+
+Drawn branch taken back out of the whole circuit
+   A later drawing sized the T switch's and series switch's turn-off drivers, and the ``ps`` and ``pt`` inverters that release the b2 tie, for 45 to 65 fF of drawn wiring, so that at tt the b2 tie opened 0.46 ns after ``pt`` fell and both switches opened inside the 2.33 ns gap. Its capacitor units were drawn small enough to absorb Magic's edge capacitance, so its schematic, kept equal for LVS, read about 5% low on its own. The drawn branch then entered ``signoff/elvaquad.toml``, reduced with every coupling of a1, a2, b1, b2 and vsum kept. In the clean-clone CI run of that commit the step error read 2.90% at tt, 36.2% at ss_cold, 1.77% at ss_hot, 9.03% at ff_cold and 7.47% at ff_hot, with output offsets of +1.1, +57.0, +1.3, -10.8 and -3.1 mV, and ``ota_phase_margin`` fell to 59.94 degrees at ff_cold under the extracted branch loads. Its step runs took 2410 to 3124 CPU seconds a corner and the whole run 310 CPU minutes, while other simulations shared the machine for part of it, which is more than a machine of two cores can finish in the 120 minutes of CI. A copy that set the drawn gains with its plate sizes and a 35 fF MIM load on b1 read -0.03% and +0.10% on the ``branch`` deck at tt but still 2.83% on ``step`` at tt, because the gains move with the input level. That drawing and its configuration were therefore taken back out, and the whole circuit again simulates the schematic branch with the drawn OTA. The branch must be balanced over the input levels that the biquad sees, and its step bench brought back near 1200 CPU seconds a corner, before the drawn branch returns.
