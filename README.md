@@ -58,6 +58,7 @@ The drawn cells, side by side with the schematic at every corner:
 | | schematic, folded-cascode OTA | 0.577 | | | | | 2 | `step`, same bench, scratch configuration |
 | | extracted folded-cascode OTA | 0.571 | 20.3 | 1.81 | 2.27 | 1.77 | 2 | clean-clone CI run of 2e45622 |
 | | extracted folded-cascode OTA and branch | 53.9 | | | | | 2 | `step`, scratch configuration |
+| | extracted two-stage OTA and a later drawn branch, reduced | 2.90 | 36.2 | 1.77 | 9.03 | 7.47 | 2 | clean-clone CI run of 7dfd266, taken back out (design notes) |
 | OTA phase margin, worst configuration (deg) | schematic, folded-cascode OTA | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
 | | extracted two-stage OTA | 72.0 | 82.0 | 79.5 | 61.4 | 62.9 | 60 | `signoff run signoff/ota.toml` |
 | EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
