@@ -12,9 +12,9 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all layout extracted layout-picture cosim logic-bench reset-test synth test-python step signoff pending test crossings clean
+.PHONY: all layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean
 
-all: layout extracted cosim $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
+all: layout extracted cosim model $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
 cosim: $(BUILD)/step_logic.vvp
 
@@ -55,6 +55,14 @@ $(BUILD)/step_program.json $(BUILD)/step_program.svh: $(COMPILER) | $(BUILD)
 
 $(BUILD)/step_logic.vvp: $(RTL) benches/logic/step_host.sv $(BUILD)/step_program.svh
 	$(IVERILOG) -g2012 -I $(BUILD) -s step_host -o $@ $(RTL) benches/logic/step_host.sv
+
+# Controller with the real-number model
+MODEL := model/elvaquad_model.sv
+
+$(BUILD)/model_run.vvp: $(RTL) $(MODEL) benches/logic/model_run.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s model_run -o $@ $(RTL) $(MODEL) benches/logic/model_run.sv
+
+model: $(BUILD)/model_run.vvp
 
 # Controller bench
 $(BUILD)/logic_bench.vvp: $(RTL) benches/logic/ctrl_tb.sv | $(BUILD)
