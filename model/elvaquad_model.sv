@@ -128,37 +128,36 @@ module elvaquad_model (
   end
 
   // Parameters by name, "name i j value"
+  // An if chain, because Icarus mis-evaluates a case statement on strings.
   task automatic set_param(input string name, input int i, input int j, input real value);
-    case (name)
-      "vref": vref = value;
-      "vdd": vdd = value;
-      "vcal_high": vcal_high = value;
-      "vcal_low": vcal_low = value;
-      "ca": ca[i] = value;
-      "cbt": cbt[i][j] = value;
-      "pa1": pa1[i] = value;
-      "pa2": pa2[i] = value;
-      "pb1": pb1[i] = value;
-      "tie_keep": tie_keep[i] = value;
-      "gain_pos": gain_pos[i][j] = value;
-      "gain_neg": gain_neg[i][j] = value;
-      "charge_pos": charge_pos[i][j] = value;
-      "charge_neg": charge_neg[i][j] = value;
-      "array_unit": array_unit[i][j] = value;
-      "ota_gain": ota_gain[i] = value;
-      "ota_offset": ota_offset[i] = value;
-      "ota_gm": ota_gm[i] = value;
-      "ota_cc": ota_cc[i] = value;
-      "sum_cap": sum_cap[i] = value;
-      "out_high": out_high[i] = value;
-      "out_low": out_low[i] = value;
-      "eoc_time": eoc_time = value;
-      "trim_step": trim_step[i][j] = value;
-      "trim_zero": trim_zero[i] = value;
-      "ci": ci = value;
-      "cmp_offset": cmp_offset = value;
-      default: $fatal(1, "elvaquad_model: unknown parameter %s", name);
-    endcase
+    if (name == "vref") vref = value;
+    else if (name == "vdd") vdd = value;
+    else if (name == "vcal_high") vcal_high = value;
+    else if (name == "vcal_low") vcal_low = value;
+    else if (name == "ca") ca[i] = value;
+    else if (name == "cbt") cbt[i][j] = value;
+    else if (name == "pa1") pa1[i] = value;
+    else if (name == "pa2") pa2[i] = value;
+    else if (name == "pb1") pb1[i] = value;
+    else if (name == "tie_keep") tie_keep[i] = value;
+    else if (name == "gain_pos") gain_pos[i][j] = value;
+    else if (name == "gain_neg") gain_neg[i][j] = value;
+    else if (name == "charge_pos") charge_pos[i][j] = value;
+    else if (name == "charge_neg") charge_neg[i][j] = value;
+    else if (name == "array_unit") array_unit[i][j] = value;
+    else if (name == "ota_gain") ota_gain[i] = value;
+    else if (name == "ota_offset") ota_offset[i] = value;
+    else if (name == "ota_gm") ota_gm[i] = value;
+    else if (name == "ota_cc") ota_cc[i] = value;
+    else if (name == "sum_cap") sum_cap[i] = value;
+    else if (name == "out_high") out_high[i] = value;
+    else if (name == "out_low") out_low[i] = value;
+    else if (name == "eoc_time") eoc_time = value;
+    else if (name == "trim_step") trim_step[i][j] = value;
+    else if (name == "trim_zero") trim_zero[i] = value;
+    else if (name == "ci") ci = value;
+    else if (name == "cmp_offset") cmp_offset = value;
+    else $fatal(1, "elvaquad_model: unknown parameter %s", name);
   endtask
 
   task automatic load_params(input string path);
