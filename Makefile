@@ -12,7 +12,7 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean
+.PHONY: all run layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean
 
 all: layout extracted cosim model $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
@@ -63,6 +63,10 @@ $(BUILD)/model_run.vvp: $(RTL) $(MODEL) benches/logic/model_run.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s model_run -o $@ $(RTL) $(MODEL) benches/logic/model_run.sv
 
 model: $(BUILD)/model_run.vvp
+
+# Default programme on the model, with its step and frequency response plots
+run: model
+	$(PYTHON) -m elvaquad.main
 
 # Controller bench
 $(BUILD)/logic_bench.vvp: $(RTL) benches/logic/ctrl_tb.sv | $(BUILD)
