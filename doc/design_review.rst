@@ -178,3 +178,53 @@ The first whole circuit was read as a designer would, over its waveforms at tt a
      - serious for delivery
      - The ``WAIT`` register, a 10 ns maximum time step, the enable decode moved into the controller, the KLU solver, one active frame before the step, and a reduced extracted netlist with merged fingers (design notes). At tt the bench takes 1179 CPU seconds on the schematic and 1295 s with the extracted OTA.
      - ``step`` prints ``cpu_s`` at every corner; the README's CPU table.
+
+Fourth round
+------------
+
+The circuit of the corner round was read again with its benches, design notes and frame records. These cases concern how the branch's charge is set and judged, and the cost of the runs. Most are answered by the rebuilt branch and the registered phase generator, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The order in which a branch's switches open comes from local drivers a fraction of a nanosecond apart, so a balance tuned at tt does not hold at the other corners, with the drawn wiring or beside a neighbour of the other sign. A transmission gate does not cancel its own channel charge over the corners.
+     - serious
+     - *open*: ``phases`` must give each of S, T and EOC an early edge for the plate ties and a late edge for the signal and summing-node switches, at least about 0.5 ns apart at ff_cold. The branch is to be rebuilt on those edges, with the bottom plate released first, one switch for a bit of 1 and of 0, and plates balanced only with MIM, metal or junction replicas.
+     - *open*: ``branch`` and ``branch_sign`` at every corner in real surroundings, and ``step`` at every corner, once the branch is rebuilt.
+   * - R12
+     - With F1 at code 0 the output offset is the fixed charge on sum1 over C's capacitance. The step row holds the offset codes at zero, and a reset-time offset search does not fit the frame budget and depends on the programme and the supply.
+     - serious
+     - Calibration does not search the offset trims, which stay registers for the host (``doc/registers.rst``). *open*: the compiler's choice of the largest D that keeps C, G and F1 within 255, and the fixed charge brought near 0.8 LSB a branch at every corner.
+     - ``step`` prints ``offset_mv`` at every corner with every trim at mid-scale and the offset codes at zero. The model carries each network's fixed charge (``model_agreement``).
+   * - R13
+     - ``eoc`` converts F2 on its positive network while every programme makes it negative, and its steps leave the output range. ``branch``, ``branch_sign`` and ``offset_trim`` hold the summing node on an ideal source and drive the input and phase lines ideally, so their balance does not carry into ``step``.
+     - serious
+     - *open*: ``eoc`` on both networks with 0.4 V steps inside the range, and the branch decks on the real integrator, an OTA in hold as input and phase lines from a loaded ``phases``.
+     - *open*: ``eoc``, ``branch``, ``branch_sign`` and ``offset_trim`` rebuilt so.
+   * - R14
+     - At ss_cold the EOC transfer leaves a slow tail on vout from the lone NMOS switches and from the OTA's first stage, whose top sources keep only 0.24 V at 1.62 V.
+     - serious
+     - *open*: EOC switches of at most about 1 kOhm at ss_cold, and a wide-swing bias for the first stage with about 20% more gm over Cc.
+     - ``eoc`` at every corner on both networks, ``ota`` and ``pm`` at ff_cold. ``eoc_settle`` stands pending at ss_cold.
+   * - R15
+     - Transmission-gate branches and the drawn branch would take the step bench past the CPU budget, and ``phases`` does not register its requests, so a routed controller's late outputs could bring back the old phase.
+     - serious for delivery
+     - *open*: the order moved into ``phases`` removes the local drivers that pay for the transmission gates. The registered ``phases`` lands with the early and late edges.
+     - ``step`` prints ``cpu_s`` at every corner; the README's CPU table. *open*: the gap figure of ``phases`` and the flow's output delay.
+   * - R16
+     - The drawn branch's switches sit about 100 um from its capacitors, so each plate carries 60 to 120 fF of wiring. The Miller resistor is a committed GDS.
+     - serious for the drawn core
+     - *open*: switches at the array's edge with short, equal plate nets. The Miller resistor to be drawn by its Magic script at build time.
+     - *open*: ``eoc`` in ``branch.toml`` and ``step`` with the drawn branch.
+   * - R17
+     - The two-stage OTA raised the power at tt to 4.21 mW and 6.83 mW at ff_hot, most of it in the two output stages.
+     - moderate
+     - *open*: the output stages sized to their EOC load. The power row holds 5.5 mW at tt.
+     - ``step`` prints ``power_mw`` at every corner; the row is judged at tt.
