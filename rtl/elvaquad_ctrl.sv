@@ -40,6 +40,12 @@ module elvaquad_ctrl (
   localparam int SLOTS = 20;
   localparam logic [4:0] STARTUP_FRAMES = 5'd16;
 
+  // Calibration: triples a half, branches that reach vout through A, comparator sense
+  localparam int TRIPLES = 8;
+  localparam int HALF = 3 * TRIPLES;
+  localparam logic [BRANCHES-1:0] THROUGH_A = 7'b0010110;
+  localparam logic TOO_HIGH = 1'b1;
+
   // Register addresses
   localparam logic [3:0] ADDR_SIGN = 4'h7;
   localparam logic [3:0] ADDR_ARRAY = 4'h8;
@@ -50,12 +56,26 @@ module elvaquad_ctrl (
   localparam logic [3:0] ADDR_OFFSET1 = 4'hD;
   localparam logic [3:0] ADDR_OFFSET2 = 4'hE;
 
-  typedef enum logic [1:0] {STARTUP, CALIBRATE, RUN} state_t;
+  typedef enum logic [1:0] {STARTUP, CALIBRATE, READY, RUN} state_t;
+  typedef enum logic [2:0] {IDLE, SETUP, CONVERT, TRANSFER, TRACK, DECIDE} role_t;
 
   state_t state, state_next;
   logic [4:0] slot, slot_next;
   logic [4:0] wait_frames, wait_length;
-  logic frame_start, apply, wait_over, entering;
+  logic frame_start, apply, wait_over, entering, calibrating;
+
+  // Calibration sequence
+  logic [2:0] cal_branch, cal_branch_next;
+  logic [1:0] cal_bit, cal_bit_next;
+  logic [5:0] cal_frame, cal_frame_next;
+  logic through_a, through_a_next, last_frame, last_decision, calibrated;
+  role_t role;
+  logic [4:0] position;
+  logic [1:0] step;
+  logic [7:0] test_code;
+  logic test_reset, setup_load, deciding;
+  logic [3:0] decided_bit, trial_bit;
+  logic [BRANCHES-1:0][3:0] search_code;
 
   // Shadow registers
   logic [BRANCHES-1:0][7:0] code_shadow;
@@ -77,6 +97,8 @@ module elvaquad_ctrl (
   logic [1:0] offset_up, offset_down;
   logic [7:0] offset1_read, offset2_read;
   logic [BRANCHES-1:0] code_nonzero, enable_next;
+  logic [BRANCHES-1:0][7:0] line_code;
+  logic [BRANCHES-1:0] line_sign;
   logic [BRANCHES-1:0] code_bit;
   logic [7:0] code_read;
 
@@ -95,11 +117,14 @@ module elvaquad_ctrl (
   assign hold_next = apply ? hold_shadow : hold_active;
   assign offset_next = apply ? offset_shadow : offset_active;
 
-  // Branch lines from the next codes
+  // Branch lines from the next codes, or from the calibration frame
   for (genvar b = 0; b < BRANCHES; b++) begin : g_branch
     assign code_nonzero[b] = |code_next[b];
-    assign code_bit[b] = code_next[b][slot_next[3:1]];
+    assign line_code[b] = calibrating ? (role == TRANSFER ? 8'd255 : test_code) : code_next[b];
+    assign code_bit[b] = line_code[b][slot_next[3:1]];
   end
+
+  assign line_sign = calibrating ? {BRANCHES{role == CONVERT && step != 2'd0}} : sign_next;
 
   assign code_read = code_shadow[reg_addr[2:0]];
 
@@ -113,20 +138,47 @@ module elvaquad_ctrl (
   assign offset1_read = {offset_shadow[0][6], 1'b0, offset_shadow[0][5:0]};
   assign offset2_read = {offset_shadow[1][6], 1'b0, offset_shadow[1][5:0]};
 
-  assign enable_next = state_next == RUN || entering ? code_nonzero : '0;
+  always_comb begin
+    enable_next = '0;
+    if (calibrating) begin
+      if (role == CONVERT)
+        enable_next[cal_branch_next] = 1'b1;
+      else if (role == TRANSFER)
+        enable_next[0] = 1'b1;
+    end else if (state_next == RUN || entering) begin
+      enable_next = code_nonzero;
+    end
+  end
 
   // Start-up and mode sequence
   assign wait_over = state != STARTUP || wait_frames >= wait_length;
-  assign entering = state != RUN && wait_over && skip_cal && (committed || apply)
-                    && slot_next >= 5'(SLOTS - 2);
+  assign entering = (state == STARTUP || state == READY) && wait_over && (skip_cal || calibrated)
+                    && (committed || apply) && slot_next >= 5'(SLOTS - 2);
+  assign calibrating = state_next == CALIBRATE;
 
+  // A calibration set aside by SKIP_CAL ends at the frame boundary, and the filter starts
+  // one frame later, so that the integrators are held for a whole frame before they run.
   always_comb begin
     state_next = state;
-    if (frame_start && wait_over) begin
-      if (skip_cal && committed)
-        state_next = RUN;
-      else if (state == STARTUP)
-        state_next = CALIBRATE;
+    if (frame_start) begin
+      case (state)
+        STARTUP:
+          if (wait_over && !skip_cal)
+            state_next = CALIBRATE;
+          else if (wait_over && committed)
+            state_next = RUN;
+          else if (wait_over)
+            state_next = READY;
+        CALIBRATE:
+          if (skip_cal || last_frame && last_decision)
+            state_next = READY;
+        READY:
+          if ((skip_cal || calibrated) && committed)
+            state_next = RUN;
+          else if (!skip_cal && !calibrated)
+            state_next = CALIBRATE;
+        default: ;
+      endcase
     end
   end
 
@@ -144,6 +196,106 @@ module elvaquad_ctrl (
       if (apply)
         committed <= 1'b1;
     end
+  end
+
+  // Decision counters: branch A to J, trim bit 3 to 0, frame within the decision
+  assign through_a = THROUGH_A[cal_branch];
+  assign last_frame = cal_frame == (through_a ? 6'(2 * HALF + 4) : 6'(2 * HALF + 2));
+  assign last_decision = cal_branch == 3'(BRANCHES - 1) && cal_bit == 2'd0;
+
+  always_comb begin
+    cal_branch_next = cal_branch;
+    cal_bit_next = cal_bit;
+    cal_frame_next = cal_frame;
+    if (!calibrating) begin
+      cal_branch_next = '0;
+      cal_bit_next = 2'd3;
+      cal_frame_next = '0;
+    end else if (state == CALIBRATE && frame_start) begin
+      if (last_frame) begin
+        cal_frame_next = '0;
+        cal_bit_next = cal_bit - 2'd1;
+        if (cal_bit == 2'd0)
+          cal_branch_next = cal_branch + 3'd1;
+      end else begin
+        cal_frame_next = cal_frame + 6'd1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_branch <= '0;
+      cal_bit <= 2'd3;
+      cal_frame <= '0;
+    end else begin
+      cal_branch <= cal_branch_next;
+      cal_bit <= cal_bit_next;
+      cal_frame <= cal_frame_next;
+    end
+  end
+
+  // Role of the frame that the next slot belongs to
+  // A decision runs setup, the first half, a transfer through A for integrator-1 branches,
+  // the track frame, the second half, another transfer and the deciding frame.
+  assign through_a_next = THROUGH_A[cal_branch_next];
+
+  always_comb begin
+    role = IDLE;
+    position = '0;
+    if (calibrating) begin
+      if (cal_frame_next == 6'd0) begin
+        role = SETUP;
+      end else if (cal_frame_next <= 6'(HALF)) begin
+        role = CONVERT;
+        position = 5'(cal_frame_next - 6'd1);
+      end else if (cal_frame_next == 6'(HALF + 1) && through_a_next) begin
+        role = TRANSFER;
+      end else if (cal_frame_next == 6'(HALF + 1) + 6'(through_a_next)) begin
+        role = TRACK;
+      end else if (cal_frame_next <= 6'(2 * HALF + 1) + 6'(through_a_next)) begin
+        role = CONVERT;
+        position = 5'(cal_frame_next - 6'(HALF + 2) - 6'(through_a_next));
+      end else if (cal_frame_next == 6'(2 * HALF + 3) && through_a_next) begin
+        role = TRANSFER;
+      end else begin
+        role = DECIDE;
+      end
+    end
+  end
+
+  // Triple: code 128 on the positive network, then 127 and 1 on the negative network
+  assign step = 2'(position % 5'd3);
+  assign test_code = step == 2'd0 ? 8'd128 : step == 2'd1 ? 8'd127 : 8'd1;
+
+  // Reset of the integrator under test, before each half
+  assign test_reset = (role == SETUP || role == TRACK && slot_next >= 5'd16) && slot_next != 5'(SLOTS - 1);
+  assign setup_load = role == SETUP && slot_next == 5'(SLOTS - 2);
+
+  // Successive approximation from code 8, MSB first
+  assign deciding = state == CALIBRATE && frame_start && last_frame;
+  assign decided_bit = 4'(1) << cal_bit;
+  assign trial_bit = cal_bit == 2'd0 ? 4'd0 : decided_bit >> 1;
+
+  for (genvar b = 0; b < BRANCHES; b++) begin : g_search
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)
+        search_code[b] <= 4'b1000;
+      else if (skip_cal && state != RUN)
+        search_code[b] <= 4'b1000;
+      else if (deciding && cal_branch == 3'(b))
+        search_code[b] <= (cmp_out == TOO_HIGH ? search_code[b] & ~decided_bit : search_code[b])
+                          | trial_bit;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      calibrated <= 1'b0;
+    else if (skip_cal && state != RUN)
+      calibrated <= 1'b0;
+    else if (deciding && last_decision)
+      calibrated <= 1'b1;
   end
 
   // Register writes
@@ -232,15 +384,7 @@ module elvaquad_ctrl (
       bits <= '0;
       pos <= '0;
       neg <= '0;
-      kd <= '0;
-      kb <= '0;
-      rst1 <= 1'b1;
-      rst2 <= 1'b1;
-      hold_i <= 1'b1;
       cal_done <= 1'b0;
-      offset <= '0;
-      offset_pos <= '0;
-      offset_neg <= '0;
     end else begin
       soc <= slot_next == 5'd0;
       s <= slot_next[0] && slot_next <= 5'd15;
@@ -252,27 +396,91 @@ module elvaquad_ctrl (
       if (slot_next[0] && slot_next <= 5'd15)
         bits <= code_bit & enable_next;
 
-      pos <= enable_next & ~sign_next;
-      neg <= enable_next & sign_next;
+      pos <= enable_next & ~line_sign;
+      neg <= enable_next & line_sign;
+      cal_done <= state_next == RUN;
+    end
+  end
+
+  // Arrays, integrator resets and offset trims
+  // During calibration the offset trims stay idle, because their charge in every EOC would
+  // add up over a half and push the integrator out of its range.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kd <= '0;
+      kb <= '0;
+      rst1 <= 1'b1;
+      rst2 <= 1'b1;
+      hold_i <= 1'b1;
+      offset <= '0;
+      offset_pos <= '0;
+      offset_neg <= '0;
+    end else if (calibrating) begin
+      if (setup_load) begin
+        kd <= 3'd1;
+        kb <= through_a_next ? 3'd0 : 3'd1;
+      end
+      if (through_a_next) begin
+        rst1 <= test_reset;
+        rst2 <= !(role == TRANSFER || role == DECIDE || role == TRACK && slot_next < 5'd16
+                  || role == CONVERT && position == 5'(HALF - 1) && slot_next == 5'(SLOTS - 1));
+      end else begin
+        rst1 <= 1'b1;
+        rst2 <= test_reset;
+      end
+      hold_i <= 1'b1;
+      offset <= '0;
+      offset_pos <= '0;
+      offset_neg <= '0;
+    end else begin
       kd <= kd_next;
       kb <= kb_next;
       rst1 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
       rst2 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
       hold_i <= state_next == RUN || entering ? hold_next : 1'b1;
-      cal_done <= state_next == RUN;
       offset <= offset_code;
       offset_pos <= offset_up;
       offset_neg <= offset_down;
     end
   end
 
-  // Calibration is not built yet, so trims stay at mid-scale and its lines stay low
-  assign trim = {BRANCHES{4'b1000}};
-  assign cal = '0;
-  assign cal_pol = 1'b0;
-  assign smp = 1'b0;
-  assign az = 1'b0;
-  assign cmp_clk = 1'b0;
-  assign cmp_en = 1'b0;
+  // Calibration lines and comparator control
+  // The comparator tracks vout in slots 0 to 14 of the track frame, well clear of any EOC, and
+  // the integrator under test is reset only from slot 16, after the hold has closed.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal <= '0;
+      cal_pol <= 1'b0;
+      smp <= 1'b0;
+      az <= 1'b0;
+      cmp_clk <= 1'b0;
+      cmp_en <= 1'b0;
+    end else begin
+      if (!calibrating)
+        cal <= '0;
+      else if (setup_load)
+        cal <= BRANCHES'(1) << cal_branch_next;
+
+      if (!calibrating)
+        cal_pol <= 1'b0;
+      else if (slot_next == 5'(SLOTS - 2) && role == SETUP)
+        cal_pol <= 1'b1;
+      else if (slot_next == 5'(SLOTS - 2) && role == TRACK)
+        cal_pol <= 1'b0;
+
+      smp <= role == TRACK && slot_next <= 5'd14;
+      az <= role == DECIDE && slot_next == 5'(SLOTS - 2);
+      cmp_clk <= role == DECIDE && slot_next == 5'(SLOTS - 1);
+      cmp_en <= calibrating;
+    end
+  end
+
+  // Trims follow the search in slot 18 until the filter runs, and hold while it runs
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      trim <= {BRANCHES{4'b1000}};
+    else if (state_next != RUN && slot_next == 5'(SLOTS - 2))
+      trim <= search_code;
+  end
 
 endmodule
