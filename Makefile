@@ -64,9 +64,9 @@ $(BUILD)/model_run.vvp: $(RTL) $(MODEL) benches/logic/model_run.sv | $(BUILD)
 
 model: $(BUILD)/model_run.vvp
 
-# Controller bench
-$(BUILD)/logic_bench.vvp: $(RTL) benches/logic/ctrl_tb.sv | $(BUILD)
-	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $(RTL) benches/logic/ctrl_tb.sv
+# Controller bench, with calibration runs on the model
+$(BUILD)/logic_bench.vvp: $(RTL) $(MODEL) benches/logic/ctrl_tb.sv benches/logic/cal_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $(RTL) $(MODEL) benches/logic/cal_tb.sv benches/logic/ctrl_tb.sv
 
 logic-bench: $(BUILD)/logic_bench.vvp
 	$(VVP) -n $(BUILD)/logic_bench.vvp

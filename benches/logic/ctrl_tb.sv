@@ -38,7 +38,7 @@ module ctrl_tb;
   logic [2:0] shadow_kd, shadow_kb, active_kd, active_kb;
   logic shadow_hold, active_hold;
   logic [1:0][6:0] shadow_offset, active_offset;
-  logic skip_ref, pending_ref, committed_ref, run_ref, entering_ref;
+  logic skip_ref, pending_ref, committed_ref, run_ref, entering_ref, calibrating_ref, ready_ref;
   int wait_ref;
   logic [6:0] last_bits;
   int output_changes;
@@ -71,6 +71,8 @@ module ctrl_tb;
     committed_ref = 1'b0;
     run_ref = 1'b0;
     entering_ref = 1'b0;
+    calibrating_ref = 1'b0;
+    ready_ref = 1'b0;
     last_bits = '0;
     wait_ref = STARTUP_FRAMES;
   endtask
@@ -92,12 +94,23 @@ module ctrl_tb;
         pending_ref = 1'b0;
         committed_ref = 1'b1;
       end
-      if (slot_ref == 0 && frame_ref >= wait_ref && skip_ref && committed_ref)
-        run_ref = 1'b1;
+      // Calibration starts after the wait and stops at a frame boundary once skipped
+      if (slot_ref == 0 && !run_ref) begin
+        if (calibrating_ref) begin
+          if (skip_ref) begin
+            calibrating_ref = 1'b0;
+            ready_ref = 1'b1;
+          end
+        end else if (ready_ref || frame_ref >= wait_ref) begin
+          if (skip_ref && committed_ref) run_ref = 1'b1;
+          else if (!skip_ref) calibrating_ref = 1'b1;
+          ready_ref = !run_ref && !calibrating_ref;
+        end
+      end
 
       // Lines settle in slot 18 and the integrators are released in slot 19 before RUN
-      entering_ref = !run_ref && frame_ref + 1 >= wait_ref && skip_ref && committed_ref
-                     && slot_ref >= SLOTS - 2;
+      entering_ref = !run_ref && !calibrating_ref && (ready_ref || frame_ref + 1 >= wait_ref) && skip_ref
+                     && committed_ref && slot_ref >= SLOTS - 2;
       #2 if (rst_n) check_outputs();
     end
   end
@@ -120,6 +133,17 @@ module ctrl_tb;
     if (t !== (slot_ref % 2 == 0 && slot_ref >= 2 && slot_ref <= 16)) fail($sformatf("t %b", t));
     if (eoc !== (slot_ref == 17)) fail($sformatf("eoc %b", eoc));
     if (sample_valid !== (run_ref && slot_ref >= 18)) fail($sformatf("sample_valid %b", sample_valid));
+
+    // Calibration drives the branch lines, which the calibration runs check on the model
+    if (cmp_en !== calibrating_ref) fail($sformatf("cmp_en %b", cmp_en));
+    if (trim !== {7{4'b1000}}) fail($sformatf("trim %h", trim));
+    if (calibrating_ref) begin
+      if (hold_i !== 1'b1 || sample_valid !== 1'b0 || cal_done !== 1'b0) fail("hold_i, sample_valid or cal_done in calibration");
+      if (offset !== '0 || (offset_pos | offset_neg) !== '0) fail("offset trim active in calibration");
+      if (bits !== last_bits && !(slot_ref % 2 == 1 && slot_ref <= 15)) fail("bits changed outside an S slot");
+      last_bits = bits;
+      return;
+    end
 
     // Serialised bits, LSB first, held between S slots, low while idle
     if (slot_ref % 2 == 1 && slot_ref <= 15) begin
@@ -154,8 +178,7 @@ module ctrl_tb;
                        offset_pos[i], offset_neg[i]));
     end
 
-    // Calibration lines idle, trims at mid-scale
-    if (trim !== {7{4'b1000}}) fail($sformatf("trim %h", trim));
+    // Calibration lines idle
     if (cal !== '0 || cal_pol !== 1'b0 || smp !== 1'b0 || az !== 1'b0
         || cmp_clk !== 1'b0 || cmp_en !== 1'b0)
       fail("calibration line active");
@@ -229,12 +252,25 @@ module ctrl_tb;
     write_register(4'h9, {7'd0, hold});
   endtask
 
+  // Calibration runs on the model, C1b errors and comparator offset of either sign
+  int first_failures, second_failures, third_failures, fourth_failures;
+  logic [3:0] finished;
+
+  cal_run #(.NUMBER(1), .MIRROR(1.0), .COMPARATOR_OFFSET(1e-3)) run1 (first_failures, finished[0]);
+  cal_run #(.NUMBER(2), .MIRROR(1.0), .COMPARATOR_OFFSET(-1e-3)) run2 (second_failures, finished[1]);
+  cal_run #(.NUMBER(3), .MIRROR(-1.0), .COMPARATOR_OFFSET(1e-3)) run3 (third_failures, finished[2]);
+  cal_run #(.NUMBER(4), .MIRROR(-1.0), .COMPARATOR_OFFSET(-1e-3)) run4 (fourth_failures, finished[3]);
+
+  function automatic int total_failures();
+    total_failures = failures + first_failures + second_failures + third_failures + fourth_failures;
+  endfunction
+
   // Branch codes, J down to A
   logic [6:0][7:0] first_codes = {8'h3C, 8'h00, 8'hA5, 8'h5A, 8'hFF, 8'h80, 8'h01};
   logic [6:0][7:0] second_codes = {8'h00, 8'h11, 8'h8E, 8'h73, 8'h00, 8'h8E, 8'hAE};
 
   initial begin
-    // Skip bit clear: idle after the wait, trims at 8
+    // Skip bit clear: calibration of branch A starts after the wait
     $display("case: reset with calibration not skipped");
     apply_reset();
     if (rst1 !== 1'b1 || rst2 !== 1'b1 || (pos | neg) !== '0 || hold_i !== 1'b1 || trim !== {7{4'b1000}}
@@ -243,10 +279,16 @@ module ctrl_tb;
     read_check(4'hD, 8'h00);
     read_check(4'hE, 8'h00);
     load_programme(first_codes, 7'b1010110, 3'd2, 3'd5, 1'b0);
+    write_register(4'hD, 8'h05);
     write_register(4'hA, 8'h01);
+    wait_frame_slot(STARTUP_FRAMES - 1, 19);
+    #3;
+    if (cmp_en !== 1'b0 || offset !== {6'd0, 6'd5}) fail("calibration started before the wait ended");
     wait_frame_slot(STARTUP_FRAMES + 3, 5);
-    if (run_ref || cal_done !== 1'b0 || (pos | neg) !== '0)
-      fail("controller ran with calibration not skipped");
+    #3;
+    if (run_ref || cal_done !== 1'b0 || cmp_en !== 1'b1 || cal !== 7'b0000001 || kd !== 3'd1 || kb !== 3'd1
+        || (pos | neg) !== 7'b0000001 || rst1 !== 1'b1 || rst2 !== 1'b0 || offset !== '0)
+      fail("branch A not under calibration in frame 19");
 
     // Skip bit set during the wait
     $display("case: skip calibration, both signs, zero code idle");
@@ -339,15 +381,18 @@ module ctrl_tb;
     #3;
     if (rst1 !== 1'b0 || cal_done !== 1'b1) fail("short wait did not start frames at frame 2");
 
-    $display("failures = %0d", failures);
+    // Calibration runs on the model, which go on beside the cases above
+    $display("case: calibration on the model, four runs");
+    wait (finished == '1);
+    $display("failures = %0d", total_failures());
     $finish(0);
   end
 
-  // Bound the run by cycles
+  // Bound the run by cycles, past the calibration runs' 1536 frames
   initial begin
-    repeat (4000) @(posedge clk);
+    repeat (32000) @(posedge clk);
     fail("bench timed out");
-    $display("failures = %0d", failures);
+    $display("failures = %0d", total_failures());
     $finish(0);
   end
 
