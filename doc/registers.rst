@@ -29,6 +29,9 @@ To program a filter:
    from the next slot 0, and ``sample_valid`` marks the held output in slots 18
    and 19 of every frame.
 
+After reset you can write and commit the programme during the start-up wait or
+during calibration. The filter starts once calibration has finished.
+
 Register map
 ------------
 
@@ -52,7 +55,7 @@ CONTROL    0xA      0       0      ``COMMIT``, write 1 to apply every shadow
                                    register at the next slot 0; reads 1 while
                                    the commit is pending
 CONTROL    0xA      1       0      ``SKIP_CAL``, skip calibration and hold
-                                   every trim at code 8; takes effect at once
+                                   every trim at code 8 (see Calibration)
 STATUS     0xB      0       0      ``cal_done`` (read only)
 STATUS     0xB      1       0      frames running with the integrators released
                                    (read only)
@@ -83,8 +86,14 @@ The trim takes out the fixed charge of the branches and their share of the
 OTA's offset. In a programme whose F1 is 0, only ``OFFSET1`` moves the settled
 ``vout``, by the charge of one step over the capacitance of branch C for each
 code, and ``OFFSET2`` moves ``v1``.
-Calibration will find the codes. Until it does, they stay at the value you
-write, which is 0 after reset.
+
+Calibration does not search these codes. The right code depends on the
+programme and the supply, and calibration already takes most of the 1,536
+samples that the specification allows after reset. Both codes stay at the
+value you write, which is 0 after reset, and every figure of the specification
+is taken with both at 0. While calibration runs, both trims are held idle so
+that their charge does not add up over a half, and the written codes take
+effect again with the programme.
 
 Start-up
 --------
@@ -95,13 +104,15 @@ of frames in ``WAIT``, 16 frames (16 us at 1 MS/s) after reset, to let the bias
 settle. The slowest start-up of the bias and both OTAs is well under one frame
 (``startup`` bench), so a testbench can write a shorter wait before its first
 commit. The trims stay at code 8 throughout.
+When the wait has ended, calibration runs unless ``SKIP_CAL`` is set.
 Outside the running state a commit is applied at the next slot 18 after it is
-written. Once the wait has ended, the filter starts running at the first slot 0
-at which ``SKIP_CAL`` is set and a commit has been applied. In slot 18 of the
-frame before, the branches with non-zero codes are enabled and ``HOLD_I`` takes
-its programmed value, with both integrators still held. The integrators are
-released in slot 19, so that no array or enable switches while they are
-released, and ``cal_done`` goes high at slot 0.
+written. The filter starts running at the first slot 0 after the wait at which
+calibration has finished or ``SKIP_CAL`` is set, and a commit has been applied.
+In slot 18 of the frame before, the branches with non-zero codes are enabled,
+``HOLD_I`` takes its programmed value and the trims take their final codes,
+with both integrators still held. The integrators are released in slot 19, so
+that no array or enable switches while they are released, and ``cal_done``
+goes high at slot 0.
 
 Phase requests
 --------------
@@ -112,16 +123,127 @@ the blanking window that follows the same edge. Each serial bit changes at the
 start of its S slot and is low in an idle branch. The enables (``pos`` and
 ``neg`` of each branch), array codes, trims and offset codes change only at
 slot 0 while the filter runs, or at slot 18 before it starts, and go straight
-to the analog core.
+to the analog core. Calibration keeps the same two slots (below).
 
-Calibration timing
-------------------
+
+Calibration
+-----------
+
+Calibration trims the C1b of each branch against its C1a, in the order A, C,
+F1, F2, G, H, J. Each branch gets a 4-bit successive-approximation search that
+starts from code 8 and decides the MSB first, so every branch takes four
+decisions. The filter runs in first-order mode throughout. Every branch but the
+one under test is idle, ``hold_i`` is high, and the branch under test has its
+``cal`` line high, so that it samples ``vcal`` instead of its input. Its
+integrator uses the 3 pF array (code 1), and the offset trims are idle.
+
+A decision adds up 16 triples, each a conversion of code 128 on the branch's
+positive network followed by codes 127 and 1 on its negative network. The
+triples run in two halves of 8, and the integrator under test is reset before
+each half. The first half runs with ``cal_pol`` high, which drives ``vcal`` to
+vdd. The comparator then tracks and holds ``vout``. The second half runs with
+``cal_pol`` low (``vcal`` at vss), the preamplifier auto-zeroes in slot 18 of
+the deciding frame, and the comparator compares ``vout`` with the held value in
+slot 19. The fixed charge of each conversion is the same in both halves and
+cancels, while the ratio error changes sign with ``vcal`` and adds up.
+
+A branch that dumps into integrator 1 (C, F1 and G) cannot reach the
+comparator directly. Integrator 2 is held in reset during its triples, and
+after each half one frame passes ``v1`` to ``vout`` through branch A at code
+255, positive, with integrator 2's array at 1 pF (``kb`` = 0).
+
+=====================  ========================  ========================
+Frame of a decision    Integrator-2 branch       Integrator-1 branch
+                       (A, F2, H, J)             (C, F1, G)
+=====================  ========================  ========================
+setup                  0                         0
+first half             1 to 24                   1 to 24
+transfer through A                               25
+track and hold         25                        26
+second half            26 to 49                  27 to 50
+transfer through A                               51
+decision               50                        52
+frames a decision      51                        53
+=====================  ========================  ========================
+
+The 28 decisions take 1,452 frames. One more frame holds both integrators
+while the programme's lines settle, so with the default wait of 16 frames
+``cal_done`` rises 1,469 frames after reset, within the specification's 1,536
+samples. This needs a commit to have been applied by then. Otherwise the
+controller holds the integrators with the trims at the codes found and starts
+the filter at the first frame after a commit lands. ``cal_done`` means that the
+filter runs with the trims in place, so it also rises when calibration was
+skipped.
+
+Within a frame the lines move in the same two slots as the programme does:
+
+==================  =========================================================
+Line                Timing during calibration
+==================  =========================================================
+``pos``, ``neg``    set for each frame at slot 0, so the sign of the branch
+                    under test changes from frame to frame
+``cal``, ``kd``,    set in slot 18 of the setup frame, with the integrators
+``kb``, ``trim``    held
+``cal_pol``         high from slot 18 of the setup frame, low from slot 18 of
+                    the track frame
+``rst1``, ``rst2``  the integrator under test is held in slots 0 to 18 of the
+                    setup frame and in slots 16 to 18 of the track frame;
+                    integrator 1 is held throughout for an integrator-2
+                    branch, and integrator 2 is released for an integrator-1
+                    branch only from slot 19 of each half's last conversion
+                    to slot 15 of the track frame, and in the deciding frame
+``smp``             slots 0 to 14 of the track frame
+``az``              slot 18 of the deciding frame
+``cmp_clk``         slot 19 of the deciding frame
+``cmp_en``          high for the whole of calibration and low otherwise
+==================  =========================================================
 
 The comparator's track-and-hold needs ``smp`` high for at least 500 ns (ten
-slots) before it opens. At ss_cold a 0.2 V step settles to 0.05 mV on the
-2 pF hold capacitor in 401 ns, and a start from an unknown level takes about
-470 ns (``comparator`` bench, row ``comparator_track``).
+slots). At ss_cold a 0.2 V step settles to 0.05 mV on the 2 pF hold capacitor
+in 401 ns, and a start from an unknown level takes about 470 ns
+(``comparator`` bench, row ``comparator_track``). The 750 ns of ``smp`` fall
+between two EOCs, because ``vout`` must not move while it is tracked, and the
+integrator is reset only after the hold has closed.
 
-Calibration is not yet implemented in the controller. With ``SKIP_CAL`` clear
-the controller stays idle after the wait, with ``cal_done`` low, until you set
-``SKIP_CAL``.
+``cmp_out`` high at the decision means that C1b is larger than C1a at the trial
+code, and the bit under test is cleared. The search therefore keeps the highest
+code at which C1b is not too large, which is the code nearest C1a or the one
+below it. The sense was found on the real-number model with ratio errors of
+both signs. With it inverted, every search ends at code 0 or 15.
+
+If you set ``SKIP_CAL`` while calibration runs, it stops at the end of the
+current frame, every trim returns to code 8, and the filter starts one frame
+later if a commit has been applied. If you clear ``SKIP_CAL`` again before the
+filter starts, calibration restarts from branch A.
+
+Calibration results
+-------------------
+
+``make logic-bench`` runs calibration on the real-number model four times,
+with the model's ideal defaults apart from C1b and the comparator's residual
+offset. C1b is set off C1a by the error below at every trim code (3 fF a code),
+and the second set of runs uses the opposite errors. Every code lands at the
+nearest code or one below it. The runs also check the order of branches and
+decisions, the frames of each decision, the triples and ``cal_pol`` of each
+half, the resets, the timing of ``smp``, ``az`` and ``cmp_clk``, and that
+``vout`` stays still while ``smp`` is high. No run of calibration on
+transistors has been made.
+
+=======  =========  =======  ==============  ==============
+Branch   C1b error  Nearest  Found, +1 mV    Found, -1 mV
+=======  =========  =======  ==============  ==============
+A        +0.9%      5        4               5
+C        +0.5%      6        6               6
+F1       -0.5%      10       9               9
+F2       -0.9%      11       10              11
+G        +0.2%      7        7               7
+H        -0.4%      9        9               9
+J        +0.7%      6        5               5
+A        -0.9%      11       10              11
+C        -0.5%      10       9               9
+F1       +0.5%      6        6               6
+F2       +0.9%      5        4               5
+G        -0.2%      9        8               8
+H        +0.4%      7        6               6
+J        -0.7%      10       10              10
+=======  =========  =======  ==============  ==============
