@@ -223,6 +223,9 @@ Variable index in Icarus
 Bus order in d_cosim
    The Icarus shim maps a Verilog bus onto XSPICE nodes from its top bit. Each bus in ``controller_cosim.spice`` is listed from its top bit, and the order was checked in the waveforms.
 
+Model parameters written to vref
+   The first calibration runs on the model ended on code 7 for every branch, with ``vout`` held at the bottom of its range. Icarus 13 takes the first item of a ``case`` on a string argument of a task whatever the string is, so every call of the model's ``set_param`` wrote ``vref`` and the last one set it to 0 V. The logic bench now writes the model's parameter variables directly. ``set_param`` and ``load_params`` (and so ``+model_params``) are affected in the same way under Icarus 13.
+
 Missing controller image
    When the ``.vvp`` image is missing, ngspice only warns and runs with every controller output low. The step bench measures the first SOC edge, so such a run fails.
 

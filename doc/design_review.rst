@@ -49,7 +49,7 @@ First round
      - Integrator-1 branches reach vout through A with a gain of 0.33 at B = 3 pF, so a 1 mV offset is half a trim step.
      - serious
      - B is at 1 pF during the transfer through A.
-     - *open*: calibration is not built.
+     - Logic bench: calibration on the model with the comparator's residual offset at +1 mV and at -1 mV lands every branch at its nearest trim code or one below. *open*: the ``cal`` bench at ss_cold is not built.
    * - DR8
      - No trim step meets both range and DNL over the cap corners.
      - serious
@@ -102,7 +102,7 @@ Second round
      - No transistor run passed through the calibration path, so a swapped latch or an inverted ``cal_pol`` could ship.
      - serious
      - ``cmp_out`` high means vout is above the held value, and ``cal_pol`` high drives vcal to vdd. A whole-circuit run with one triple a half at trim codes 0 and 15 must agree with the model.
-     - *open*: calibration is not built.
+     - *open*: the controller clears the bit under test when ``cmp_out`` is high, a sense found on the model (logic bench), but no whole-circuit run passes through the calibration path.
    * - RC4
      - A 1 µs supply ramp can start the reference through capacitance even when its start-up circuit does nothing.
      - serious
