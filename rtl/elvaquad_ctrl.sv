@@ -40,10 +40,13 @@ module elvaquad_ctrl (
   localparam int SLOTS = 20;
   localparam logic [4:0] STARTUP_FRAMES = 5'd16;
 
-  // Calibration: triples a half, branches that reach vout through A, comparator sense
+  // Calibration: triples a half, branches that reach vout through A
   localparam int TRIPLES = 8;
   localparam int HALF = 3 * TRIPLES;
   localparam logic [BRANCHES-1:0] THROUGH_A = 7'b0010110;
+
+  // cmp_out high means that C1b is too large at the trial code, so the bit is cleared.
+  // The sense was taken from the real-number model with ratio errors of both signs.
   localparam logic TOO_HIGH = 1'b1;
 
   // Register addresses
@@ -138,6 +141,7 @@ module elvaquad_ctrl (
   assign offset1_read = {offset_shadow[0][6], 1'b0, offset_shadow[0][5:0]};
   assign offset2_read = {offset_shadow[1][6], 1'b0, offset_shadow[1][5:0]};
 
+  // Branch enables
   always_comb begin
     enable_next = '0;
     if (calibrating) begin
@@ -269,7 +273,8 @@ module elvaquad_ctrl (
   assign test_code = step == 2'd0 ? 8'd128 : step == 2'd1 ? 8'd127 : 8'd1;
 
   // Reset of the integrator under test, before each half
-  assign test_reset = (role == SETUP || role == TRACK && slot_next >= 5'd16) && slot_next != 5'(SLOTS - 1);
+  assign test_reset = (role == SETUP || role == TRACK && slot_next >= 5'd16)
+                      && slot_next != 5'(SLOTS - 1);
   assign setup_load = role == SETUP && slot_next == 5'(SLOTS - 2);
 
   // Successive approximation from code 8, MSB first
