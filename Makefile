@@ -68,9 +68,9 @@ model: $(BUILD)/model_run.vvp
 run: model
 	$(PYTHON) -m elvaquad.main
 
-# Controller bench
-$(BUILD)/logic_bench.vvp: $(RTL) benches/logic/ctrl_tb.sv | $(BUILD)
-	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $(RTL) benches/logic/ctrl_tb.sv
+# Controller bench, with calibration runs on the model
+$(BUILD)/logic_bench.vvp: $(RTL) $(MODEL) benches/logic/ctrl_tb.sv benches/logic/cal_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $(RTL) $(MODEL) benches/logic/cal_tb.sv benches/logic/ctrl_tb.sv
 
 logic-bench: $(BUILD)/logic_bench.vvp
 	$(VVP) -n $(BUILD)/logic_bench.vvp
