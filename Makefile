@@ -62,7 +62,11 @@ MODEL := model/elvaquad_model.sv
 $(BUILD)/model_run.vvp: $(RTL) $(MODEL) benches/logic/model_run.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s model_run -o $@ $(RTL) $(MODEL) benches/logic/model_run.sv
 
-model: $(BUILD)/model_run.vvp
+# Branch weights of the model alone
+$(BUILD)/model_sweep.vvp: $(MODEL) benches/logic/model_sweep.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s model_sweep -o $@ $(MODEL) benches/logic/model_sweep.sv
+
+model: $(BUILD)/model_run.vvp $(BUILD)/model_sweep.vvp
 
 # Controller bench
 $(BUILD)/logic_bench.vvp: $(RTL) benches/logic/ctrl_tb.sv | $(BUILD)

@@ -65,6 +65,26 @@ module model_run;
       $fdisplay(out_file, "%.1f %.9f %.9f %.9f", $realtime, history[9], v1 - vref, vout - vref);
   end
 
+  // Calibration record, when asked for: reset release, cal_done and the trims, then stop
+  string cal_path;
+  int cal_file;
+  real reset_ns;
+  initial begin
+    if ($value$plusargs("cal_out=%s", cal_path)) begin
+      @(posedge rst_n);
+      reset_ns = $realtime;
+      @(posedge cal_done);
+      cal_file = $fopen(cal_path, "w");
+      if (cal_file == 0) $fatal(1, "model_run: cannot write %s", cal_path);
+      $fdisplay(cal_file, "reset_ns %.1f", reset_ns);
+      $fdisplay(cal_file, "cal_done_ns %.1f", $realtime);
+      for (int b = 0; b < 7; b++) $fdisplay(cal_file, "trim %0d %0d", b, trim[4 * b +: 4]);
+      $fclose(cal_file);
+      $fclose(out_file);
+      $finish;
+    end
+  end
+
   // Register writes on consecutive clocks, as the step bench host does
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk);

@@ -55,3 +55,67 @@ def run(folder, programme, params=None, image=MODEL_IMAGE, **stimulus):
     if rows.shape[0] == 0 or rows.shape[1] != 4:
         raise ModelError(f"{frames} holds no frame")
     return rows
+
+
+SWEEP_IMAGE = os.path.join("build", "model_sweep.vvp")
+FRAME_NS = 1000.0
+
+
+def read_calibration(path):
+    """Frames from reset to cal_done and the trim code of each branch, from a calibration record."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    times, trims = {}, {}
+    try:
+        for fields in lines:
+            if fields[0] in ("reset_ns", "cal_done_ns") and len(fields) == 2:
+                times[fields[0]] = float(fields[1])
+            elif fields[0] == "trim" and len(fields) == 3:
+                trims[int(fields[1])] = int(fields[2])
+            else:
+                raise ValueError(" ".join(fields))
+    except ValueError as error:
+        raise ModelError(f"bad line in {path}: {error}") from None
+    if set(times) != {"reset_ns", "cal_done_ns"} or sorted(trims) != list(range(7)):
+        raise ModelError(f"{path} is not a whole calibration record")
+    if not all(0 <= code < 16 for code in trims.values()):
+        raise ModelError(f"{path} holds a trim code outside 0 to 15")
+    frames = int(np.ceil((times["cal_done_ns"] - times["reset_ns"]) / FRAME_NS))
+    return frames, [trims[branch] for branch in range(7)]
+
+
+def calibrate(folder, params, image=MODEL_IMAGE, limit_frames=3000):
+    """Run the controller from reset with calibration on; frames to cal_done and the trims."""
+    os.makedirs(folder, exist_ok=True)
+    writes = os.path.join(folder, "cal_writes.txt")
+    record = os.path.join(folder, "cal_record.txt")
+    path = os.path.join(folder, "cal_params.txt")
+    open(writes, "w").close()
+    if os.path.exists(record):
+        os.remove(record)
+    write_params(path, params)
+    arguments = ["vvp", "-n", image, f"+writes={writes}", f"+out={os.path.join(folder, 'cal_frames.txt')}",
+                 f"+model_params={path}", f"+cal_out={record}", f"+run_ns={limit_frames * FRAME_NS}"]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0 or "fatal" in done.stdout.lower():
+        raise ModelError(f"calibration run failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    if not os.path.exists(record):
+        raise ModelError(f"cal_done did not rise within {limit_frames} frames")
+    return read_calibration(record)
+
+
+def sweep(folder, params, image=SWEEP_IMAGE, branches=0x7F, from_cal=True):
+    """Run the model's weight sweep; returns the path of its 'branch network trim code output' file."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "sweep_params.txt")
+    out = os.path.join(folder, "sweep.txt")
+    write_params(path, params)
+    arguments = ["vvp", "-n", image, f"+model_params={path}", f"+out={out}",
+                 f"+branches={branches:x}", f"+from_cal={int(from_cal)}"]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0 or "fatal" in done.stdout.lower():
+        raise ModelError(f"sweep run failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return out

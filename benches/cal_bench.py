@@ -1,0 +1,90 @@
+"""Calibration on the model at this corner and seed."""
+
+import os
+import resource
+import sys
+import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from elvaquad import characterise, dnl, model  # noqa: E402
+from elvaquad.dnl import WeightError  # noqa: E402
+from elvaquad.model import ModelError  # noqa: E402
+from elvaquad.spice import SpiceError  # noqa: E402
+
+NAMES = ("A", "C", "F1", "F2", "G", "H", "J")
+C1A = 1e-12
+
+
+def cpu_seconds():
+    """CPU time of this script and every simulation it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def environment_figure(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{name} is not set to a number; run under signoff") from None
+
+
+def model_params(ratios, cal_high, cal_low, offset_mv, vdd, vref):
+    """Model parameters: C1b at every trim code from the measured ratios, the rest ideal."""
+    params = {("vdd", 0, 0): vdd, ("vref", 0, 0): vref,
+              ("vcal_high", 0, 0): cal_high, ("vcal_low", 0, 0): cal_low,
+              ("cmp_offset", 0, 0): -offset_mv * 1e-3}
+    for branch, row in enumerate(ratios):
+        params["ca", branch, 0] = C1A
+        for code, ratio in enumerate(row):
+            params["cbt", branch, code] = ratio * C1A
+    return params
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = environment_figure("SIGNOFF_VDD")
+    vref = environment_figure("SIGNOFF_VREF")
+    start = time.strftime("%H:%M:%S")
+    print(f"cal bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}, {start}",
+          flush=True)
+
+    # Characterise the seven branches and the comparator
+    ratios, cal_high = characterise.branch_ratios()
+    print(f"ratios read, vcal {cal_high:+.4f} V from vref", flush=True)
+    offset_mv = characterise.comparator_offset_mv()
+    print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
+
+    # Calibrate on the model from reset
+    params = model_params(ratios, cal_high, -vref, offset_mv, vdd, vref)
+    frames, trims = model.calibrate(folder, params)
+    print(f"cal_done after {frames} frames", flush=True)
+
+    # Sweep every branch over its trim codes on the model
+    weights = dnl.read_sweep(model.sweep(folder, params))
+    errors = []
+    for branch, name in enumerate(NAMES):
+        table = dnl.sweep_dnl(weights, branch)
+        best = dnl.best_codes(table)
+        error = dnl.trim_error(trims[branch], table)
+        errors.append(error)
+        print(f"branch {name}: calibrated {trims[branch]}, best {best}, DNL there "
+              f"{table[trims[branch]]:+.3f} LSB against {table[best[0]]:+.3f} LSB, "
+              f"untrimmed ratio {(ratios[branch][8] - 1) * 100:+.3f} %", flush=True)
+
+    ratio_error_pct = dnl.worst((ratios[:, 8] - 1.0) * 100.0)
+    print(f"samples = {frames}")
+    print(f"trim_error_codes = {max(errors)}")
+    print(f"ratio_error_pct = {ratio_error_pct:.5f}")
+    print(f"comparator_offset_mv = {offset_mv:.4f}")
+    print(f"vcal_high_v = {cal_high:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ModelError, WeightError) as error:
+        print(f"cal bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

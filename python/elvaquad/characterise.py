@@ -1,0 +1,302 @@
+"""Block characterisation for the model: branch ratios and comparator offset."""
+
+import numpy as np
+
+from elvaquad.spice import SpiceError, run_deck
+
+BRANCHES = ("a", "c", "f1", "f2", "g", "h", "j")
+TRIM_CODES = 16
+SLOT_NS = 50.0
+
+# Trim codes measured; the others are built from them, because the trim units add as
+# capacitors (within 0.014% of the ratio, a twentieth of a step, on the trim bench at tt)
+MEASURED_CODES = (0, 1, 2, 4, 8)
+
+
+def share_counts(codes):
+    """Three shares at the first code, which also gives the fixed step c, and two at the others."""
+    return [3 if index == 0 else 2 for index in range(len(codes))]
+
+
+def code_starts(codes):
+    """Start of each code's SOC slot, in ns; each code takes SOC and an S and T slot a share."""
+    starts, time = [], 0.0
+    for count in share_counts(codes):
+        starts.append(time)
+        time += (1 + 2 * count) * SLOT_NS
+    return starts, time
+
+
+def phase_source(name, starts, rise=2.0, fall=0.5):
+    """Phase request high over the slots that start at the given times, through a kit buffer.
+
+    The request rises 2 ns into its slot and falls 0.5 ns after the slot ends, which leaves a
+    gap of 1.5 ns between adjacent phases, as the phase generator's blanking does.
+    """
+    points = ["0 0"]
+    for start in starts:
+        up = start + rise
+        down = start + SLOT_NS + fall
+        points.append(f"{up:g}n 0 {up + 0.2:g}n {{vdd}} {down:g}n {{vdd}} {down + 0.2:g}n 0")
+    body = "\n+ ".join(points)
+    return [f"v{name} {name}_src 0 pwl({body})",
+            f"xb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
+
+def ratio_deck(codes=MEASURED_CODES):
+    """Seven branches sampling vcal at the driver's high level, sharing C1a with C1b at each code.
+
+    Each code runs SOC, S with bit 1, T, then S with bit 0 and T for each further share, as the
+    trim bench does. The SOC keeps every code's shares at the same levels, because the retention
+    moves by about 0.3% when the first share starts 0.1 V higher.
+    """
+    starts, length = code_starts(codes)
+    counts = share_counts(codes)
+    sample_slots = [start + (1 + 2 * share) * SLOT_NS
+                    for start, count in zip(starts, counts) for share in range(count)]
+    lines = [
+        "* Supplies, reference and the vcal driver held high",
+        "vdd vdd 0 {vdd}",
+        "vrefsrc vref_src 0 {vref}",
+        "rref vref_src vref 20",
+        "vcalgate cal_pol_n 0 0",
+        "xcaldrvn vcal cal_pol_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xcaldrvp vcal cal_pol_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "cwcal vcal 0 60f",
+        "vinsrc vin_src 0 {vref}",
+        "rin vin_src vin 100",
+        "vsum sum 0 {vref}",
+        "",
+        "* Phase lines from kit buffers",
+    ]
+
+    # Phase lines without the clock, because the share only sets b1's retention
+    lines += phase_source("psoc", starts)
+    lines += phase_source("ps", sample_slots)
+    lines += phase_source("pt", [start + SLOT_NS for start in sample_slots])
+    lines += phase_source("bit", [start + SLOT_NS for start in starts])
+    lines += ["vpeoc peoc 0 0", "cps ps 0 40f", "cpt pt 0 40f", "cpsoc psoc 0 40f", "",
+              "* Trim lines, changed after the last T of each code"]
+
+    # Trim lines
+    for bit in range(4):
+        points = []
+        previous = "0"
+        for start, code in zip(starts, codes):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            points.append(f"{start + 1.0:g}n {previous} {start + 1.2:g}n {level}")
+            previous = level
+        lines.append(f"vt{bit} t{bit}_src 0 pwl(0 0 {' '.join(points)})")
+        lines.append(f"rt{bit} t{bit}_src t{bit} 1k")
+
+    lines += ["", "* Seven positive branches on vcal, each with its own mismatch"]
+    for name in BRANCHES:
+        lines.append(f"xbr{name} vin sum vref vcal ps pt psoc peoc bit vdd 0 vdd t0 t1 t2 t3 vdd 0 branch")
+
+    # Read each share from b1 over the last 10 ns of its T slot
+    # A looser trtol halves the time points and moved no ratio by more than 0.02% at tt.
+    saves = " ".join(f"v(xbr{name}.b1)" for name in BRANCHES)
+    level_from, level_to = starts[0] + 2 * SLOT_NS - 10, starts[0] + 2 * SLOT_NS - 1
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save v(vref) v(vcal) {saves}",
+        "option reltol=1e-4 trtol=20",
+        f"tran 0.1n {length:g}n 0 3n",
+        f"meas tran vcal_level avg v(vcal) from={level_from:g}n to={level_to:g}n",
+        f"meas tran vref_level avg v(vref) from={level_from:g}n to={level_to:g}n",
+        "let cal_high_v = vcal_level - vref_level",
+        "echo \"cal_high_v = $&cal_high_v\"",
+    ]
+    for name in BRANCHES:
+        lines.append(f"let share_{name} = v(xbr{name}.b1) - v(vref)")
+    for index, (start, count) in enumerate(zip(starts, counts)):
+        for name in BRANCHES:
+            for share in range(count):
+                end = start + (3 + 2 * share) * SLOT_NS
+                figure = f"share_{name}_{index}_{share}"
+                lines.append(f"meas tran {figure} avg share_{name} from={end - 10:g}n to={end - 1:g}n")
+                lines.append(f"echo \"{figure} = $&{figure}\"")
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def check_retention(beta, shares):
+    if not 0.4 < beta < 0.6:
+        raise SpiceError(f"retention {beta:.4f} from shares {shares} is outside 0.4 to 0.6")
+    return beta
+
+
+def retention_and_step(shares):
+    """b1's retention and fixed step from three shares of one code, share[n+1] = beta share[n] + c."""
+    first, second, third = shares
+    if first < 0.05 or abs(second - first) < 1e-6:
+        raise SpiceError(f"shares {shares} did not decay as a share should")
+    beta = check_retention((third - second) / (second - first), shares)
+    return beta, second - beta * first
+
+
+def retention(shares, step):
+    """b1's retention from two shares, with the fixed step c of the first code."""
+    first, second = shares
+    if first < 0.05:
+        raise SpiceError(f"shares {shares} did not decay as a share should")
+    return check_retention((second - step) / first, shares)
+
+
+def expand_codes(ratios_by_code):
+    """Ratio at every trim code from the ratios at codes 0, 1, 2, 4 and 8."""
+    base = ratios_by_code[0]
+    steps = [ratios_by_code[1 << bit] - base for bit in range(4)]
+    return np.array([base + sum(steps[bit] for bit in range(4) if code >> bit & 1)
+                     for code in range(TRIM_CODES)])
+
+
+def ratios_from_figures(figures, codes=MEASURED_CODES):
+    """C1b to C1a ratio of each branch at every trim code, shape (7, 16).
+
+    The fixed step c (the T switch's and the a1 tie's charge over the shared capacitance) is
+    taken from the first code; it moves with the trim by 2% of about 1 mV, which is 3e-5 of a
+    retention read from a 0.45 V share.
+    """
+    table = np.zeros((len(BRANCHES), TRIM_CODES))
+    for row, name in enumerate(BRANCHES):
+        measured = {}
+        step = None
+        for index, (code, count) in enumerate(zip(codes, share_counts(codes))):
+            try:
+                shares = [figures[f"share_{name}_{index}_{share}"] for share in range(count)]
+            except KeyError as error:
+                raise SpiceError(f"ratio deck printed no {error.args[0]}") from None
+            if step is None:
+                beta, step = retention_and_step(shares)
+            else:
+                beta = retention(shares, step)
+            measured[code] = beta / (1.0 - beta)
+        table[row] = expand_codes(measured)
+    return table
+
+
+def branch_ratios():
+    """Run the ratio deck at this corner and seed; ratios (7, 16) and the vcal level."""
+    figures = run_deck("ratio", ratio_deck(), kit_cells=True)
+    if "cal_high_v" not in figures:
+        raise SpiceError("ratio deck printed no vcal level")
+    return ratios_from_figures(figures), figures["cal_high_v"]
+
+
+# Comparator trip point, read from a staircase of decisions after one auto-zero
+TRIP_STEP_MV = 0.25
+TRIP_RANGE_MV = 3.0
+DECISION_NS = 50.0
+DECISIONS_FROM_NS = 350.0
+
+
+def trip_levels():
+    """Input offsets of the staircase, in mV, from -3 to +3 mV."""
+    count = int(round(2 * TRIP_RANGE_MV / TRIP_STEP_MV)) + 1
+    return [-TRIP_RANGE_MV + TRIP_STEP_MV * k for k in range(count)]
+
+
+def comparator_deck():
+    """Comparator tracking vref + 50 mV, holding it, auto-zeroing once and deciding on a staircase.
+
+    Each decision has its own latch clock 30 ns after the input steps, so one run reads the trip
+    point to a quarter of a millivolt where the comparator bench bisects it over eight runs.
+    """
+    levels = trip_levels()
+    length = DECISIONS_FROM_NS + len(levels) * DECISION_NS
+    steps = ["0 {vref+0.05}"]
+    clock = ["0 0"]
+    previous = 0.05
+    for k, level in enumerate(levels):
+        start = DECISIONS_FROM_NS + k * DECISION_NS
+        value = 0.05 + level * 1e-3
+        steps.append(f"{start:g}n {{vref+{previous:.7g}}} {start + 0.2:g}n {{vref+{value:.7g}}}")
+        previous = value
+        rise = start + 30.0
+        fine = " ".join(f"{rise + 0.3 + 0.1 * n:.1f}n {{vdd}}" for n in range(30))
+        clock.append(f"{rise:g}n 0 {rise + 0.2:g}n {{vdd}} {fine} {start + 45:g}n {{vdd}} "
+                     f"{start + 45.2:g}n 0")
+    vin_points = "\n+ ".join(steps)
+    clock_points = "\n+ ".join(clock)
+    lines = [
+        "* Supplies and reference, the comparator on its own supply",
+        "vdd vdd 0 {vdd}",
+        "vddc vddc 0 {vdd}",
+        "vrefsrc vref_src 0 {vref}",
+        "rref vref_src vref 20",
+        "",
+        "* Bias, with the two OTA outputs on diode loads",
+        "xbias vdd 0 ib1 ib2 ibc bias",
+        "xloadota1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xloadota2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "",
+        "* Input staircase about the tracked level",
+        f"vin vin_src 0 pwl({vin_points})",
+        "rvin vin_src vin 1k",
+        "",
+        "* Track until 250 ns, auto-zero from 270 to 320 ns, then one latch clock a step",
+        "vsmp smp_src 0 pwl(0 {vdd} 250n {vdd} 250.2n 0)",
+        "vaz az_src 0 pwl(0 0 270n 0 270.2n {vdd} 320n {vdd} 320.2n 0)",
+        f"vclk clk_src 0 pwl({clock_points})",
+        "ven en_src 0 {vdd}",
+        "xbsmp smp_src 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2",
+        "xbaz az_src 0 0 vdd vdd az sky130_fd_sc_hd__buf_2",
+        "xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
+        "xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        "",
+        "* Comparator, its output on one logic input",
+        "xdut vddc 0 vin vref smp az clk en out ibc comparator",
+        "xbout out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2",
+        "cwirein vin 0 20f",
+        "cwireout out 0 10f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        "save v(vdd) v(out)",
+        f"tran 0.1n {length:g}n 0 5n",
+        "meas tran vsupply find v(vdd) at=10n",
+    ]
+
+    # Read each decision just before the next step
+    for k in range(len(levels)):
+        at = DECISIONS_FROM_NS + k * DECISION_NS + 48
+        lines.append(f"meas tran decision_{k} find v(out) at={at:g}n")
+        lines.append(f"let high_{k} = decision_{k} / vsupply")
+        lines.append(f"echo \"high_{k} = $&high_{k}\"")
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def trip_point(highs, levels=None):
+    """Trip point in mV from the staircase's decisions, as fractions of the supply.
+
+    Every decision must resolve, and the staircase must hold both answers. The trip is taken
+    between the last low and the first high of the decisions counted in order, which is exactly
+    the crossing for a clean staircase and the median for one that chatters.
+    """
+    levels = trip_levels() if levels is None else levels
+    if len(highs) != len(levels):
+        raise SpiceError(f"{len(highs)} decisions for {len(levels)} steps")
+    decided = []
+    for k, high in enumerate(highs):
+        if 0.2 < high < 0.8:
+            raise SpiceError(f"decision {k} at {high:.2f} of the supply did not resolve")
+        decided.append(high >= 0.8)
+    lows = decided.count(False)
+    if lows == 0 or lows == len(levels):
+        raise SpiceError("the trip point is outside the staircase")
+    return (levels[lows - 1] + levels[lows]) / 2
+
+
+def comparator_offset_mv():
+    """Trip point of the comparator against its held value at this corner and seed, in mV."""
+    figures = run_deck("comparator", comparator_deck(), kit_cells=True)
+    try:
+        highs = [figures[f"high_{k}"] for k in range(len(trip_levels()))]
+    except KeyError as error:
+        raise SpiceError(f"comparator deck printed no {error.args[0]}") from None
+    return trip_point(highs)
