@@ -52,6 +52,7 @@ module elvaquad_model (
   real pa2 [BRANCHES];
   real pb1 [BRANCHES];
   real tie_keep [BRANCHES];
+  real follow [BRANCHES];
 
   // Gain and fixed charge of each network at each input sign: index 0 positive, 1 negative
   real gain_pos [BRANCHES][2];
@@ -96,6 +97,7 @@ module elvaquad_model (
       pa2[b] = 0.0;
       pb1[b] = 0.0;
       tie_keep[b] = 0.0;
+      follow[b] = 0.0;
       for (int sign = 0; sign < 2; sign++) begin
         gain_pos[b][sign] = 1.0;
         gain_neg[b][sign] = 1.0;
@@ -140,6 +142,7 @@ module elvaquad_model (
     else if (name == "pa2") pa2[i] = value;
     else if (name == "pb1") pb1[i] = value;
     else if (name == "tie_keep") tie_keep[i] = value;
+    else if (name == "follow") follow[i] = value;
     else if (name == "gain_pos") gain_pos[i][j] = value;
     else if (name == "gain_neg") gain_neg[i][j] = value;
     else if (name == "charge_pos") charge_pos[i][j] = value;
@@ -208,9 +211,14 @@ module elvaquad_model (
   endtask
 
   // Sample: a1 on the input or vref; negative network divides C1a and C1b in series
+  // An input from an OTA in hold does not recover fully within S. The part left, follow, is
+  // taken against the plate that the sample charges, b1 in the negative network and a1 in the
+  // positive one; vcal is stiff and never follows.
   task automatic sample(input int b);
     real input_volts, node;
     input_volts = bits[b] ? held_in[b] : 0.0;
+    if (bits[b] && !cal[b])
+      input_volts += follow[b] * ((neg[b] ? vb[b] : va[b]) - input_volts);
     if (pos[b]) begin
       va[b] = bits[b] ? input_volts : va[b] * tie_keep[b];
     end else if (neg[b]) begin
