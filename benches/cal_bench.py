@@ -1,54 +1,24 @@
 """Calibration on the model at this corner and seed."""
 
 import os
-import resource
 import sys
-import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
 from elvaquad import characterise, dnl, model  # noqa: E402
+from elvaquad.runs import cpu_seconds, describe, setting  # noqa: E402
 from elvaquad.dnl import WeightError  # noqa: E402
 from elvaquad.model import ModelError  # noqa: E402
 from elvaquad.spice import SpiceError  # noqa: E402
 
 NAMES = ("A", "C", "F1", "F2", "G", "H", "J")
-C1A = 1e-12
-
-
-def cpu_seconds():
-    """CPU time of this script and every simulation it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def environment_figure(name):
-    try:
-        return float(os.environ[name])
-    except (KeyError, ValueError):
-        raise SpiceError(f"{name} is not set to a number; run under signoff") from None
-
-
-def model_params(ratios, cal_high, cal_low, offset_mv, vdd, vref):
-    """Model parameters: C1b at every trim code from the measured ratios, the rest ideal."""
-    params = {("vdd", 0, 0): vdd, ("vref", 0, 0): vref,
-              ("vcal_high", 0, 0): cal_high, ("vcal_low", 0, 0): cal_low,
-              ("cmp_offset", 0, 0): -offset_mv * 1e-3}
-    for branch, row in enumerate(ratios):
-        params["ca", branch, 0] = C1A
-        for code, ratio in enumerate(row):
-            params["cbt", branch, code] = ratio * C1A
-    return params
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = environment_figure("SIGNOFF_VDD")
-    vref = environment_figure("SIGNOFF_VREF")
-    start = time.strftime("%H:%M:%S")
-    print(f"cal bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}, {start}",
-          flush=True)
+    vdd = setting("SIGNOFF_VDD")
+    vref = setting("SIGNOFF_VREF")
+    print(f"cal bench at {describe()}", flush=True)
 
     # Characterise the seven branches and the comparator
     ratios, cal_high = characterise.branch_ratios()
@@ -57,7 +27,7 @@ def main():
     print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
 
     # Calibrate on the model from reset
-    params = model_params(ratios, cal_high, -vref, offset_mv, vdd, vref)
+    params = model.ratio_params(ratios, cal_high, -vref, offset_mv, vdd, vref)
     frames, trims = model.calibrate(folder, params)
     print(f"cal_done after {frames} frames", flush=True)
 

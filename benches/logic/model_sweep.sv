@@ -26,6 +26,10 @@ module model_sweep;
   int out_file;
   int branch_mask = 7'h7f;
   int from_cal = 1;
+  int all_codes = 0;
+  int trim_mask = 16'hffff;
+  int network_mask = 2'b11;
+  real level = 0.3;
   real vref = 0.9;
 
   always #25 clk = ~clk;
@@ -41,13 +45,24 @@ module model_sweep;
   endtask
 
   // One conversion, LSB first, into an integrator released only for its EOC
+  // A branch fed from an integrator converts that output, set to level and held released; its
+  // own charge reaches the output only at EOC.
   task automatic convert(input int b, input int network, input int trim_code, input int code,
                          output real result);
+    real start;
     trim = {7{trim_code[3:0]}};
     pos = network == 0 ? 7'(1) << b : '0;
     neg = network == 1 ? 7'(1) << b : '0;
     cal = from_cal ? 7'(1) << b : '0;
     bits = '0;
+    @(posedge clk);
+    if (!from_cal) begin
+      rst1 = 1'b0;
+      rst2 = 1'b0;
+      analog.out_dev[0] = level;
+      analog.out_dev[1] = level;
+    end
+    start = from_cal ? 0.0 : level;
     slot(1, 0, 0, 0);
     for (int k = 0; k < 8; k++) begin
       slot(0, 1, 0, 0);
@@ -59,7 +74,7 @@ module model_sweep;
     rst1 = 1'b0;
     rst2 = 1'b0;
     @(posedge clk);
-    result = TARGETS[b] ? vout - analog.ota_offset[1] - vref : v1 - analog.ota_offset[0] - vref;
+    result = (TARGETS[b] ? vout - analog.ota_offset[1] : v1 - analog.ota_offset[0]) - vref - start;
     #1;
     eoc = 1'b0;
     rst1 = 1'b1;
@@ -70,6 +85,10 @@ module model_sweep;
     real result;
     void'($value$plusargs("branches=%h", branch_mask));
     void'($value$plusargs("from_cal=%d", from_cal));
+    void'($value$plusargs("level=%f", level));
+    void'($value$plusargs("all_codes=%d", all_codes));
+    void'($value$plusargs("trims=%h", trim_mask));
+    void'($value$plusargs("networks=%h", network_mask));
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_sweep: no +out file");
     out_file = $fopen(out_path, "w");
     if (out_file == 0) $fatal(1, "model_sweep: cannot write %s", out_path);
@@ -77,16 +96,21 @@ module model_sweep;
     vref = analog.vref;
     vin = vref;
 
-    // Code 0 and each bit alone, at every trim code, on both networks
+    // Code 0 and each bit alone, or every code, at the chosen trims and networks
     for (int b = 0; b < 7; b++) begin
       if (!branch_mask[b]) continue;
-      for (int network = 0; network < 2; network++)
-        for (int trim_code = 0; trim_code < 16; trim_code++)
-          for (int k = -1; k < 8; k++) begin
-            convert(b, network, trim_code, k < 0 ? 0 : 1 << k, result);
-            $fdisplay(out_file, "%0d %0d %0d %0d %.12e", b, network, trim_code, k < 0 ? 0 : 1 << k,
-                      result);
+      for (int network = 0; network < 2; network++) begin
+        if (!network_mask[network]) continue;
+        for (int trim_code = 0; trim_code < 16; trim_code++) begin
+          if (!trim_mask[trim_code]) continue;
+          for (int k = 0; k < (all_codes ? 256 : 9); k++) begin
+            int code;
+            code = all_codes ? k : (k == 0 ? 0 : 1 << (k - 1));
+            convert(b, network, trim_code, code, result);
+            $fdisplay(out_file, "%0d %0d %0d %0d %.12e", b, network, trim_code, code, result);
           end
+        end
+      end
     end
     $fclose(out_file);
     $finish;

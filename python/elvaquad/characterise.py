@@ -300,3 +300,157 @@ def comparator_offset_mv():
     except KeyError as error:
         raise SpiceError(f"comparator deck printed no {error.args[0]}") from None
     return trip_point(highs)
+
+
+# F2 on its negative network, for the dnl bench
+# Each segment is (trim code, fed from vcal, vcal level, bits of its shares).
+OUTPUT_LEVEL = 0.3
+F2_START_NS = 200.0
+
+
+def f2_segments(codes=MEASURED_CODES):
+    """Shares from vcal at the rail for the search, then all-ones shares at code 8 for the residue.
+
+    The all-ones shares run once from vcal held at the output's level and once from the OTA in
+    hold, so that the two differ only by the feed.
+    """
+    segments = [(code, True, "{vdd}", [1, 0, 0] if index == 0 else [1, 0])
+                for index, code in enumerate(codes)]
+    segments.append((8, True, f"{{vref+{OUTPUT_LEVEL}}}", [1, 1, 1]))
+    segments.append((8, False, f"{{vref+{OUTPUT_LEVEL}}}", [1, 1, 1]))
+    return segments
+
+
+def level_source(name, changes, first="0", resistance="1k"):
+    """Static line through a resistance, changed 1 ns into the SOC slot of each segment."""
+    points = [f"0 {first}"]
+    previous = first
+    for time, level in changes:
+        points.append(f"{time + 1.0:g}n {previous} {time + 1.2:g}n {level}")
+        previous = level
+    body = "\n+ ".join(points)
+    return [f"v{name} {name}_src 0 pwl({body})", f"r{name} {name}_src {name} {resistance}"]
+
+
+def f2_deck(segments=None):
+    """F2 negative beside C, both on the second OTA in hold, B at 1 pF and vout at vref + 0.3 V."""
+    segments = f2_segments() if segments is None else segments
+    starts, time = [], F2_START_NS
+    for segment in segments:
+        starts.append(time)
+        time += (1 + 2 * len(segment[3])) * SLOT_NS
+    length = time
+    samples = [(start + (1 + 2 * k) * SLOT_NS, bit)
+               for start, segment in zip(starts, segments) for k, bit in enumerate(segment[3])]
+    lines = [
+        "* Supplies and reference",
+        "vdd vdd 0 {vdd}",
+        "vrefsrc vref_src 0 {vref}",
+        "rref vref_src vref 20",
+        "",
+        "* Bias and the second integrator in hold with B at 1 pF, released at 100 ns",
+        "xbias vdd 0 ib1 ib2 ibc bias",
+        "xloadota1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xloadcmp ibc ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xota vdd 0 vref sum2 vout ib2 ota",
+        "xarray sum2 vout 0 0 0 rst rstb vdd 0 intcap",
+        "vrst rst_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)",
+        "vrstb rstb_src 0 pwl(0 0 100n 0 100.2n {vdd})",
+        "xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2",
+        "xbrstb rstb_src 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2",
+        "",
+        "* Set vout to vref + 0.3 V through the I capacitor",
+        f"vistep i_src 0 pwl(0 {{vref}} 120n {{vref}} 122n {{vref-{OUTPUT_LEVEL}}})",
+        "ri i_src ivin 100",
+        "vhold hold 0 0",
+        "xicap ivin sum2 vref hold vdd 0 icap",
+        "",
+        "* Phase lines from kit buffers",
+    ]
+    lines += phase_source("psoc", starts)
+    lines += phase_source("ps", [time for time, _ in samples])
+    lines += phase_source("pt", [time + SLOT_NS for time, _ in samples])
+    lines += phase_source("bit", [time for time, bit in samples if bit])
+    lines += ["vpeoc peoc 0 0", "cps ps 0 60f", "cpt pt 0 60f", "cpsoc psoc 0 60f", ""]
+
+    # Trim, feed and vcal level of F2 at each segment
+    lines.append("* F2's trim, input select and vcal, static within each segment")
+    for bit in range(4):
+        changes = [(start, "{vdd}" if segment[0] >> bit & 1 else "0")
+                   for start, segment in zip(starts, segments)]
+        lines += level_source(f"t{bit}", changes)
+    lines += level_source("cal", [(start, "{vdd}" if segment[1] else "0")
+                                  for start, segment in zip(starts, segments)])
+    lines += level_source("vcal", [(start, segment[2]) for start, segment in zip(starts, segments)],
+                          first="{vref}", resistance="200")
+    lines += [
+        "",
+        "* F2 and C, both negative, sample vout in every S; C dumps into a stand-in summing node",
+        "xf2 vout sum2 vref vcal ps pt psoc peoc bit 0 vdd cal t0 t1 t2 t3 vdd 0 branch",
+        "xc vout sumc vref vcal ps pt psoc peoc bit 0 vdd 0 0 0 0 vdd vdd 0 branch",
+        "vsumc sumc 0 {vref}",
+        "",
+        "* Other loads: the comparator input, wiring, and the idle A, H and J switches on sum2",
+        "xcapcmp vout 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
+        "cwireout vout 0 60f",
+        "cwire2 sum2 0 100f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(vref) v(vout) v(xf2.b1)",
+        "option reltol=1e-4 trtol=20",
+        f"tran 0.1n {length:g}n 0 3n",
+        f"meas tran vout_level avg v(vout) from={F2_START_NS - 20:g}n to={F2_START_NS - 1:g}n",
+        f"meas tran vref_level avg v(vref) from={F2_START_NS - 20:g}n to={F2_START_NS - 1:g}n",
+        "let output_level_v = vout_level - vref_level",
+        "echo \"output_level_v = $&output_level_v\"",
+        "let share_f2 = v(xf2.b1) - v(vref)",
+    ]
+
+    # Read each share from b1 over the last 10 ns of its T slot
+    for index, (start, segment) in enumerate(zip(starts, segments)):
+        for share in range(len(segment[3])):
+            end = start + (3 + 2 * share) * SLOT_NS
+            figure = f"share_f2_{index}_{share}"
+            lines.append(f"meas tran {figure} avg share_f2 from={end - 10:g}n to={end - 1:g}n")
+            lines.append(f"echo \"{figure} = $&{figure}\"")
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def f2_from_figures(figures, codes=MEASURED_CODES):
+    """F2's ratio at every trim code fed from vcal, and the residue of its OTA feed.
+
+    The all-ones shares follow share[n+1] = slope share[n] + d. Fed from vcal the slope is the
+    retention; fed from the OTA the sampled input also follows b1 by the residue, so the slope is
+    retention + (1 - retention) residue.
+    """
+    def shares(index, count):
+        try:
+            return [figures[f"share_f2_{index}_{share}"] for share in range(count)]
+        except KeyError as error:
+            raise SpiceError(f"F2 deck printed no {error.args[0]}") from None
+
+    measured, step = {}, None
+    for index, code in enumerate(codes):
+        if step is None:
+            beta, step = retention_and_step(shares(index, 3))
+        else:
+            beta = retention(shares(index, 2), step)
+        measured[code] = beta / (1.0 - beta)
+    count = len(codes)
+    stiff, _ = retention_and_step(shares(count, 3))
+    fed, _ = retention_and_step(shares(count + 1, 3))
+    residue = (fed - stiff) / (1.0 - stiff)
+    if not -0.2 < residue < 0.2:
+        raise SpiceError(f"residue {residue:.4f} of the OTA feed is outside +-0.2")
+    return expand_codes(measured), residue
+
+
+def f2_characterise():
+    """Run the F2 deck at this corner and seed; ratios (16), residue and vout's level."""
+    figures = run_deck("f2", f2_deck(), kit_cells=True)
+    if "output_level_v" not in figures:
+        raise SpiceError("F2 deck printed no output level")
+    ratios, residue = f2_from_figures(figures)
+    return ratios, residue, figures["output_level_v"]

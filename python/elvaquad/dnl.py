@@ -29,16 +29,33 @@ def step(levels):
     return lsb
 
 
-def dnl(weights):
-    """DNL of each of the 255 code steps, in LSB of the end-point line."""
-    levels = transfer(weights)
+def dnl_levels(levels):
+    """DNL of each of the 255 code steps of a transfer, in LSB of its end-point line."""
+    levels = check_levels(levels)
     return np.diff(levels) / step(levels) - 1.0
 
 
-def inl(weights):
-    """INL of each code against the end-point line, in LSB."""
-    levels = transfer(weights)
+def inl_levels(levels):
+    """INL of each code of a transfer against its end-point line, in LSB."""
+    levels = check_levels(levels)
     return (levels - levels[0]) / step(levels) - np.arange(CODES)
+
+
+def check_levels(levels):
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+        raise WeightError(f"need {CODES} finite levels")
+    return levels
+
+
+def dnl(weights):
+    """DNL of each of the 255 code steps from the bit weights, in LSB of the end-point line."""
+    return dnl_levels(transfer(weights))
+
+
+def inl(weights):
+    """INL of each code from the bit weights, against the end-point line, in LSB."""
+    return inl_levels(transfer(weights))
 
 
 def worst(values):
@@ -64,21 +81,36 @@ def trim_error(code, worst_dnl):
     return min(abs(code - best) for best in best_codes(worst_dnl))
 
 
-def read_sweep(path):
-    """Bit weights from a model sweep file of 'branch network trim code output' lines.
-
-    Returns a mapping of (branch, network, trim) to the weights of bits 0 to 7, each the output
-    at that bit alone less the output at code 0.
-    """
+def read_rows(path):
+    """Rows of a model sweep file, 'branch network trim code output', by their first four fields."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise WeightError(f"cannot read {path}: {error}") from None
     if rows.shape[0] == 0 or rows.shape[1] != 5:
         raise WeightError(f"{path} holds no sweep")
-    outputs = {}
-    for branch, network, trim, code, value in rows:
-        outputs[int(branch), int(network), int(trim), int(code)] = value
+    return {(int(b), int(n), int(t), int(c)): value for b, n, t, c, value in rows}
+
+
+def read_transfer(path):
+    """Output at every code from a model sweep of all codes, by (branch, network, trim)."""
+    outputs = read_rows(path)
+    levels = {}
+    for key in {key[:3] for key in outputs}:
+        try:
+            levels[key] = np.array([outputs[key + (code,)] for code in range(CODES)])
+        except KeyError:
+            raise WeightError(f"{path} misses a code of branch {key[0]}, trim {key[2]}") from None
+    return levels
+
+
+def read_sweep(path):
+    """Bit weights from a model sweep file of 'branch network trim code output' lines.
+
+    Returns a mapping of (branch, network, trim) to the weights of bits 0 to 7, each the output
+    at that bit alone less the output at code 0.
+    """
+    outputs = read_rows(path)
     weights = {}
     for branch, network, trim in {key[:3] for key in outputs}:
         try:

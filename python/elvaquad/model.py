@@ -107,15 +107,41 @@ def calibrate(folder, params, image=MODEL_IMAGE, limit_frames=3000):
     return read_calibration(record)
 
 
-def sweep(folder, params, image=SWEEP_IMAGE, branches=0x7F, from_cal=True):
-    """Run the model's weight sweep; returns the path of its 'branch network trim code output' file."""
+def sweep(folder, params, image=SWEEP_IMAGE, branches=0x7F, from_cal=True, level=None,
+          all_codes=False, trims=0xFFFF, networks=0b11):
+    """Run the model's sweep; returns the path of its 'branch network trim code output' file.
+
+    Without all_codes it converts code 0 and each bit alone, which gives the weights while the
+    model is linear in its bits (no OTA residue).
+    """
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "sweep_params.txt")
     out = os.path.join(folder, "sweep.txt")
     write_params(path, params)
     arguments = ["vvp", "-n", image, f"+model_params={path}", f"+out={out}",
-                 f"+branches={branches:x}", f"+from_cal={int(from_cal)}"]
+                 f"+branches={branches:x}", f"+from_cal={int(from_cal)}",
+                 f"+all_codes={int(all_codes)}", f"+trims={trims:x}", f"+networks={networks:x}"]
+    if level is not None:
+        arguments.append(f"+level={level}")
     done = subprocess.run(arguments, capture_output=True, text=True)
     if done.returncode != 0 or "fatal" in done.stdout.lower():
         raise ModelError(f"sweep run failed: {done.stdout[-500:]}{done.stderr[-500:]}")
     return out
+
+
+C1A = 1e-12
+
+
+def ratio_params(ratios, cal_high, cal_low, offset_mv, vdd, vref):
+    """Parameters with C1b at every trim code from measured ratios, (7, 16), and the rest ideal.
+
+    The comparator trips offset_mv above its held value, so the model adds its negative to vout.
+    """
+    params = {("vdd", 0, 0): vdd, ("vref", 0, 0): vref,
+              ("vcal_high", 0, 0): cal_high, ("vcal_low", 0, 0): cal_low,
+              ("cmp_offset", 0, 0): -offset_mv * 1e-3}
+    for branch, row in enumerate(ratios):
+        params["ca", branch, 0] = C1A
+        for code, ratio in enumerate(row):
+            params["cbt", branch, code] = ratio * C1A
+    return params
