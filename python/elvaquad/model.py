@@ -93,7 +93,9 @@ def calibrate(folder, params, image=MODEL_IMAGE, limit_frames=3000):
     writes = os.path.join(folder, "cal_writes.txt")
     record = os.path.join(folder, "cal_record.txt")
     path = os.path.join(folder, "cal_params.txt")
-    open(writes, "w").close()
+    # Commit the reset programme with SKIP_CAL clear, as a host that calibrates does
+    with open(writes, "w") as handle:
+        handle.write("a 01\n")
     if os.path.exists(record):
         os.remove(record)
     write_params(path, params)
