@@ -70,9 +70,9 @@ def test_trip_point_from_a_clean_staircase():
     levels = ch.trip_levels()
     assert levels[0] == pytest.approx(-3.0) and levels[-1] == pytest.approx(3.0)
     highs = [1.0 if level > 0.6 else 0.0 for level in levels]
-    assert ch.trip_point(highs) == pytest.approx(0.625)
+    assert ch.trip_point(highs) == pytest.approx(0.75)
     highs = [1.0 if level > -1.1 else 0.0 for level in levels]
-    assert ch.trip_point(highs) == pytest.approx(-1.125)
+    assert ch.trip_point(highs) == pytest.approx(-1.25)
 
 
 def test_trip_point_fails_outside_or_unresolved():

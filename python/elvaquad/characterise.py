@@ -33,10 +33,13 @@ def phase_source(name, starts, rise=2.0, fall=0.5):
     The request rises 2 ns into its slot and falls 0.5 ns after the slot ends, which leaves a
     gap of 1.5 ns between adjacent phases, as the phase generator's blanking does.
     """
+    return window_source(name, [(start + rise, start + SLOT_NS + fall) for start in starts])
+
+
+def window_source(name, windows):
+    """Line high over each (rise, fall) window in ns, through a kit buffer."""
     points = ["0 0"]
-    for start in starts:
-        up = start + rise
-        down = start + SLOT_NS + fall
+    for up, down in windows:
         points.append(f"{up:g}n 0 {up + 0.2:g}n {{vdd}} {down:g}n {{vdd}} {down + 0.2:g}n 0")
     body = "\n+ ".join(points)
     return [f"v{name} {name}_src 0 pwl({body})",
@@ -71,12 +74,13 @@ def ratio_deck(codes=MEASURED_CODES):
     ]
 
     # Phase lines without the clock, because the share only sets b1's retention
+    # The bit and trim lines move on phase edges, which saves the time points of edges of their own.
     lines += phase_source("psoc", starts)
     lines += phase_source("ps", sample_slots)
     lines += phase_source("pt", [start + SLOT_NS for start in sample_slots])
-    lines += phase_source("bit", [start + SLOT_NS for start in starts])
+    lines += window_source("bit", [(start + 2.0, start + 2 * SLOT_NS + 0.5) for start in starts])
     lines += ["vpeoc peoc 0 0", "cps ps 0 40f", "cpt pt 0 40f", "cpsoc psoc 0 40f", "",
-              "* Trim lines, changed after the last T of each code"]
+              "* Trim lines, changed as SOC begins"]
 
     # Trim lines
     for bit in range(4):
@@ -84,7 +88,7 @@ def ratio_deck(codes=MEASURED_CODES):
         previous = "0"
         for start, code in zip(starts, codes):
             level = "{vdd}" if code >> bit & 1 else "0"
-            points.append(f"{start + 1.0:g}n {previous} {start + 1.2:g}n {level}")
+            points.append(f"{start + 2.0:g}n {previous} {start + 2.2:g}n {level}")
             previous = level
         lines.append(f"vt{bit} t{bit}_src 0 pwl(0 0 {' '.join(points)})")
         lines.append(f"rt{bit} t{bit}_src t{bit} 1k")
@@ -187,14 +191,14 @@ def branch_ratios():
 
 
 # Comparator trip point, read from a staircase of decisions after one auto-zero
-TRIP_STEP_MV = 0.25
+TRIP_STEP_MV = 0.5
 TRIP_RANGE_MV = 3.0
 DECISION_NS = 50.0
 DECISIONS_FROM_NS = 350.0
 
 
 def trip_levels():
-    """Input offsets of the staircase, in mV, from -3 to +3 mV."""
+    """Input offsets of the staircase, in mV, from -3 to +3 mV in steps of 0.5 mV."""
     count = int(round(2 * TRIP_RANGE_MV / TRIP_STEP_MV)) + 1
     return [-TRIP_RANGE_MV + TRIP_STEP_MV * k for k in range(count)]
 
@@ -203,7 +207,7 @@ def comparator_deck():
     """Comparator tracking vref + 50 mV, holding it, auto-zeroing once and deciding on a staircase.
 
     Each decision has its own latch clock 30 ns after the input steps, so one run reads the trip
-    point to a quarter of a millivolt where the comparator bench bisects it over eight runs.
+    point to half a millivolt where the comparator bench bisects it over eight runs.
     """
     levels = trip_levels()
     length = DECISIONS_FROM_NS + len(levels) * DECISION_NS
