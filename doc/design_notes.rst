@@ -224,7 +224,7 @@ Bus order in d_cosim
    The Icarus shim maps a Verilog bus onto XSPICE nodes from its top bit. Each bus in ``controller_cosim.spice`` is listed from its top bit, and the order was checked in the waveforms.
 
 Model parameters written to vref
-   The first calibration runs on the model ended on code 7 for every branch, with ``vout`` held at the bottom of its range. Icarus 13 takes the first item of a ``case`` on a string argument of a task whatever the string is, so every call of the model's ``set_param`` wrote ``vref`` and the last one set it to 0 V. The logic bench now writes the model's parameter variables directly. ``set_param`` and ``load_params`` (and so ``+model_params``) are affected in the same way under Icarus 13.
+   The first calibration runs on the model ended on code 7 for every branch, with ``vout`` held at the bottom of its range. Icarus 13 takes the first item of a ``case`` on a string argument of a task whatever the string is, so every call of the model's ``set_param`` wrote ``vref`` and the last one set it to 0 V. The logic bench now writes the model's parameter variables directly. The model's ``set_param`` picks the name with an ``if`` chain, which Icarus 13 evaluates correctly, so ``+model_params`` files (the ``cal`` and ``dnl`` benches) load as written.
 
 Missing controller image
    When the ``.vvp`` image is missing, ngspice only warns and runs with every controller output low. The step bench measures the first SOC edge, so such a run fails.
@@ -298,3 +298,16 @@ Drawn branch too slow to open its T switch
 
 Drawn branch taken back out of the whole circuit
    A later drawing sized the T switch's and series switch's turn-off drivers, and the ``ps`` and ``pt`` inverters that release the b2 tie, for 45 to 65 fF of drawn wiring, so that at tt the b2 tie opened 0.46 ns after ``pt`` fell and both switches opened inside the 2.33 ns gap. Its capacitor units were drawn small enough to absorb Magic's edge capacitance, so its schematic, kept equal for LVS, read about 5% low on its own. The drawn branch then entered ``signoff/elvaquad.toml``, reduced with every coupling of a1, a2, b1, b2 and vsum kept. In the clean-clone CI run of that commit the step error read 2.90% at tt, 36.2% at ss_cold, 1.77% at ss_hot, 9.03% at ff_cold and 7.47% at ff_hot, with output offsets of +1.1, +57.0, +1.3, -10.8 and -3.1 mV, and ``ota_phase_margin`` fell to 59.94 degrees at ff_cold under the extracted branch loads. Its step runs took 2410 to 3124 CPU seconds a corner and the whole run 310 CPU minutes, while other simulations shared the machine for part of it, which is more than a machine of two cores can finish in the 120 minutes of CI. A copy that set the drawn gains with its plate sizes and a 35 fF MIM load on b1 read -0.03% and +0.10% on the ``branch`` deck at tt but still 2.83% on ``step`` at tt, because the gains move with the input level. That drawing and its configuration were therefore taken back out, and the whole circuit again simulates the schematic branch with the drawn OTA. The branch must be balanced over the input levels that the biquad sees, and its step bench brought back near 1200 CPU seconds a corner, before the drawn branch returns.
+
+Calibration and DNL benches
+---------------------------
+
+Seven branches past the CPU budget
+   The first ``cal`` characterisation ran the trim bench's sequence on all seven branches at once (the phase generator, the clock, seven slots a code at every code) and took about 60 CPU seconds for five codes at tt. Each run has 30 s. The deck now drives the phase lines from kit buffers without the clock, because the share sets only b1's retention, and loosens ``trtol`` to 20, which moved no ratio by more than 0.02%. It measures codes 0, 1, 2, 4 and 8 and builds the others from them, since on the trim bench at tt every code agreed with the sum of its units within 0.014%. The first code takes three shares, which give the fixed step of a share, and the others take two. A ``reltol`` of 1e-3 was tried and moved ratios by up to 0.24% (almost a trim step), and a 25 ns slot moved them by 0.16%, so neither was kept. The deck then took 21 to 31 CPU seconds, depending on the load of the machine, and the whole bench 33 to 41 s at tt.
+
+Ratio moves with the share's level
+   Without an SOC between codes each code's first share started from the last share of the code before, 0.06 V higher, and the retention moved by about 0.3%, a whole trim step. Every code keeps its SOC. The same nonlinearity (the MOS capacitors on the plates, design review R3) puts the untrimmed ratio at the rail level of ``vcal`` at -0.95% at tt, against +0.09% on the trim bench at 0.3 V.
+
+One share a code
+   Taking each later code's retention from its first share alone, with the first code's fixed step, moved the step between codes 0 and 1 from 0.20% to 0.83% at tt, so the later codes keep two shares.
+
