@@ -29,7 +29,7 @@ First round
      - Two 1 pF samplers on one OTA output through 5 kΩ switches leave 0.53% of settling error in S7, which gives F2 0.67 LSB of DNL.
      - serious
      - S switches near 1.5 kΩ and an S-phase settling budget with both samplers.
-     - ``sampling`` at every corner, F2 and C sampling vout in one S window (row ``two_samplers``). The dnl bench is not built.
+     - ``sampling`` at every corner, F2 and C sampling vout in one S window (row ``two_samplers``); ``dnl`` reads F2's residue with C beside it and carries it into the model (row ``dnl_trimmed``).
    * - DR4
      - A negative branch made by exchanging S and T of the positive network shares bit 7 only after the next SOC, so negative code 128 dumps vin/256.
      - serious
@@ -97,7 +97,7 @@ Second round
      - The dnl bench measured the weights with the OTA feed and gave the same weights to calibration, which on chip samples vcal and cannot see the OTA's settling error.
      - serious
      - The dnl bench must measure two sets of weights a seed: the set fed from vcal for the search, and the set fed from the OTA for DNL at the code found.
-     - *open*: the dnl bench is not built.
+     - ``dnl`` over 40 seeds at tt (row ``dnl_trimmed``). It reads F2's ratio fed from vcal for the search, and the residue of the OTA feed with branch C beside it for DNL at the code found.
    * - RC3
      - No transistor run passed through the calibration path, so a swapped latch or an inverted ``cal_pol`` could ship.
      - serious
