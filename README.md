@@ -120,6 +120,14 @@ To run every test, as continuous integration does:
 
 `make test` builds the controller image and the step programme from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
+To run calibration or the DNL bench on the model at one corner over two seeds, one simulation at a time:
+
+    make model
+    signoff sim -j 1 signoff/elvaquad.toml cal --corner tt --samples 2
+    signoff sim -j 1 signoff/elvaquad.toml dnl --corner tt --samples 2
+
+Each run prints its figures and the calibrated trim code of every branch in `command.log` under its folder in `build/signoff/elvaquad.sim.cal/` (or `.dnl/`).
+
 To compile another programme:
 
     PYTHONPATH=python python3 -m elvaquad.compiler bandpass --f0 50000 --q 5 --gain 1 --json programme.json
