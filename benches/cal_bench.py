@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from elvaquad import characterise, dnl, model  # noqa: E402
+from elvaquad import calibration_blocks, dnl, model  # noqa: E402
 from elvaquad.runs import cpu_seconds, describe, setting  # noqa: E402
 from elvaquad.dnl import WeightError  # noqa: E402
 from elvaquad.model import ModelError  # noqa: E402
@@ -21,9 +21,9 @@ def main():
     print(f"cal bench at {describe()}", flush=True)
 
     # Characterise the seven branches and the comparator
-    ratios, cal_high = characterise.branch_ratios()
+    ratios, cal_high = calibration_blocks.branch_ratios()
     print(f"ratios read, vcal {cal_high:+.4f} V from vref", flush=True)
-    offset_mv = characterise.comparator_offset_mv()
+    offset_mv = calibration_blocks.comparator_offset_mv()
     print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
 
     # Calibrate on the model from reset

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from elvaquad import characterise, dnl, model  # noqa: E402
+from elvaquad import calibration_blocks, dnl, model  # noqa: E402
 from elvaquad.dnl import WeightError  # noqa: E402
 from elvaquad.model import ModelError  # noqa: E402
 from elvaquad.runs import cpu_seconds, describe, setting  # noqa: E402
@@ -25,7 +25,7 @@ def main():
     print(f"dnl bench at {describe()}", flush=True)
 
     # Characterise F2 on its negative network, fed from vcal and from the OTA
-    ratios, residue, level = characterise.f2_characterise()
+    ratios, residue, level = calibration_blocks.f2_characterise()
     print(f"F2 ratio at code 8 {(ratios[MID_TRIM] - 1) * 100:+.3f} %, OTA residue "
           f"{residue * 100:+.4f} %, vout at {level:+.4f} V from vref", flush=True)
 

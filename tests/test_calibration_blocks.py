@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
-from elvaquad import characterise as ch  # noqa: E402
+from elvaquad import calibration_blocks as ch  # noqa: E402
 from elvaquad.spice import SpiceError  # noqa: E402
 
 
