@@ -4,9 +4,13 @@
 import json
 import os
 import re
+import resource
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from elvaquad import characterise, model, spice  # noqa: E402
 
 STEP_HALF = 0.15
 SAMPLES = 16
@@ -123,6 +127,54 @@ def output_range(time, waves, vdd):
     return np.max(waves["vout"][released]), np.min(waves["vout"][released])
 
 
+def model_samples(rows):
+    """vout and the input level of each frame of a model run, from its rows."""
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) < 2:
+        raise MeasureError("the model run holds no frames")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError("the model run holds values that are not finite")
+    inputs = np.where(rows[:, 1] > 0, STEP_HALF, -STEP_HALF)
+    return rows[:, 3], inputs
+
+
+def model_agreement(outputs, inputs, model_outputs, model_inputs, numerator, denominator):
+    """Worst |model - transistor| over the 16 frames after the step, in % of full step.
+
+    Both records must hold the same input frame by frame, so that a model run that starts a
+    frame early or late fails rather than compares the wrong frames.
+    """
+    common = min(len(inputs), len(model_inputs))
+    if np.any(np.asarray(inputs[:common]) != np.asarray(model_inputs[:common])):
+        raise MeasureError("the model's frames do not line up with the transistors' frames")
+    transistor, full_step, _ = window_deviation(outputs, inputs, numerator, denominator)
+    modelled, _, _ = window_deviation(model_outputs, model_inputs, numerator, denominator)
+    return float(np.max(np.abs(modelled - transistor))) / full_step * 100
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_model(run, programme, vref):
+    """Characterise the blocks at this corner, then run the model on the step's stimulus."""
+    params, _ = characterise.characterise(programme)
+    rows = model.run(os.path.join(run, "model"), programme, params=params, vref=vref,
+                     step_ns=2160, low=-STEP_HALF, high=STEP_HALF, run_ns=18300)
+    return model_samples(rows)
+
+
+def write_frames(path, inputs, outputs, ideal, transistor=None):
+    with open(path, "w") as record:
+        record.write("frame input vout ideal" + (" transistor\n" if transistor is not None else "\n"))
+        for m, (given, measured, wanted) in enumerate(zip(inputs, outputs, ideal)):
+            line = f"{m} {given:+.3f} {measured:+.6f} {wanted:+.6f}"
+            if transistor is not None:
+                line += f" {transistor[m]:+.6f}" if m < len(transistor) else " nan"
+            record.write(line + "\n")
+
+
 def analysis_seconds(log_path):
     """CPU seconds of the transient, from ngspice's rusage line."""
     with open(log_path) as log:
@@ -132,7 +184,7 @@ def analysis_seconds(log_path):
     return float(found[-1])
 
 
-def main():
+def measure():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
@@ -141,6 +193,7 @@ def main():
     numerator = programme["realised"]["num"]
     denominator = programme["realised"]["den"]
 
+    # Transistors
     time, waves = read_waves(os.path.join(run, "step_waves.txt"))
     outputs, inputs = frame_samples(time, waves, vdd, vref)
     error, ideal = step_error(outputs, inputs, numerator, denominator)
@@ -153,17 +206,32 @@ def main():
     print(f"peak_out_v = {peak:.4f}")
     print(f"low_out_v = {low:.4f}")
     print(f"cpu_s = {analysis_seconds(os.path.join(run, 'run.log')):.1f}")
+    write_frames(os.path.join(run, "step_frames.txt"), inputs, outputs, ideal)
 
-    # keep the frame-by-frame record beside the run
-    with open(os.path.join(run, "step_frames.txt"), "w") as record:
-        record.write("frame input vout ideal\n")
-        for m, (given, measured, wanted) in enumerate(zip(inputs, outputs, ideal)):
-            record.write(f"{m} {given:+.3f} {measured:+.6f} {wanted:+.6f}\n")
+    # Model, characterised at this corner
+    started = children_cpu()
+    model_outputs, model_inputs = run_model(run, programme, vref)
+    agreement = model_agreement(outputs, inputs, model_outputs, model_inputs, numerator,
+                                denominator)
+    model_error, model_ideal = step_error(model_outputs, model_inputs, numerator, denominator)
+    model_offset = output_offset(model_outputs, model_inputs, numerator, denominator)
+    print(f"model_error_pct = {agreement:.4f}")
+    print(f"model_step_error_pct = {model_error:.4f}")
+    print(f"model_offset_mv = {model_offset * 1e3:.3f}")
+    print(f"model_cpu_s = {children_cpu() - started:.1f}")
+    write_frames(os.path.join(run, "model_frames.txt"), model_inputs, model_outputs, model_ideal,
+                 outputs)
+
+
+def main():
+    try:
+        measure()
+    except (MeasureError, KeyError, OSError, ValueError, characterise.CharacteriseError,
+            model.ModelError, spice.SpiceError) as error:
+        print(f"step_measure: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"step_measure: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

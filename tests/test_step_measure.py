@@ -168,3 +168,128 @@ def test_output_range_ignores_the_reset():
     waves["rst2"][:] = 0.0
     with pytest.raises(sm.MeasureError):
         sm.output_range(time, waves, VDD)
+
+
+# Model against transistors
+def model_rows(outputs, inputs):
+    return np.column_stack([np.arange(len(outputs)) * 1000.0, inputs, np.zeros(len(outputs)),
+                            outputs])
+
+
+def test_model_samples_reads_vout_and_the_input_sign():
+    outputs, inputs, _, _ = step_case()
+    measured, given = sm.model_samples(model_rows(outputs, inputs * 0.99))
+    assert measured == pytest.approx(outputs)
+    assert list(given) == list(inputs)
+
+
+def test_model_samples_rejects_garbled_rows():
+    outputs, inputs, _, _ = step_case()
+    rows = model_rows(outputs, inputs)
+    with pytest.raises(sm.MeasureError):
+        sm.model_samples(rows[:, :3])
+    rows[3, 3] = np.nan
+    with pytest.raises(sm.MeasureError):
+        sm.model_samples(rows)
+    with pytest.raises(sm.MeasureError):
+        sm.model_samples(np.zeros((1, 4)))
+
+
+def test_model_agreement_known_answer():
+    outputs, inputs, numerator, denominator = step_case()
+    model = outputs.copy()
+    assert sm.model_agreement(outputs, inputs, model, inputs, numerator,
+                              denominator) == pytest.approx(0.0, abs=1e-12)
+    model[8] += 0.003
+    assert sm.model_agreement(outputs, inputs, model, inputs, numerator,
+                              denominator) == pytest.approx(1.0)
+
+
+def test_model_agreement_picks_the_worst_in_either_order():
+    outputs, inputs, numerator, denominator = step_case()
+    first = outputs.copy()
+    first[5] += 0.003
+    first[9] -= 0.006
+    second = outputs.copy()
+    second[5] -= 0.006
+    second[9] += 0.003
+    for model in (first, second):
+        assert sm.model_agreement(outputs, inputs, model, inputs, numerator,
+                                  denominator) == pytest.approx(2.0)
+        assert sm.model_agreement(model, inputs, outputs, inputs, numerator,
+                                  denominator) == pytest.approx(2.0)
+
+
+def test_model_agreement_catches_a_sign_swap():
+    outputs, inputs, numerator, denominator = step_case()
+    assert sm.model_agreement(outputs, inputs, -outputs, inputs, numerator, denominator) > 50
+
+
+def test_model_agreement_catches_a_frame_shift():
+    outputs, inputs, numerator, denominator = step_case()
+    with pytest.raises(sm.MeasureError):
+        sm.model_agreement(outputs, inputs, outputs[1:], inputs[1:], numerator, denominator)
+    late = np.append(outputs[0], outputs)
+    with pytest.raises(sm.MeasureError):
+        sm.model_agreement(outputs, inputs, late, np.append(inputs[0], inputs), numerator,
+                           denominator)
+
+
+def wrdata(path, time, waves):
+    names = ["vout", "v1", "vin", "sample_valid", "rst2"]
+    columns = []
+    for name in names:
+        columns += [time, waves[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def bench_folder(tmp_path, monkeypatch, outputs, inputs, numerator, denominator):
+    """A run folder with synthetic waveforms, and a step programme in build/."""
+    run = tmp_path / "run"
+    run.mkdir()
+    time, waves = make_frames(outputs, inputs)
+    waves["rst2"][:5] = VDD
+    wrdata(run / "step_waves.txt", time, waves)
+    (run / "run.log").write_text("Total analysis time (seconds) = 10.0\n")
+    (tmp_path / "build").mkdir()
+    programme = {"realised": {"num": numerator, "den": denominator}}
+    (tmp_path / "build" / "step_program.json").write_text(__import__("json").dumps(programme))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.setattr(sm.characterise, "characterise", lambda programme: ({}, {}))
+    return run
+
+
+def test_main_prints_the_model_figures(tmp_path, monkeypatch, capsys):
+    outputs, inputs, numerator, denominator = step_case()
+    run = bench_folder(tmp_path, monkeypatch, outputs, inputs, numerator, denominator)
+    model = outputs.copy()
+    model[6] -= 0.0015
+    monkeypatch.setattr(sm.model, "run", lambda *args, **kwargs: model_rows(model, inputs))
+    assert sm.main() == 0
+    printed = capsys.readouterr().out
+    assert "error_pct = 0.0000" in printed
+    assert "model_error_pct = 0.5000" in printed
+    assert "model_step_error_pct = 0.5000" in printed
+    assert "model_offset_mv = -0.094" in printed
+    frames = (run / "model_frames.txt").read_text().splitlines()
+    assert frames[0] == "frame input vout ideal transistor"
+    assert len(frames) == len(outputs) + 1
+
+
+def test_main_fails_when_the_model_fails(tmp_path, monkeypatch):
+    outputs, inputs, numerator, denominator = step_case()
+    bench_folder(tmp_path, monkeypatch, outputs, inputs, numerator, denominator)
+
+    def broken(*args, **kwargs):
+        raise sm.model.ModelError("cannot read model_frames.txt")
+
+    monkeypatch.setattr(sm.model, "run", broken)
+    assert sm.main() == 1
+
+
+def test_model_run_fails_on_a_missing_image(tmp_path):
+    with pytest.raises(sm.model.ModelError):
+        sm.model.run(str(tmp_path), {"registers": []}, image=str(tmp_path / "absent.vvp"))

@@ -20,15 +20,23 @@ def run_environment():
         raise SpiceError(f"{error.args[0]} is not set; run under signoff") from None
 
 
+def defines(path, cell):
+    """Whether a netlist holds a subcircuit of that name."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    with open(path) as handle:
+        return bool(pattern.search(handle.read()))
+
+
 def run_deck(name, body, kit_cells=False, timeout=900):
     """Run one deck in the signoff run folder and return the figures it echoes as name = value.
 
     The deck gets the corner's header and the run's cell netlist; body holds the circuit and a
-    .control block.
+    .control block. kit_cells adds the standard cells' SPICE unless the netlist already holds
+    them, as a whole-circuit bench's netlist does.
     """
     env = run_environment()
     lines = [f"{name} characterisation", f".include {env['header']}", f".include {env['netlist']}"]
-    if kit_cells:
+    if kit_cells and not defines(env["netlist"], "sky130_fd_sc_hd__buf_2"):
         lines.append(f".include {KIT_CELLS}")
     deck = os.path.join(env["dir"], f"{name}.sp")
     log = os.path.join(env["dir"], f"{name}.log")
