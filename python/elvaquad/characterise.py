@@ -119,11 +119,9 @@ def conversion_deck(programme, loads):
     """Three frames of every active branch in the circuit's surroundings, one level a frame.
 
     The integrators are the circuit's own, reset in slot 19 of each frame, clear of the EOC
-    switches' release at the start of slot 18. An ammeter between
-    each branch and its summing node reads the branch's own charge. v1 and vout come from OTAs
-    in hold, so the branches that sample them see an OTA's output. Idle branches and the offset
-    trims at code zero load the phase lines and summing nodes with their measured port
-    capacitances, which halves the run.
+    switches' release at the start of slot 18. An ammeter between each branch and its summing
+    node reads the branch's own charge. Idle branches and the offset trims at code zero load the
+    phase lines and summing nodes with their measured port capacitances, which halves the run.
     """
     frames = len(LEVELS)
     stop = frame_start(frames - 1) + 18 * SLOT + 10e-9
@@ -188,23 +186,16 @@ def conversion_deck(programme, loads):
         body.append(f"cl_sum{index} sum{index} 0 {farads:.4e}")
     body += [
         "",
-        "* Branch inputs: vin through the bench's 1 kOhm, v1 and vout from OTAs in hold",
-        "* Each OTA holds its level on a 1 pF array, with 10 kOhm paths that set the level.",
+        "* Branch inputs: vin through the bench's 1 kOhm, v1 and vout through 300 Ohm",
+        "* 300 Ohm gives the fixed charges of an OTA in hold within 0.1 fC at tt, at two thirds",
+        "* of the CPU time (design notes).",
         level_source("vinsrc", "vin_src", frames),
         "rin vin_src vin 1k",
-        "xbiash vdd 0 ibh1 ibh2 ibhc bias",
-        "vibhc ibhc vdd 0",
+        level_source("vlev1", "lev1", frames),
+        "rlev1 lev1 v1 300",
+        level_source("vlev2", "lev2", frames),
+        "rlev2 lev2 vout 300",
     ]
-    for index, node in ((1, "v1"), (2, "vout")):
-        body += [
-            level_source(f"vlev{index}", f"nlev{index}", frames, "vref").replace(
-                f"vlev{index} nlev{index} vref", f"vlev{index} vref nlev{index}"),
-            f"rhin{index} nlev{index} hsum{index} 10k",
-            f"rhfb{index} hsum{index} {node} 10k",
-            f"xhota{index} vdd 0 vref hsum{index} {node} ibh{index} ota",
-            f"xharr{index} hsum{index} {node} 0 0 0 0 vdd vdd 0 intcap",
-            f"cw_hsum{index} hsum{index} 0 40f",
-        ]
     body += ["", "* Active branches, each through its own ammeter"]
     for index, name in enumerate(BRANCHES):
         if name in idle:
@@ -457,8 +448,9 @@ def fit_branch(name, programme, conversions, ca, cb):
             raise CharacteriseError(f"{name}: frame {frame} converted no signal ({volts:+.4f} V)")
         sign = 1 if held < 0 else 0
         gains[sign] = direction * (charge - fixed) / (cb * held)
-    if not all(0.5 < gain < 1.5 for gain in gains):
-        raise CharacteriseError(f"{name}: gains {gains} are not near 1")
+    # A gain of the wrong sign or far from 1 is a misread network, not a corner
+    if not all(0.25 < gain < 4 for gain in gains):
+        raise CharacteriseError(f"{name}: gains {gains} are out of reason")
     return gains, fixed
 
 
