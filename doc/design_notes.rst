@@ -295,3 +295,18 @@ Drawn branch too slow to open its T switch
 
 Drawn branch taken back out of the whole circuit
    A later drawing sized the T switch's and series switch's turn-off drivers, and the ``ps`` and ``pt`` inverters that release the b2 tie, for 45 to 65 fF of drawn wiring, so that at tt the b2 tie opened 0.46 ns after ``pt`` fell and both switches opened inside the 2.33 ns gap. Its capacitor units were drawn small enough to absorb Magic's edge capacitance, so its schematic, kept equal for LVS, read about 5% low on its own. The drawn branch then entered ``signoff/elvaquad.toml``, reduced with every coupling of a1, a2, b1, b2 and vsum kept. In the clean-clone CI run of that commit the step error read 2.90% at tt, 36.2% at ss_cold, 1.77% at ss_hot, 9.03% at ff_cold and 7.47% at ff_hot, with output offsets of +1.1, +57.0, +1.3, -10.8 and -3.1 mV, and ``ota_phase_margin`` fell to 59.94 degrees at ff_cold under the extracted branch loads. Its step runs took 2410 to 3124 CPU seconds a corner and the whole run 310 CPU minutes, while other simulations shared the machine for part of it, which is more than a machine of two cores can finish in the 120 minutes of CI. A copy that set the drawn gains with its plate sizes and a 35 fF MIM load on b1 read -0.03% and +0.10% on the ``branch`` deck at tt but still 2.83% on ``step`` at tt, because the gains move with the input level. That drawing and its configuration were therefore taken back out, and the whole circuit again simulates the schematic branch with the drawn OTA. The branch must be balanced over the input levels that the biquad sees, and its step bench brought back near 1200 CPU seconds a corner, before the drawn branch returns.
+
+Real-number model
+-----------------
+
+Phase requests one buffer early moved every fixed charge
+   The first characterisation timed its phase requests from the clock source and passed them through one kit buffer, while the clock passed the bench's buffer and the core's. The requests therefore reached ``phases`` about one buffer delay earlier against its blanking window than the controller's bridges deliver them. The fixed charges at tt read -10.8 fC (A), +4.5 fC (C), +1.8 fC (F2), -8.8 fC (G) and -5.0 fC (H), the model's output offset -13.4 mV against +0.75 mV on transistors, and the agreement 8.68% of full step. With each request and bit line through one buffer more, the same charges read -3.1, +4.6, +2.3, -2.0 and -0.76 fC and the agreement 0.559%. About 0.1 ns of request timing thus moves a branch's fixed charge by up to 7.7 fC at tt, which is the race between the requests and the blanking window inside ``phases``. The registered ``phases`` of the plan removes it. Until then, a bench that drives ``phases`` must time its requests as the controller does.
+
+Integrator reset on the EOC release
+   The characterisation reset both integrators in slot 18, and the reset switch closed while the EOC switches were still opening, so the branch ammeters read the kick of the summing node. A's fixed charge read -15.1 fC. The reset now comes in slot 19, and the ammeters are read from 1 ns before EOC to 5 ns into slot 18.
+
+OTA followers tripled the characterisation
+   v1 and vout were first driven by OTAs in unity feedback, which made a 0.4 us window take 57 CPU seconds against 15.7 s with resistive sources. An OTA held by a 1 pF array with 10 kOhm paths for its level cost 18.8 s, and the whole characterisation at tt 146 CPU seconds. The fixed charges in the first frame with 300 Ohm sources were within 0.1 fC of those with the OTAs in hold, while 1.7 kOhm moved A's by 0.8 fC. The characterisation uses 300 Ohm and takes 91.7 CPU seconds at tt, and the agreement at tt reads 0.770% of full step against 0.559% with the OTAs in hold. Idle branches and the offset trims at code zero are likewise represented by their measured port capacitances (an idle branch loads ``ps`` with 8.4 fF and its summing node with 31 fF at tt), which cut the conversion deck by a third.
+
+Model at ss_cold
+   At ss_cold the characterised model reads a step error of 21.8% and an output offset of +30.7 mV, against 21.5% and +34.9 mV on transistors (``characterise`` at ss_cold, and the ``step`` run of the README). It shows the same miss for the same reason, the branches' fixed charges, but the offsets differ by 4.2 mV, so its worst frame is at least 1.4% of full step from the transistors'. The lone NMOS ties do not reset the plates within a slot there, and each branch remembers its earlier samples. Within one conversion the gain fitted at the branch's own code absorbs this memory, which is why H reads gains of 2.61 and 1.75 at code 17. What the gains cannot hold is the charge that C1b carries from one frame into the next, which depends on the previous frame's input. The characterisation's frames follow levels of 0, +0.15 and -0.15 V, while the step's inputs move slowly. To follow it, the model needs ``tie_keep`` from the characterisation, the share of a plate's voltage that survives a tie phase, measured from the decay of each plate at the corner. Because a tie's resistance depends on the plate's voltage, one value for both plates and every phase is itself an approximation, so a keep for each plate and tie phase would be the next parameter.

@@ -79,6 +79,38 @@ With both codes at zero the step bench at tt reads 0.935% and +0.75 mV (1672 CPU
 
 The crossings of the ranges are in `doc/crossings.rst`.
 
+### Real-number model
+
+The real-number model (`model/elvaquad_model.sv`) runs under the unchanged controller RTL in Icarus (`build/model_run.vvp`, `make model`). Its defaults give the ideal biquad. The step bench characterises the blocks at its own corner and seed, runs the model on the same programme and input, and compares the two. The characterisation (`python/elvaquad/characterise.py`) simulates three decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so it uses the bench's own netlist (extracted OTA included), and writes no cache.
+
+| Deck | What it simulates | Model parameters |
+|---|---|---|
+| `model_ota` | integrator 2's OTA as the `ota` bench loads it: offset in unity feedback, open-loop gain at outputs of vref and vref ± 0.15 V, gain at 5 MHz, first-stage gm, output range | `ota_offset`, `ota_gain` (the lowest of the three), `ota_gm`, `ota_cc` (gm over the 5 MHz gain-bandwidth), `out_high`, `out_low` |
+| `model_capacitances` | ac at 1 MHz: replicas of C1a, C1b and the trim units, each array at codes 0, 1, 2 and 4, the port loads of an idle branch, an offset trim at code zero, the I capacitor and the OTA's input | `ca`, `cbt`, `array_unit`, `sum_cap` (everything on a summing node but its array and the C1b that dump into it), `ci` |
+| `model_conversions` | three frames of every active branch at its programmed code and sign, trims at code 8, with the circuit's `phases`, kit buffers, bias and both integrators (reset in slot 19), and the input at vref, vref + 0.15 and vref - 0.15 V | `gain_pos` or `gain_neg` at each input sign, and `charge_pos` or `charge_neg` |
+
+Each branch's charge is read by an ammeter between the branch and its summing node. The part that C1b takes from the summing node's own voltage is removed, and what is left is compared with the model's own capacitor equations (C1a, C1b at code 8, LSB-first division), so that the ratio of C1a to C1b is not counted twice. The frame at vref gives the fixed charge, and the other two give the gain at each sign. The plate parasitics (`pa1`, `pa2`, `pb1`) and `tie_keep` stay at zero, because the gains at the programmed codes hold their effect. Idle branches and the offset trims at code zero are represented by their measured port capacitances on the phase lines and summing nodes, and v1 and vout are driven through 300 Ohm, which keeps the characterisation near 90 CPU seconds a corner (design notes).
+
+The step bench prints these figures of the model next to the transistors' own. Every name that begins with `model_` is the model's.
+
+| Figure | Meaning |
+|---|---|
+| `model_error_pct` | worst difference between the model's and the transistors' vout over the same 16 frames as `error_pct`, in % of full step (row `model_agreement`) |
+| `model_step_error_pct` | the model's own worst deviation from the ideal step response, as `error_pct` is for the transistors |
+| `model_offset_mv` | the model's mean deviation from the ideal over the same frames, as `offset_mv` |
+| `model_cpu_s` | CPU seconds of the characterisation and the model run |
+
+The model's frames are written to `model_frames.txt` beside `step_frames.txt`, with the transistors' vout in the last column.
+
+| Corner | Transistors: step error, offset | Model: step error, offset | Model against transistors | Characterisation CPU | Run |
+|---|---|---|---|---|---|
+| tt | 0.935%, +0.75 mV | 0.984%, +0.57 mV | 0.770% of full step | 91.7 s | the step post script on a copy of a `step` run at tt |
+| ss_cold | 21.5%, +34.9 mV (the `step` run of the results above) | 21.8%, +30.7 mV | at least 1.4%, from the offsets alone | 88.9 s | `signoff sim benches/characterise.toml characterise --corner ss_cold`, model run by hand on its parameters |
+
+The run at tt above is the step post script run by hand, with the bench's environment, on a copy of the folder of a `signoff sim` run of `step` at tt. With v1 and vout driven from OTAs in hold instead of 300 Ohm the same comparison read 0.559% at 146 CPU seconds. No step run has been made at another corner for this comparison. At ss_cold the model shows the transistors' miss for the same reason, the offset that the branches' fixed charges leave, but the two offsets differ by 4.2 mV, so the worst frame must differ by at least 1.4% of full step. The design notes say why. To characterise alone at one corner (about two CPU minutes):
+
+    signoff sim benches/characterise.toml characterise --corner tt
+
 ### Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
@@ -86,7 +118,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
 - The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that take it out stay at code zero until calibration finds their codes.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
-- The real-number model, calibration, the DNL bench and the controller's place-and-route flow are not built yet.
+- Calibration, the DNL bench and the controller's place-and-route flow are not built yet.
 
 ## Using it
 
