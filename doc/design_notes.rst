@@ -308,5 +308,8 @@ Integrator reset on the EOC release
 OTA followers tripled the characterisation
    v1 and vout were first driven by OTAs in unity feedback, which made a 0.4 us window take 57 CPU seconds against 15.7 s with resistive sources. An OTA held by a 1 pF array with 10 kOhm paths for its level cost 18.8 s, and the whole characterisation at tt 146 CPU seconds. The fixed charges in the first frame with 300 Ohm sources were within 0.1 fC of those with the OTAs in hold, while 1.7 kOhm moved A's by 0.8 fC. The characterisation uses 300 Ohm and takes 91.7 CPU seconds at tt, and the agreement at tt reads 0.770% of full step against 0.559% with the OTAs in hold. Idle branches and the offset trims at code zero are likewise represented by their measured port capacitances (an idle branch loads ``ps`` with 8.4 fF and its summing node with 31 fF at tt), which cut the conversion deck by a third.
 
+No header for a deck's post script
+   The first whole ``step`` run with the model at tt (``signoff sim``, 1475 CPU seconds for the transistors) lost every figure, because the post script's characterisation could not include ``$SIGNOFF_HEADER``. signoff sets that variable for a deck's post script but writes no such file there, unlike for a command bench. The characterisation now takes the header from the deck's own ``run.sp`` (the lines ahead of its netlist's include) when the named file is missing, and on a copy of that run's folder the post script printed every figure, with ``model_error_pct`` at 0.770%.
+
 Model at ss_cold
    At ss_cold the characterised model reads a step error of 21.8% and an output offset of +30.7 mV, against 21.5% and +34.9 mV on transistors (the ``characterise`` bench at ss_cold, and the ``step`` run at ss_cold in the results table of the README). It shows the same miss for the same reason, the branches' fixed charges, but the offsets differ by 4.2 mV, so its worst frame is at least 1.4% of full step from the transistors'. The lone NMOS ties do not reset the plates within a slot there, and each branch remembers its earlier samples. Within one conversion the gain fitted at the branch's own code absorbs this memory, which is why H reads gains of 2.61 and 1.75 at code 17. What the gains cannot hold is the charge that C1b carries from one frame into the next, which depends on the previous frame's input. The characterisation's frames follow levels of 0, +0.15 and -0.15 V, while the step's inputs move slowly. To follow it, the model needs ``tie_keep`` from the characterisation, the share of a plate's voltage that survives a tie phase, measured from the decay of each plate at the corner. Because a tie's resistance depends on the plate's voltage, one value for both plates and every phase is itself an approximation, so a keep for each plate and tie phase would be the next parameter.

@@ -183,3 +183,28 @@ def test_run_deck_needs_signoff():
         patch.delenv("SIGNOFF_DIR", raising=False)
         with pytest.raises(spice.SpiceError):
             spice.run_deck("absent", ".control\n.endc\n")
+
+
+def test_header_taken_from_the_deck_when_signoff_wrote_none(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models\n.temp 27\n.param vdd=1.8\n"
+                                     ".include cells.spice\n.subckt top\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    env = spice.run_environment()
+    with open(env["header"]) as handle:
+        assert handle.read() == "* run at tt\n.lib models\n.temp 27\n.param vdd=1.8\n"
+
+
+def test_header_fails_without_a_deck_to_take_it_from(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(spice.SpiceError):
+        spice.run_environment()
+    (tmp_path / "run.sp").write_text("* no include here\n.temp 27\n")
+    with pytest.raises(spice.SpiceError):
+        spice.run_environment()
+    (tmp_path / "run.sp").write_text("* no corner\n.include cells.spice\n")
+    with pytest.raises(spice.SpiceError):
+        spice.run_environment()

@@ -13,11 +13,43 @@ class SpiceError(Exception):
 
 
 def run_environment():
-    """Run folder, header and netlist that signoff gives a command bench or post script."""
+    """Run folder, header and netlist that signoff gives a command bench or post script.
+
+    A deck's post script is given a header file that signoff does not write, so the header is
+    then taken from the deck's own run.sp, up to the line that includes the netlist.
+    """
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist")}
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist")}
     except KeyError as error:
         raise SpiceError(f"{error.args[0]} is not set; run under signoff") from None
+    if not os.path.exists(env["header"]):
+        env["header"] = header_from_deck(env["dir"], env["netlist"])
+    return env
+
+
+def header_from_deck(folder, netlist):
+    """Write the corner's header from the lines of run.sp ahead of the netlist's include."""
+    deck = os.path.join(folder, "run.sp")
+    try:
+        with open(deck) as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        raise SpiceError(f"no header file and no {deck} to take one from") from None
+    name = os.path.basename(netlist)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and (
+                os.path.basename(fields[1]) == name):
+            break
+    else:
+        raise SpiceError(f"{deck} does not include {name}")
+    header = lines[:index]
+    if not any(line.lower().startswith(".temp") for line in header):
+        raise SpiceError(f"{deck} holds no corner header ahead of {name}")
+    path = os.path.join(folder, "model_header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(header) + "\n")
+    return path
 
 
 def defines(path, cell):

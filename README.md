@@ -89,7 +89,7 @@ The real-number model (`model/elvaquad_model.sv`) runs under the unchanged contr
 | `model_capacitances` | ac at 1 MHz: replicas of C1a, C1b and the trim units, each array at codes 0, 1, 2 and 4, the port loads of an idle branch, an offset trim at code zero, the I capacitor and the OTA's input | `ca`, `cbt`, `array_unit`, `sum_cap` (everything on a summing node but its array and the C1b that dump into it), `ci` |
 | `model_conversions` | three frames of every active branch at its programmed code and sign, trims at code 8, with the circuit's `phases`, kit buffers, bias and both integrators (reset in slot 19), and the input at vref, vref + 0.15 and vref - 0.15 V | `gain_pos` or `gain_neg` at each input sign, and `charge_pos` or `charge_neg` |
 
-Each branch's charge is read by an ammeter between the branch and its summing node. The part that C1b takes from the summing node's own voltage is removed, and what is left is compared with the model's own capacitor equations (C1a, C1b at code 8, LSB-first division), so that the ratio of C1a to C1b is not counted twice. The frame at vref gives the fixed charge, and the other two give the gain at each sign. The plate parasitics (`pa1`, `pa2`, `pb1`) and `tie_keep` stay at zero, because the gains at the programmed codes hold their effect. Idle branches and the offset trims at code zero are represented by their measured port capacitances on the phase lines and summing nodes, and v1 and vout are driven through 300 Ohm, which keeps the characterisation near 90 CPU seconds a corner (design notes).
+Each branch's charge is read by an ammeter between the branch and its summing node. The part that C1b takes from the summing node's own voltage is removed, and what is left is compared with the model's own capacitor equations (C1a, C1b at code 8, LSB-first division), so that the ratio of C1a to C1b is not counted twice. The frame at vref gives the fixed charge, and the other two give the gain at each sign. The plate parasitics (`pa1`, `pa2`, `pb1`) and `tie_keep` stay at zero, because the gains at the programmed codes hold their effect. Idle branches and the offset trims at code zero are represented by their measured port capacitances on the phase lines and summing nodes, and v1 and vout are driven through 300 Ohm, which keeps the characterisation under about 90 CPU seconds a corner (design notes).
 
 The step bench prints these figures of the model next to the transistors' own. Every name that begins with `model_` is the model's.
 
@@ -104,10 +104,10 @@ The model's frames are written to `model_frames.txt` beside `step_frames.txt`, w
 
 | Corner | Transistors: step error, offset | Model: step error, offset | Model against transistors | Characterisation CPU | Run |
 |---|---|---|---|---|---|
-| tt | 0.935%, +0.75 mV | 0.984%, +0.57 mV | 0.770% of full step | 91.7 s | the step post script on a copy of a `step` run at tt |
+| tt | 0.935%, +0.75 mV | 0.984%, +0.57 mV | 0.770% of full step | 72.2 to 91.7 s | the step post script on copies of two `step` runs at tt |
 | ss_cold | 21.5%, +34.9 mV (the `step` run of the results above) | 21.8%, +30.7 mV | at least 1.4%, from the offsets alone | 88.9 s | `signoff sim benches/characterise.toml characterise --corner ss_cold`, model run by hand on its parameters |
 
-The run at tt above is the step post script run by hand, with the bench's environment, on a copy of the folder of a `signoff sim` run of `step` at tt. With v1 and vout driven from OTAs in hold instead of 300 Ohm the same comparison read 0.559% at 146 CPU seconds. No step run has been made at another corner for this comparison. At ss_cold the model shows the transistors' miss for the same reason, the offset that the branches' fixed charges leave, but the two offsets differ by 4.2 mV, so the worst frame must differ by at least 1.4% of full step. The design notes say why. To characterise alone at one corner (about two CPU minutes):
+The figures at tt come from the step post script run by hand, with the bench's environment, on copies of the folders of two `signoff sim` runs of `step` at tt. In the second of those runs (1475 CPU seconds) the post script stopped at the characterisation, because signoff names a header file for a deck's post script without writing it. The characterisation now takes the header from the deck's own `run.sp` in that case, and the same post script then printed the figures above on a copy of that run's folder. With v1 and vout driven from OTAs in hold instead of 300 Ohm the same comparison read 0.559% at 146 CPU seconds. No step run has been made at another corner for this comparison. At ss_cold the model shows the transistors' miss for the same reason, the offset that the branches' fixed charges leave, but the two offsets differ by 4.2 mV, so the worst frame must differ by at least 1.4% of full step. The design notes say why. To characterise alone at one corner (about two CPU minutes):
 
     signoff sim benches/characterise.toml characterise --corner tt
 
@@ -144,7 +144,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The step bench's post script then characterises the model and runs it, which adds about 90 CPU seconds a corner (`model_cpu_s`, 91.7 s at tt and 88.9 s at ss_cold) and is not in `cpu_s`. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
+The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The step bench's post script then characterises the model and runs it, which adds about 70 to 90 CPU seconds a corner (`model_cpu_s`, 72.2 and 91.7 s in two runs at tt, 88.9 s at ss_cold) and is not in `cpu_s`. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
 
 | Change | 2.5 us window at tt |
 |---|---|
