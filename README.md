@@ -54,6 +54,9 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | branch | C1b/C1a ratio error at trim code 8, sampled at the rail level of `vcal`, worst branch | tt -0.98 to -0.97%, ss_hot -0.51 to -0.47%, ff_cold -1.17 to -1.15%, ff_hot -10.8 to -4.6% | | same runs |
 | F2 branch | DNL after calibration, 40 seeds at tt | 0.027 to 0.314 LSB | 0.75 LSB | `dnl --samples 40`, model |
 | F2 branch | untrimmed DNL and INL at trim code 8, same seeds | DNL 0.027 to 0.407 LSB, INL 0.031 to 0.276 LSB | | same run |
+| model | step response against the transistors, same programme | tt 0.770% of full step | 1% | step post script on a copy of a `step` run at tt (Real-number model below) |
+| model | THD, 0.6 Vpp at Fs/64, lowpass at Fs/8, Q = 1 (stretch) | tt -59.6 dBc | -55 dBc | `thd` at tt, model characterised at tt |
+| model | bandpass f0 at Q = 10, target Fs/16 (stretch) | tt 1.45% (63.40 kHz, Q 10.48) | 3% | `bp` at tt, model characterised at tt |
 
 The drawn cells, side by side with the schematic at every corner:
 
@@ -131,20 +134,26 @@ The figures at tt come from the step post script run by hand, with the bench's e
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
 
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
-- The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that take it out stay at code zero until calibration finds their codes.
+- The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that can take it out are registers for the host, and every row runs with them at zero, because calibration does not search them.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - Calibration on the model has no figure at ss_cold, lands one code below the code of least DNL elsewhere, and sees a ratio outside the trim range at ff_hot, because `vcal` swings rail to rail.
 - The controller's place-and-route flow is not built yet.
 
 ## Using it
 
-You need the `signoff` command, which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with NumPy, pytest and gdstk, and the SKY130 PDK under `$PDK_ROOT`.
+You need the `signoff` command, which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with NumPy, pytest, gdstk and Matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
-To run the default programme (the compiler, then the whole circuit with its controller at tt):
+To run the default programme (lowpass at Fs/16, Q = 1) through the compiler and the real-number model:
+
+    make run
+
+It takes a few seconds. It prints the register words, the realised f0 and Q, the f0 and Q that the model's own step response gives, and the model's step error against the realised H(z), and it writes `build/main/step.png` and `build/main/frequency.png`. The model runs with its nominal parameters here, because no corner's characterisation is at hand outside a signoff run. Another target takes the same arguments as the compiler, for example `PYTHONPATH=python python3 -m elvaquad.main bandpass --f0 50000 --q 10`.
+
+To run the same programme on the whole circuit, transistors and controller together at tt, with the characterised model beside it:
 
     make step
 
-It takes about 20 to 25 CPU minutes, and its figures and frame-by-frame record (`step_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
+It takes about 25 CPU minutes (about 1300 s of transient and 90 s of characterisation), and its figures and frame-by-frame records (`step_frames.txt`, `model_frames.txt`) land under `build/signoff/elvaquad.sim.step/`.
 
 To run every test, as continuous integration does:
 
