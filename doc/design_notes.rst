@@ -259,6 +259,9 @@ Binary plates sized for the wrong edge
 Step limit of the trim bench
    With a 0.1 ns step limit the ``offset_trim`` deck took 72 s at tt for nine frames. At 0.5 ns it takes about 29 s, and the step and range moved by under 0.5% and the sums of opposite codes by 0.04 LSB. At 1 ns the C1a replica read 2.4% high, so the bench stays at 0.5 ns and ramps the replica over 20 ns.
 
+Offset trims in the step bench
+   The two offset trims hold 136 MOSFETs of the circuit's roughly 1200. On a 2.5 us window of the step bench at tt (reset, programme and the first active frame, plain ngspice on a copy of the ``signoff sim`` deck, two runs side by side) the window took 230.4 CPU seconds with them and 187.5 s with both instances commented out, with 11782 and 11746 time points, so they cost about 19% of the step bench per time point and add almost no time points. The held vout moved by 0.015 mV. They stay in the bench, because the whole circuit is judged with every block. Three solver variants of the same window saved nothing: a looser truncation tolerance (``trtol`` 12, 260.3 s with four runs side by side), Gear integration (330.2 s, 4622 rejected time points against 3119) and 1 ns edges on the controller's output bridges (239.8 s, and the held outputs moved by up to 8.8 mV).
+
 Layout
 ------
 
@@ -328,3 +331,7 @@ No header for a deck's post script
 
 Model at ss_cold
    At ss_cold the characterised model reads a step error of 21.8% and an output offset of +30.7 mV, against 21.5% and +34.9 mV on transistors (the ``characterise`` bench at ss_cold, and the ``step`` run at ss_cold in the results table of the README). It shows the same miss for the same reason, the branches' fixed charges, but the offsets differ by 4.2 mV, so its worst frame is at least 1.4% of full step from the transistors'. The lone NMOS ties do not reset the plates within a slot there, and each branch remembers its earlier samples. Within one conversion the gain fitted at the branch's own code absorbs this memory, which is why H reads gains of 2.61 and 1.75 at code 17. What the gains cannot hold is the charge that C1b carries from one frame into the next, which depends on the previous frame's input. The characterisation's frames follow levels of 0, +0.15 and -0.15 V, while the step's inputs move slowly. To follow it, the model needs ``tie_keep`` from the characterisation, the share of a plate's voltage that survives a tie phase, measured from the decay of each plate at the corner. Because a tie's resistance depends on the plate's voltage, one value for both plates and every phase is itself an approximation, so a keep for each plate and tie phase would be the next parameter.
+
+Search rounds down
+   The successive-approximation search keeps a trial bit when the comparator finds C1b not too large, so it ends on the highest code at which C1b is at most C1a. The code of least DNL is the nearer of that code and the next, and at tt, ss_hot and ff_cold (``cal`` over 2 seeds) it was the next on every branch: 0.36 LSB of DNL at the code found against 0.06 LSB one code up at tt. The row ``calibration_trim`` allows one code, so it holds with no margin. A search that alternates the trim code between the trial code and the code below over the triples of a half would decide on the ratio half a code lower and round to the nearer code. It is not built.
+
