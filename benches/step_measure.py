@@ -207,8 +207,13 @@ def measure():
     print(f"low_out_v = {low:.4f}")
     print(f"cpu_s = {analysis_seconds(os.path.join(run, 'run.log')):.1f}")
     write_frames(os.path.join(run, "step_frames.txt"), inputs, outputs, ideal)
+    return run, programme, vref, outputs, inputs
 
-    # Model, characterised at this corner
+
+def measure_model(run, programme, vref, outputs, inputs):
+    """Characterise at this corner, run the model and compare it with the transistors."""
+    numerator = programme["realised"]["num"]
+    denominator = programme["realised"]["den"]
     started = children_cpu()
     model_outputs, model_inputs = run_model(run, programme, vref)
     agreement = model_agreement(outputs, inputs, model_outputs, model_inputs, numerator,
@@ -225,11 +230,18 @@ def measure():
 
 def main():
     try:
-        measure()
-    except (MeasureError, KeyError, OSError, ValueError, characterise.CharacteriseError,
-            model.ModelError, spice.SpiceError) as error:
+        transistors = measure()
+    except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"step_measure: {error}", file=sys.stderr)
         return 1
+
+    # A model that cannot run prints no model figure, so model_agreement fails at this corner
+    # while the transistors' own rows keep their figures.
+    try:
+        measure_model(*transistors)
+    except (MeasureError, KeyError, OSError, ValueError, characterise.CharacteriseError,
+            model.ModelError, spice.SpiceError) as error:
+        print(f"step_measure: the model was not run: {error}", file=sys.stderr)
     return 0
 
 

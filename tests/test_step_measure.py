@@ -279,7 +279,7 @@ def test_main_prints_the_model_figures(tmp_path, monkeypatch, capsys):
     assert len(frames) == len(outputs) + 1
 
 
-def test_main_fails_when_the_model_fails(tmp_path, monkeypatch):
+def test_main_prints_no_model_figure_when_the_model_fails(tmp_path, monkeypatch, capsys):
     outputs, inputs, numerator, denominator = step_case()
     bench_folder(tmp_path, monkeypatch, outputs, inputs, numerator, denominator)
 
@@ -287,6 +287,17 @@ def test_main_fails_when_the_model_fails(tmp_path, monkeypatch):
         raise sm.model.ModelError("cannot read model_frames.txt")
 
     monkeypatch.setattr(sm.model, "run", broken)
+    assert sm.main() == 0
+    captured = capsys.readouterr()
+    assert "error_pct = 0.0000" in captured.out
+    assert "model_" not in captured.out
+    assert "the model was not run" in captured.err
+
+
+def test_main_fails_without_transistor_waves(tmp_path, monkeypatch):
+    outputs, inputs, numerator, denominator = step_case()
+    run = bench_folder(tmp_path, monkeypatch, outputs, inputs, numerator, denominator)
+    (run / "step_waves.txt").write_text("garbled\n")
     assert sm.main() == 1
 
 
