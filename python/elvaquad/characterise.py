@@ -239,16 +239,21 @@ def conversion_deck(programme, loads):
     return "\n".join(body) + "\n"
 
 
+# Supplies, reference and static levels of the OTA and capacitance decks
+SUPPLIES = [
+    "* Supplies and reference",
+    "vdd vdd 0 {vdd}",
+    "vref vref 0 {vref}",
+    "vhi hi 0 {vdd}",
+    "vlo lo 0 0",
+    "vcal vcal 0 0",
+    "",
+]
+
+
 def ota_deck():
     """The OTA in integrator 2 as the ota bench loads it: offset, gain, gm and output range."""
-    body = [
-        "* Supplies and reference",
-        "vdd vdd 0 {vdd}",
-        "vref vref 0 {vref}",
-        "vhi hi 0 {vdd}",
-        "vlo lo 0 0",
-        "vcal vcal 0 0",
-        "",
+    body = SUPPLIES + [
         "* Integrator 2 at B = 1 pF, reset open, loop closed at dc only",
         "xbias vdd 0 ib1 ib2 ibc bias",
         "vinp inp 0 dc {vref} ac 1",
@@ -318,14 +323,7 @@ def ota_deck():
 
 def capacitance_deck(programme):
     """Capacitances at 1 MHz: branch and array capacitors, summing-node loads, port loads."""
-    body = [
-        "* Supplies and reference",
-        "vdd vdd 0 {vdd}",
-        "vref vref 0 {vref}",
-        "vhi hi 0 {vdd}",
-        "vlo lo 0 0",
-        "vcal vcal 0 0",
-        "",
+    body = SUPPLIES + [
         "* Arrays at codes 0, 1, 2 and 4, charge read on the top plate",
     ]
     for code in (0, 1, 2, 4):
