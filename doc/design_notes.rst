@@ -24,6 +24,11 @@ Static decode in every branch
 Device bypass moved the held outputs
    ``.option bypass=1`` cut a 5.3 us window of the step bench at tt from 486.8 to 409.8 CPU seconds, but the held outputs after two active frames moved by 18 mV (``v1``) and 30 mV (``vout``) against the same window without it. Bypass is not used. These windows ran before the port fix described below, with every ``neg`` line undefined, which changes the circuit's state but not the comparison.
 
+   A whole step run at tt with ``option bypass=1`` in the deck's control block, on the circuit with the offset trims, took 1194 CPU seconds against 1304 s without it, and read 7.14% of full step with an output offset of -10.9 mV, against 0.935% and +0.75 mV (``signoff sim signoff/elvaquad.toml step --corner tt``, scratch copy). Bypass stays off.
+
+Maximum time step of the branch benches
+   ``branch`` and ``branch_sign`` give ``tran`` no maximum step, so ngspice takes their 0.1 ns print step as the maximum. With a 2 ns maximum, ``branch_sign`` at tt took 71 CPU seconds against about 145 s, but read 27.5% of gain difference between the signs against 6.21%, and ``branch`` read a worst fixed charge of 84.9 LSB against 3.53 LSB, with both gains 29 to 34% low (``signoff sim``, tt, scratch copy). The charges of these benches are integrated from the ammeter currents at the time points, so both benches keep the 0.1 ns step.
+
 Programme applied as the integrators were released
    With a one-frame start-up wait the commit reached the active registers on the same clock edge that released both integrators and enabled the branches, so the array code of integrator 1 (0 to 1) and every ``pos`` and ``neg`` line switched while the integrators let go. ``v1`` jumped by +11.3 mV at that edge, and the step error at tt read 2.70% of full step (``signoff sim signoff/elvaquad.toml step --corner tt``). A fit of the frame equations to the error gave an initial +11.7 mV on ``v1`` and a constant -5.1 mV on ``vout``, within 0.9 mV. The landed bench of the earlier round had hidden this, because its commit landed 15 frames before the release. Outside RUN the controller now applies a commit in slot 18 and releases the integrators in slot 19, so the programme is in place while they are still held. In a 1.25 us window the release then moved ``v1`` by less than 1 mV, and the step error at tt fell to 2.06% (2161 CPU seconds).
 
