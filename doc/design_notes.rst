@@ -332,6 +332,99 @@ No header for a deck's post script
 Model at ss_cold
    At ss_cold the characterised model reads a step error of 21.8% and an output offset of +30.7 mV, against 21.5% and +34.9 mV on transistors (the ``characterise`` bench at ss_cold, and the ``step`` run at ss_cold in the results table of the README). It shows the same miss for the same reason, the branches' fixed charges, but the offsets differ by 4.2 mV, so its worst frame is at least 1.4% of full step from the transistors'. The lone NMOS ties do not reset the plates within a slot there, and each branch remembers its earlier samples. Within one conversion the gain fitted at the branch's own code absorbs this memory, which is why H reads gains of 2.61 and 1.75 at code 17. What the gains cannot hold is the charge that C1b carries from one frame into the next, which depends on the previous frame's input. The characterisation's frames follow levels of 0, +0.15 and -0.15 V, while the step's inputs move slowly. To follow it, the model needs ``tie_keep`` from the characterisation, the share of a plate's voltage that survives a tie phase, measured from the decay of each plate at the corner. Because a tie's resistance depends on the plate's voltage, one value for both plates and every phase is itself an approximation, so a keep for each plate and tie phase would be the next parameter.
 
+Conversions deck at the default transient tolerance
+   ngspice lowers ``trtol`` from 7 to 1 in any deck that holds XSPICE devices, so the whole circuit, with its controller in ``d_cosim``, runs at 1 while the conversions deck ran at 7. A deck of the ``phases`` cell with the bench's and the core's buffers showed the difference at tt: at 7 the phase lines rose 125 ps later after the blanking gap than with the controller in ``d_cosim``, and at 1 within 5 ps. The fixed charges at ff_hot moved by up to 4 fC a branch with the tolerance (conversions deck rerun, OTA and capacitance figures from the CI run's step folder), and the agreement followed them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``trtol``
+        - A
+        - C
+        - F2
+        - G
+        - H
+        - Agreement
+      * - 7
+        - +1.97 fC
+        - +1.64 fC
+        - -1.69 fC
+        - +3.73 fC
+        - +0.79 fC
+        - 3.39%
+      * - 4
+        - -0.20 fC
+        - +2.64 fC
+        - -1.16 fC
+        - +1.34 fC
+        - -1.09 fC
+        - 1.74%
+      * - 2
+        - -1.30 fC
+        - +1.47 fC
+        - -1.95 fC
+        - +0.10 fC
+        - -2.14 fC
+        - 2.43%
+      * - 1
+        - -0.52 fC
+        - +2.75 fC
+        - -0.92 fC
+        - +0.84 fC
+        - -1.36 fC
+        - 0.85%
+
+   The deck now sets ``trtol`` to 1. A ``reltol`` of 2e-3 on top moved C by 0.5 fC and gave 1.63%, so the default ``reltol`` stays. The conversions deck at ff_hot takes 187 CPU seconds instead of 61.
+
+Charge through the EOC switches before EOC
+   The ammeters were read from 1 ns before EOC to 5 ns into slot 18 only, so the charge that the plates couple into the summing node through the EOC switches while they are off, during S and T, was lost. Read over the whole frame, A, G and H moved by +0.48, +0.44 and +0.49 fC at ff_hot, and the agreement there went from 0.85% to 0.82%.
+
+Suspects that did not hold
+   The following were checked and left out of the characterisation.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Suspect
+        - Evidence
+      * - Request timing of the conversions deck
+        - With the controller in ``d_cosim`` the request lines reach the core 0.634 or 0.751 ns after the clock source's edge, depending on the time step, against 0.588 ns in the deck. At ``trtol`` 1, requests 0.05 ns later moved no charge by more than 0.03 fC at ff_hot, and 0.16 ns later moved A, G and H by about +0.5 fC and gave 1.50%, so the deck keeps its timing.
+      * - Offset trims at code zero
+        - The ``offset_trim`` bench of the CI run reads under 0.007 LSB at code zero at every corner.
+      * - Leakage of the rest of each summing node
+        - The integrators' drift in the frame at vref, less their branches' charges, is 0.08 fC a frame on integrator 1 and 0.045 fC on integrator 2 at ff_hot.
+      * - OTA offset
+        - 2 to 21 uV at every corner (OTA deck).
+      * - Order and timing of the input levels
+        - With the levels in the order 0, -0.15 and +0.15 V, so that +0.15 V follows -0.15 V as in the step, and vin moved 10 ns into slot 0 as in the step bench, the agreement at ss_hot stayed at 2.22%.
+
+Agreement after both changes
+   The step post script was rerun at each corner on a copy of the CI run's step folder (transistor waveforms of that run, characterisation rerun). Such a rerun needs the start-up file that signoff writes for ngspice (``ngbehavior=hsa``). Without it the same copy at tt read 1.85% instead of 0.772%.
+
+   ========  ===========  ==========  ====================  ==========================
+   Corner    Before       After       Offset, model         Characterisation CPU
+   ========  ===========  ==========  ====================  ==========================
+   tt        0.772%       0.381%      +1.25 mV (+0.75)      126 s (113 s before)
+   ss_cold   3.32%        2.43%       +32.6 mV (+34.9)      159 s (95 s)
+   ss_hot    2.99%        2.22%       -4.99 mV (-1.34)      132 s (80 s)
+   ff_cold   3.07%        1.14%       +4.52 mV (+6.00)      157 s (129 s)
+   ff_hot    3.39%        0.819%      +2.75 mV (+4.62)      165 s (70 s)
+   ========  ===========  ==========  ====================  ==========================
+
+   The transistors' offset is given in parentheses. The model's vout less the transistors' in the frame before the step and in the first two frames after it reads as follows (same runs).
+
+   ========  ================  ===========  ===========
+   Corner    Before the step   Frame 1      Frame 2
+   ========  ================  ===========  ===========
+   tt        +1.46 mV          +0.24 mV     -0.27 mV
+   ss_cold   -1.90 mV          -2.40 mV     -2.47 mV
+   ss_hot    -0.65 mV          -3.87 mV     -5.88 mV
+   ff_cold   -0.95 mV          -2.99 mV     -3.42 mV
+   ff_hot    +3.06 mV          +0.36 mV     -1.01 mV
+   ========  ================  ===========  ===========
+
+   At every corner the model drops 0.5 to 3.2 mV against the transistors in the first frame at +0.15 V and then follows the step response of a charge per frame on integrator 2. H is the only branch whose input changes in that frame, which suggests that its charge at +0.15 V in the whole circuit is about 1 to 3 fC higher than in the conversions deck, whose H gain rests on a held voltage of only 10 mV (code 17). The cause is not found. At ss_cold the plates' memory from frame to frame (``tie_keep``) is still not characterised.
+
 Search rounds down
    The successive-approximation search keeps a trial bit when the comparator finds C1b not too large, so it ends on the highest code at which C1b is at most C1a. The code of least DNL is the nearer of that code and the next, and at tt, ss_hot and ff_cold (``cal`` over 2 seeds) it was the next on every branch: 0.36 LSB of DNL at the code found against 0.06 LSB one code up at tt. The row ``calibration_trim`` allows one code, so it holds with no margin. A search that alternates the trim code between the trial code and the code below over the triples of a half would decide on the ratio half a code lower and round to the nearer code. It is not built.
 

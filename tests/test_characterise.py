@@ -163,6 +163,24 @@ def test_decks_hold_every_active_branch_and_no_idle_one():
     assert "set num_threads=1" in ch.capacitance_deck(PROGRAMME)
 
 
+def test_charges_are_read_over_whole_frames_at_the_circuit_tolerance():
+    loads = {f"{cell}_{port}": 1e-15 for cell in ("branch", "trim")
+             for port in ("vsum",) + ch.PHASE_LINES}
+    deck = ch.conversion_deck(PROGRAMME, loads)
+    assert "option trtol=1" in deck.splitlines()
+    name = next(name for name in ch.BRANCHES if PROGRAMME["codes"][name] > 0)
+    for frame in range(len(ch.LEVELS)):
+        line = next(line for line in deck.splitlines()
+                    if line.startswith(f"meas tran q_{name}_{frame} "))
+        window = dict(field.split("=") for field in line.split() if "=" in field)
+        start = float(window["from"].rstrip("n")) * 1e-9
+        end = float(window["to"].rstrip("n")) * 1e-9
+        assert start == pytest.approx(ch.frame_start(frame))
+        assert end - start == pytest.approx(ch.FRAME_SLOTS * ch.SLOT)
+    stop = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert float(stop.split()[2].rstrip("n")) * 1e-9 >= ch.frame_start(len(ch.LEVELS))
+
+
 def test_parse_figures_fails_on_errors_and_silence():
     assert spice.parse_figures("a = 1.5\nb = -2e-3\n") == {"a": 1.5, "b": -2e-3}
     with pytest.raises(spice.SpiceError):

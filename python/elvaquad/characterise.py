@@ -20,6 +20,7 @@ TRIM_CODE = 8
 # Request edges as the controller's bridges give them, after each rising clock edge
 REQUEST_DELAY = 0.26e-9
 EDGE = 0.2e-9
+TRTOL = 1
 
 C1A_UNIT = 11.005
 C1B_UNIT = 10.875
@@ -120,11 +121,13 @@ def conversion_deck(programme, loads):
 
     The integrators are the circuit's own, reset in slot 19 of each frame, clear of the EOC
     switches' release at the start of slot 18. An ammeter between each branch and its summing
-    node reads the branch's own charge. Idle branches and the offset trims at code zero load the
-    phase lines and summing nodes with their measured port capacitances, which halves the run.
+    node reads the branch's own charge over the whole frame, because the plates also couple charge
+    into it through the EOC switches while they are off. Idle branches and the offset trims at code zero
+    load the phase lines and summing nodes with their measured port capacitances, which halves
+    the run.
     """
     frames = len(LEVELS)
-    stop = frame_start(frames - 1) + 18 * SLOT + 10e-9
+    stop = frame_start(frames) + 1e-9
     requests = request_changes(frames)
     lines = branch_lines(programme)
     idle = [name for name in BRANCHES if programme["codes"][name] == 0]
@@ -214,6 +217,10 @@ def conversion_deck(programme, loads):
         "",
         ".control",
         "set num_threads=1",
+        "",
+        "* The whole circuit runs at trtol 1, which ngspice sets for its XSPICE controller. At the",
+        "* default of 7 the fixed charges here moved by up to 4 fC a branch at ff_hot (design notes).",
+        f"option trtol={TRTOL}",
         "save " + " ".join([f"i(vam_{name})" for name in active(programme)]
                           + ["v(vref)", "v(sum1)", "v(sum2)", "v(vin)", "v(v1)", "v(vout)"]),
         f"tran 1n {ns(stop)} 0 10n",
@@ -233,7 +240,7 @@ def conversion_deck(programme, loads):
             body.append(f"echo \"vsum{index}_{frame} = $&vsum{index}_{frame}\"")
         for name in active(programme):
             body.append(f"meas tran q_{name}_{frame} integ i(vam_{name}) "
-                        f"from={ns(eoc - 1e-9)} to={ns(eoc + SLOT + 5e-9)}")
+                        f"from={ns(start)} to={ns(frame_start(frame + 1))}")
             body.append(f"echo \"q_{name}_{frame} = $&q_{name}_{frame}\"")
     body += ["rusage time", ".endc"]
     return "\n".join(body) + "\n"

@@ -54,7 +54,7 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | branch | C1b/C1a ratio error at trim code 8, sampled at the rail level of `vcal`, worst branch | tt -0.98 to -0.97%, ss_hot -0.51 to -0.47%, ff_cold -1.17 to -1.15%, ff_hot -10.8 to -4.6% | | same runs |
 | F2 branch | DNL after calibration, 40 seeds at tt | 0.027 to 0.314 LSB | 0.75 LSB | `dnl --samples 40`, model |
 | F2 branch | untrimmed DNL and INL at trim code 8, same seeds | DNL 0.027 to 0.407 LSB, INL 0.031 to 0.276 LSB | | same run |
-| model | step response against the transistors, same programme | tt 0.770% of full step | 1% | step post script on a copy of a `step` run at tt (Real-number model below) |
+| model | step response against the transistors, same programme | tt 0.381%, ss_cold 2.43%, ss_hot 2.22%, ff_cold 1.14%, ff_hot 0.819% of full step | 1% | step post script on copies of the CI run's `step` folders (Real-number model below) |
 | model | THD, 0.6 Vpp at Fs/64, lowpass at Fs/8, Q = 1 (stretch) | tt -59.6 dBc | -55 dBc | `thd` at tt, model characterised at tt |
 | model | bandpass f0 at Q = 10, target Fs/16 (stretch) | tt 1.45% (63.40 kHz, Q 10.48) | 3% | `bp` at tt, model characterised at tt |
 
@@ -120,12 +120,15 @@ The step bench prints these figures of the model next to the transistors' own. E
 
 The model's frames are written to `model_frames.txt` beside `step_frames.txt`, with the transistors' vout in the last column.
 
-| Corner | Transistors: step error, offset | Model: step error, offset | Model against transistors | Characterisation CPU | Run |
-|---|---|---|---|---|---|
-| tt | 0.935%, +0.75 mV | 0.984%, +0.57 mV | 0.770% of full step | 72.2 to 91.7 s | the step post script on copies of two `step` runs at tt |
-| ss_cold | 21.5%, +34.9 mV (the `step` run of the results above) | 21.8%, +30.7 mV | at least 1.4%, from the offsets alone | 88.9 s | `signoff sim benches/characterise.toml characterise --corner ss_cold`, model run by hand on its parameters |
+| Corner | Transistors: step error, offset | Model: step error, offset | Model against transistors | Characterisation CPU |
+|---|---|---|---|---|
+| tt | 0.935%, +0.75 mV | 0.944%, +1.25 mV | 0.381% | 126 s |
+| ss_cold | 21.5%, +34.9 mV | 22.3%, +32.6 mV | 2.43% | 159 s |
+| ss_hot | 1.53%, -1.34 mV | 2.88%, -4.99 mV | 2.22% | 132 s |
+| ff_cold | 2.55%, +6.00 mV | 2.07%, +4.52 mV | 1.14% | 157 s |
+| ff_hot | 2.25%, +4.62 mV | 1.50%, +2.75 mV | 0.819% | 165 s |
 
-The figures at tt come from the step post script run by hand, with the bench's environment, on copies of the folders of two `signoff sim` runs of `step` at tt. In the second of those runs (1475 CPU seconds) the post script stopped at the characterisation, because signoff names a header file for a deck's post script without writing it. The characterisation now takes the header from the deck's own `run.sp` in that case, and the same post script then printed the figures above on a copy of that run's folder. With v1 and vout driven from OTAs in hold instead of 300 Ohm the same comparison read 0.559% at 146 CPU seconds. No step run has been made at another corner for this comparison. At ss_cold the model shows the transistors' miss for the same reason, the offset that the branches' fixed charges leave, but the two offsets differ by 4.2 mV, so the worst frame must differ by at least 1.4% of full step. The design notes say why. To characterise alone at one corner (about two CPU minutes):
+Every figure comes from the step post script run by hand, with the bench's environment and signoff's ngspice start-up file, on a copy of the corner's `step` folder from the last CI run, so the transistors' waveforms are that run's and the characterisation and the model were rerun. The characterisation's conversions deck runs at `trtol` 1, as the whole circuit does, and reads each branch's charge over the whole frame. That brought the agreement under 1% at tt and ff_hot but raised the characterisation from 70 to 129 CPU seconds a corner to 126 to 165 s. At ss_hot, ss_cold and ff_cold the model still drops 1 to 3 mV behind the transistors in the first frame after the step. The design notes give the evidence for each change and for the suspects that did not hold. To characterise alone at one corner (about three CPU minutes):
 
     signoff sim benches/characterise.toml characterise --corner tt
 
