@@ -21,13 +21,13 @@ def main():
     print(f"cal bench at {describe()}", flush=True)
 
     # Characterise the seven branches and the comparator
-    ratios, cal_high = calibration_blocks.branch_ratios()
-    print(f"ratios read, vcal {cal_high:+.4f} V from vref", flush=True)
+    ratios, cal_high, cal_low = calibration_blocks.branch_ratios()
+    print(f"ratios read, vcal {cal_high:+.4f} and {cal_low:+.4f} V from vref", flush=True)
     offset_mv = calibration_blocks.comparator_offset_mv()
     print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
 
     # Calibrate on the model from reset
-    params = model.ratio_params(ratios, cal_high, -vref, offset_mv, vdd, vref)
+    params = model.ratio_params(ratios, cal_high, cal_low, offset_mv, vdd, vref)
     frames, trims = model.calibrate(folder, params)
     print(f"cal_done after {frames} frames", flush=True)
 
@@ -49,6 +49,7 @@ def main():
     print(f"ratio_error_pct = {ratio_error_pct:.5f}")
     print(f"comparator_offset_mv = {offset_mv:.4f}")
     print(f"vcal_high_v = {cal_high:.4f}")
+    print(f"vcal_low_v = {cal_low:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

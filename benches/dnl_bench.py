@@ -25,16 +25,17 @@ def main():
     print(f"dnl bench at {describe()}", flush=True)
 
     # Characterise F2 on its negative network, fed from vcal and from the OTA
-    ratios, residue, level = calibration_blocks.f2_characterise()
+    ratios, residue, level, cal_high, cal_low = calibration_blocks.f2_characterise()
     print(f"F2 ratio at code 8 {(ratios[MID_TRIM] - 1) * 100:+.3f} %, OTA residue "
-          f"{residue * 100:+.4f} %, vout at {level:+.4f} V from vref", flush=True)
+          f"{residue * 100:+.4f} %, vout at {level:+.4f} V from vref, vcal {cal_high:+.4f} and "
+          f"{cal_low:+.4f} V", flush=True)
 
     # Search on the model with the weights that calibration sees
     # Every other branch stays ideal, and the comparator without offset, so only F2's own
     # weights move its code.
     table = np.ones((7, 16))
     table[F2] = ratios
-    params = model.ratio_params(table, vdd - vref, -vref, 0.0, vdd, vref)
+    params = model.ratio_params(table, cal_high, cal_low, 0.0, vdd, vref)
     params["follow", F2, 0] = residue
     frames, trims = model.calibrate(folder, params)
     code = trims[F2]
@@ -56,6 +57,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"residue_pct = {residue * 100:.5f}")
     print(f"ratio_error_pct = {(ratios[MID_TRIM] - 1) * 100:.5f}")
+    print(f"vcal_high_v = {cal_high:.4f}")
+    print(f"vcal_low_v = {cal_low:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -66,12 +66,8 @@ xbrj vin sum2 vref vcal ps pt psoc peoc bit6_b pos6 neg6 cal6 trim6_0 trim6_1 tr
 * I capacitor, input tied to vref unless highpass
 xicap vin sum2 vref hold_i vdd vss icap
 
-* vcal driver, rail to rail
-* a 2 kOhm-class output settles 1 pF of C1a to 0.1% well inside an S slot
-xcalinvn cal_pol_n cal_pol_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcalinvp cal_pol_n cal_pol_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcaldrvn vcal cal_pol_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcaldrvp vcal cal_pol_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcal level generator, on only while cmp_en marks calibration
+xvcal vdd vss vref cal_pol_b cmp_en vcal vcal
 
 * comparator on vout
 xcmp vdd vss vout vref smp_b az_b cmp_clk_b cmp_en cmp_out ib_cmp comparator

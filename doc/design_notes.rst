@@ -306,10 +306,22 @@ Calibration and DNL benches
 ---------------------------
 
 Seven branches past the CPU budget
-   The first ``cal`` characterisation ran the trim bench's sequence on all seven branches at once (the phase generator, the clock, seven slots a code at every code) and took about 60 CPU seconds for five codes at tt. Each run has 30 s. The deck now drives the phase lines from kit buffers without the clock, because the share sets only b1's retention, and loosens ``trtol`` to 20, which moved no ratio by more than 0.02%. It measures codes 0, 1, 2, 4 and 8 and builds the others from them, since on the trim bench at tt every code agreed with the sum of its units within 0.014%. The first code takes three shares, which give the fixed step of a share, and the others take two. A ``reltol`` of 1e-3 was tried and moved ratios by up to 0.24% (almost a trim step), and a 25 ns slot moved them by 0.16%, so neither was kept. The deck then took 21 to 31 CPU seconds, depending on the load of the machine, and the whole bench 33 to 41 s at tt.
+   The first ``cal`` characterisation ran the trim bench's sequence on all seven branches at once (the phase generator, the clock, seven slots a code at every code) and took about 60 CPU seconds for five codes at tt. Each run has 30 s. The deck now drives the phase lines from kit buffers without the clock, because the share sets only b1's retention, and loosens ``trtol`` to 20, which moved no ratio by more than 0.02%. It measures codes 0, 1, 2, 4 and 8 and builds the others from them, since on the trim bench at tt every code agreed with the sum of its units within 0.014%. The first code takes three shares, which give the fixed step of a share, and the others take two. A ``reltol`` of 1e-3 was tried and moved ratios by up to 0.24% (almost a trim step), and a 25 ns slot moved them by 0.16%, so neither was kept. The deck then took 21 to 31 CPU seconds, depending on the load of the machine, and the whole bench 33 to 41 s at tt. With the level generator the whole bench read up to 31.5 CPU seconds at tt and 30.1 s at ff_hot, so ``trtol`` went to 40, which takes a fifth fewer time points (2085 against 2678 at ff_hot) and moved no ratio by more than 0.02% at tt or ff_hot in scratch copies of the deck.
 
 Ratio moves with the share's level
    Without an SOC between codes each code's first share started from the last share of the code before, 0.06 V higher, and the retention moved by about 0.3%, a whole trim step. Every code keeps its SOC. The same nonlinearity (the MOS capacitors on the plates, design review R3) puts the untrimmed ratio at the rail level of ``vcal`` at -0.95% at tt, against +0.09% on the trim bench at 0.3 V.
+
+Calibration at the rail level of vcal
+   The top cell drove ``vcal`` from vdd to vss with an inverter, so calibration trimmed each branch at about 0.9 V from vref, where the MOS capacitance on the plates gives another ratio than at the signal's levels (design review R3). The ``cal`` bench read the ratio at code 8 at -0.97% to -0.99% at tt and -4.6% to -10.8% at ff_hot, outside the trim range, against +0.09% on the trim bench at 0.3 V. Scratch copies of the ratio deck with an ideal ``vcal`` read F2 at code 8 at +0.16%, +0.07%, -0.01% and -0.04% at tt for levels of 0.24, 0.27, 0.30 and 0.36 V, and +0.51% at -0.3 V.
+
+   The cell ``vcal`` now makes the levels with two strings of three equal 1.65 kOhm poly units, one from vdd to vref with its tap a third of the way down and one from vref to vss with its tap a third of the way up. A PMOS and an NMOS switch on ``cal_pol`` pick the tap, and series switches on ``cmp_en`` cut both strings off outside calibration. Both strings stay on through a decision, so vref carries the same current in both halves. The low level is two thirds of vref, whereas the high level follows vdd, because no passive network makes a level above vref that is independent of vdd. With all corners, the high level ranges from +0.23 V at 1.62 V to +0.35 V at 1.98 V, which a scratch deck at ss_cold read at +0.223 V. A buffered generator with its high level set from vref is not built.
+
+   A triple reads 128, minus 127, minus 1 conversions, and a sample that keeps a fraction e of its step at the end of S leaves about 120 e LSB in it, because code 128 samples one full step with a weight of 128 and codes 127 and 1 sample eight steps of weight 1. A quarter of a trim step is 0.065% of the ratio, or 0.08 LSB, so e must stay under 7e-4. The generator has no decoupling capacitor, since one would slow the recovery and make the droop follow the number of samples. With 3.2 kOhm units (2.1 kOhm at each tap) the level sagged 0.10 to 0.19 mV at the end of S (e of 3e-4 to 6e-4, ratio deck at tt with ``reltol`` 1e-6). The 1.65 kOhm units with wider switches leave under 1 uV at tt and ff_hot in the same scratch deck, and draw 168 uA at tt while on (0.29 nA off, 0.44 uA of leakage at ff_hot).
+
+   The ``cal`` bench at tt over 4 seeds (``signoff sim``) now reads the ratio at code 8 at +0.04% to +0.07% (worst branch), ``vcal`` at +0.293 to +0.300 V and -0.289 to -0.300 V, 1 code of trim error and 1470 samples, in 24.7 to 33.2 CPU seconds. At ff_hot it reads -0.14% to +0.08%, +0.352 to +0.360 V and -0.289 to -0.299 V, 1 code and 1470 samples, in 28.8 to 44.5 CPU seconds. The ratio deck of that corner took 8445 Newton iterations in a scratch copy, as many as with the 3.2 kOhm units, and 19 to 23 CPU seconds there, so the spread is the load of the machine, but the bench does not hold 30 s at ff_hot. The ``dnl`` bench at tt over 4 seeds reads 0.030 to 0.209 LSB, trim codes 4 and 5, F2's negative ratio at code 8 at +0.85% to +1.02%, and ``vcal`` at +0.287 to +0.303 V and -0.288 to -0.298 V, in 14.7 to 17.6 CPU seconds. The search still ends one code below the code of least DNL (Search rounds down). The ratio at the low level is not read, although it is about 0.5% higher at tt.
+
+Seven branches on one generator
+   The ratio deck first put all seven branches on one generator, and the level read at the end of S sagged to +0.217 and -0.205 V at tt, because seven C1a of 1 pF were sampled at once where calibration samples one. Branch A alone now loads the generator, and the other six sample an ideal copy of its output.
 
 One share a code
    Taking each later code's retention from its first share alone, with the first code's fixed step, moved the step between codes 0 and 1 from 0.20% to 0.83% at tt, so the later codes keep two shares.

@@ -140,12 +140,32 @@ integrator uses the 3 pF array (code 1), and the offset trims are idle.
 A decision adds up 16 triples, each a conversion of code 128 on the branch's
 positive network followed by codes 127 and 1 on its negative network. The
 triples run in two halves of 8, and the integrator under test is reset before
-each half. The first half runs with ``cal_pol`` high, which drives ``vcal`` to
-vdd. The comparator then tracks and holds ``vout``. The second half runs with
-``cal_pol`` low (``vcal`` at vss), the preamplifier auto-zeroes in slot 18 of
-the deciding frame, and the comparator compares ``vout`` with the held value in
-slot 19. The fixed charge of each conversion is the same in both halves and
+each half. The first half runs with ``cal_pol`` high, which puts ``vcal`` above
+vref. The comparator then tracks and holds ``vout``. The second half runs with
+``cal_pol`` low (``vcal`` below vref), the preamplifier auto-zeroes in slot 18
+of the deciding frame, and the comparator compares ``vout`` with the held value
+in slot 19. The fixed charge of each conversion is the same in both halves and
 cancels, while the ratio error changes sign with ``vcal`` and adds up.
+
+``vcal`` comes from the level generator (cell ``vcal``), two resistor strings
+that are switched on by ``cmp_en``, so it draws no current outside
+calibration. ``vcal`` then rests at vref. ``cal_pol`` selects one string's
+tap. Because the branch's ratio depends on the level it samples, the levels
+sit near those of the signal rather than at the rails:
+
+==============  ==============================  ==============================
+``cal_pol``     ``vcal``                        Measured (``cal``, 4 seeds)
+==============  ==============================  ==============================
+high            vref + (vdd - vref) / 3         +0.293 to +0.300 V at tt,
+                                                +0.352 to +0.360 V at ff_hot
+low             vref - vref / 3                 -0.289 to -0.300 V at tt and
+                                                ff_hot
+==============  ==============================  ==============================
+
+The high level follows vdd, so it is about +0.23 V at 1.62 V. The generator
+settles a 1 pF sample to within a few microvolts by the end of an S slot.
+While it is on, it draws about 170 uA at tt, and vref carries a constant
+current of at most 35 uA, the same in both halves.
 
 A branch that dumps into integrator 1 (C, F1 and G) cannot reach the
 comparator directly. Integrator 2 is held in reset during its triples, and

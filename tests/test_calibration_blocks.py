@@ -93,3 +93,75 @@ def test_ratio_deck_lists_every_branch_and_share():
     assert "set num_threads=1" in deck
     for index, count in enumerate(ch.share_counts(ch.MEASURED_CODES)):
         assert f"share_j_{index}_{count - 1} = " in deck
+
+
+def meas_window(deck, name):
+    """(from, to) in ns of the named meas line of a deck."""
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields[:3] == ["meas", "tran", name]:
+            start = next(field for field in fields if field.startswith("from="))
+            end = next(field for field in fields if field.startswith("to="))
+            return float(start[5:].rstrip("n")), float(end[3:].rstrip("n"))
+    raise AssertionError(f"no meas {name}")
+
+
+def pwl_edges(deck, source):
+    """Times in ns of the breakpoints of a PWL source, with its values."""
+    text = deck[deck.index(f"v{source} "):]
+    text = text[text.index("pwl(") + 4:text.index(")")].replace("\n+", " ")
+    fields = text.split()
+    return [(float(fields[k].rstrip("n")), fields[k + 1]) for k in range(0, len(fields), 2)]
+
+
+def test_cal_levels_from_figures():
+    print("vcal levels")
+    assert ch.cal_levels({"cal_high_v": 0.29, "cal_low_v": -0.31}) == (0.29, -0.31)
+
+
+def test_bad_or_missing_cal_levels_fail():
+    cases = [{"cal_high_v": 0.29}, {"cal_low_v": -0.29},
+             {"cal_high_v": -0.29, "cal_low_v": 0.29},
+             {"cal_high_v": 0.89, "cal_low_v": -0.29},
+             {"cal_high_v": 0.29, "cal_low_v": -0.9},
+             {"cal_high_v": 0.0, "cal_low_v": 0.0}]
+    for figures in cases:
+        with pytest.raises(SpiceError):
+            ch.cal_levels(figures)
+
+
+def test_ratio_deck_puts_one_branch_on_the_generator():
+    deck = ch.ratio_deck()
+    assert deck.count(" vcal\n") == 1 and "xgen vdd 0 vref pol en vcal vcal" in deck
+    assert "xbra vin sum vref vcal ps" in deck
+    assert deck.count("vref vcal_copy ps") == 6
+    assert "echo \"cal_high_v = " in deck and "echo \"cal_low_v = " in deck
+
+
+def test_ratio_deck_reads_each_level_while_a_branch_samples_it():
+    # cal_pol is high through every share, then one S slot with the bit set reads the low level
+    deck = ch.ratio_deck()
+    starts, length = ch.code_starts(ch.MEASURED_CODES)
+    edges = pwl_edges(deck, "pol")
+    rise = next(time for time, level in edges if level == "{vdd}")
+    fall = [time for time, level in edges if level == "{vdd}"][-1]
+    assert rise < starts[0] + ch.SLOT_NS and fall == pytest.approx(length + 0.5)
+    high = meas_window(deck, "vcal_high")
+    low = meas_window(deck, "vcal_low")
+    assert starts[0] + ch.SLOT_NS < high[0] < high[1] < starts[0] + 2 * ch.SLOT_NS
+    assert fall < length + 2 < low[0] < low[1] < length + ch.SLOT_NS
+    bit_highs = [time for time, level in pwl_edges(deck, "bit") if level == "{vdd}"]
+    assert bit_highs[-1] > low[1]
+
+
+def test_f2_deck_feeds_the_search_from_the_generator():
+    segments = ch.f2_segments()
+    assert [segment[2] for segment in segments[:len(ch.MEASURED_CODES)]] == [None] * 5
+    assert segments[-1][2] == segments[-2][2] == "{vref+0.3}"
+    deck = ch.f2_deck()
+    assert "xgen vdd 0 vref pol en gen vcal" in deck
+    levels = [level for _, level in pwl_edges(deck, "gensel")]
+    # Each change is a pair of breakpoints; the last of each pair is the segment's selection
+    chosen = levels[2::2]
+    assert chosen == ["{vdd}"] * 5 + ["0", "0"]
+    assert "echo \"cal_high_v = " in deck and "echo \"cal_low_v = " in deck

@@ -83,3 +83,16 @@ def test_model_sweep_reads_the_residue_of_an_ota_feed(tmp_path):
     steps = dnl.dnl_levels(dnl.read_transfer(path)[3, 1, 8])
     assert int(abs(steps).argmax()) == 127
     assert dnl.worst(steps) == pytest.approx(-1.21, abs=0.05)
+
+
+def test_ratio_params_carry_both_vcal_levels():
+    print("vcal levels into the model")
+    params = model.ratio_params([[1.0] * 16] * 7, 0.29, -0.31, 0.0, 1.8, 0.9)
+    assert params["vcal_high", 0, 0] == pytest.approx(0.29)
+    assert params["vcal_low", 0, 0] == pytest.approx(-0.31)
+
+
+def test_vcal_levels_on_one_side_of_vref_fail():
+    for high, low in ((-0.29, 0.31), (0.29, 0.31), (-0.29, -0.31), (0.0, -0.3)):
+        with pytest.raises(model.ModelError):
+            model.ratio_params([[1.0] * 16] * 7, high, low, 0.0, 1.8, 0.9)

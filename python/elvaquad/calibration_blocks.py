@@ -8,6 +8,10 @@ BRANCHES = ("a", "c", "f1", "f2", "g", "h", "j")
 TRIM_CODES = 16
 SLOT_NS = 50.0
 
+# Bounds of either vcal level from vref, in V; a rail level or a dead generator falls outside
+LEVEL_MIN_V = 0.15
+LEVEL_MAX_V = 0.5
+
 # Trim codes measured; the others are built from them, because the trim units add as
 # capacitors (within 0.014% of the ratio, a twentieth of a step, on the trim bench at tt)
 MEASURED_CODES = (0, 1, 2, 4, 8)
@@ -47,25 +51,27 @@ def window_source(name, windows):
 
 
 def ratio_deck(codes=MEASURED_CODES):
-    """Seven branches sampling vcal at the driver's high level, sharing C1a with C1b at each code.
+    """Seven branches sampling vcal from the level generator, sharing C1a with C1b at each code.
 
     Each code runs SOC, S with bit 1, T, then S with bit 0 and T for each further share, as the
     trim bench does. The SOC keeps every code's shares at the same levels, because the retention
-    moves by about 0.3% when the first share starts 0.1 V higher.
+    moves by about 0.3% when the first share starts 0.1 V higher. After the last share cal_pol
+    falls and one more S slot with bit 1 reads the low level while the branches sample it.
     """
     starts, length = code_starts(codes)
     counts = share_counts(codes)
     sample_slots = [start + (1 + 2 * share) * SLOT_NS
                     for start, count in zip(starts, counts) for share in range(count)]
+    low_slot = length
     lines = [
-        "* Supplies, reference and the vcal driver held high",
+        "* Supplies, reference and the vcal generator, high until the last share is read",
         "vdd vdd 0 {vdd}",
         "vrefsrc vref_src 0 {vref}",
         "rref vref_src vref 20",
-        "vcalgate cal_pol_n 0 0",
-        "xcaldrvn vcal cal_pol_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xcaldrvp vcal cal_pol_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "cwcal vcal 0 60f",
+        "ven en 0 {vdd}",
+    ]
+    lines += window_source("pol", [(1.0, low_slot + 0.5)])
+    lines += [
         "vinsrc vin_src 0 {vref}",
         "rin vin_src vin 100",
         "vsum sum 0 {vref}",
@@ -76,9 +82,10 @@ def ratio_deck(codes=MEASURED_CODES):
     # Phase lines without the clock, because the share only sets b1's retention
     # The bit and trim lines move on phase edges, which saves the time points of edges of their own.
     lines += phase_source("psoc", starts)
-    lines += phase_source("ps", sample_slots)
+    lines += phase_source("ps", sample_slots + [low_slot])
     lines += phase_source("pt", [start + SLOT_NS for start in sample_slots])
-    lines += window_source("bit", [(start + 2.0, start + 2 * SLOT_NS + 0.5) for start in starts])
+    bit_windows = [(start + 2.0, start + 2 * SLOT_NS + 0.5) for start in starts]
+    lines += window_source("bit", bit_windows + [(low_slot + 2.0, low_slot + SLOT_NS + 0.5)])
     lines += ["vpeoc peoc 0 0", "cps ps 0 40f", "cpt pt 0 40f", "cpsoc psoc 0 40f", "",
               "* Trim lines, changed as SOC begins"]
 
@@ -93,26 +100,37 @@ def ratio_deck(codes=MEASURED_CODES):
         lines.append(f"vt{bit} t{bit}_src 0 pwl(0 0 {' '.join(points)})")
         lines.append(f"rt{bit} t{bit}_src t{bit} 1k")
 
-    lines += ["", "* Seven positive branches on vcal, each with its own mismatch"]
+    # Seven positive branches, each with its own mismatch
+    # In calibration one branch at a time samples vcal, and seven on one generator sag by 75 mV,
+    # so branch A alone loads the generator and the others sample an ideal copy of its output.
+    lines += ["", "* Seven positive branches, A on the generator and the others on a copy of it",
+              "xgen vdd 0 vref pol en vcal vcal", "cwcal vcal 0 60f", "ecopy vcal_copy 0 vcal 0 1"]
     for name in BRANCHES:
-        lines.append(f"xbr{name} vin sum vref vcal ps pt psoc peoc bit vdd 0 vdd t0 t1 t2 t3 vdd 0 branch")
+        feed = "vcal" if name == BRANCHES[0] else "vcal_copy"
+        lines.append(f"xbr{name} vin sum vref {feed} ps pt psoc peoc bit vdd 0 vdd t0 t1 t2 t3 vdd 0 branch")
 
     # Read each share from b1 over the last 10 ns of its T slot
-    # A looser trtol halves the time points and moved no ratio by more than 0.02% at tt.
+    # trtol=40 takes a fifth fewer time points than 20, which halved them against the default,
+    # and moved no ratio by more than 0.02% at tt or ff_hot.
+    # Both levels are read over the last 10 ns of an S slot in which branch A samples vcal.
     saves = " ".join(f"v(xbr{name}.b1)" for name in BRANCHES)
-    level_from, level_to = starts[0] + 2 * SLOT_NS - 10, starts[0] + 2 * SLOT_NS - 1
+    high_from = starts[0] + 2 * SLOT_NS - 10
+    low_from = low_slot + SLOT_NS - 10
     lines += [
         "",
         ".control",
         "set num_threads=1",
         f"save v(vref) v(vcal) {saves}",
-        "option reltol=1e-4 trtol=20",
-        f"tran 0.1n {length:g}n 0 3n",
-        f"meas tran vcal_level avg v(vcal) from={level_from:g}n to={level_to:g}n",
-        f"meas tran vref_level avg v(vref) from={level_from:g}n to={level_to:g}n",
-        "let cal_high_v = vcal_level - vref_level",
-        "echo \"cal_high_v = $&cal_high_v\"",
+        "option reltol=1e-4 trtol=40",
+        f"tran 0.1n {low_slot + SLOT_NS + 2:g}n 0 3n",
     ]
+    for level, start in (("high", high_from), ("low", low_from)):
+        lines += [
+            f"meas tran vcal_{level} avg v(vcal) from={start:g}n to={start + 9:g}n",
+            f"meas tran vref_{level} avg v(vref) from={start:g}n to={start + 9:g}n",
+            f"let cal_{level}_v = vcal_{level} - vref_{level}",
+            f"echo \"cal_{level}_v = $&cal_{level}_v\"",
+        ]
     for name in BRANCHES:
         lines.append(f"let share_{name} = v(xbr{name}.b1) - v(vref)")
     for index, (start, count) in enumerate(zip(starts, counts)):
@@ -182,12 +200,22 @@ def ratios_from_figures(figures, codes=MEASURED_CODES):
     return table
 
 
+def cal_levels(figures, deck="ratio deck"):
+    """High and low vcal levels from vref, which must lie on either side of it."""
+    try:
+        high, low = figures["cal_high_v"], figures["cal_low_v"]
+    except KeyError as error:
+        raise SpiceError(f"{deck} printed no {error.args[0]}") from None
+    if not (LEVEL_MIN_V < high < LEVEL_MAX_V and -LEVEL_MAX_V < low < -LEVEL_MIN_V):
+        raise SpiceError(f"{deck} read vcal at {high:+.4f} and {low:+.4f} V from vref")
+    return high, low
+
+
 def branch_ratios():
-    """Run the ratio deck at this corner and seed; ratios (7, 16) and the vcal level."""
+    """Run the ratio deck at this corner and seed; ratios (7, 16) and both vcal levels."""
     figures = run_deck("ratio", ratio_deck(), kit_cells=True)
-    if "cal_high_v" not in figures:
-        raise SpiceError("ratio deck printed no vcal level")
-    return ratios_from_figures(figures), figures["cal_high_v"]
+    high, low = cal_levels(figures)
+    return ratios_from_figures(figures), high, low
 
 
 # Comparator trip point, read from a staircase of decisions after one auto-zero
@@ -307,18 +335,19 @@ def comparator_offset_mv():
 
 
 # F2 on its negative network, for the dnl bench
-# Each segment is (trim code, fed from vcal, vcal level, bits of its shares).
+# Each segment is (trim code, fed from vcal, vcal level, bits of its shares); a level of None
+# takes vcal from the level generator.
 OUTPUT_LEVEL = 0.3
 F2_START_NS = 200.0
 
 
 def f2_segments(codes=MEASURED_CODES):
-    """Shares from vcal at the rail for the search, then all-ones shares at code 8 for the residue.
+    """Shares from the level generator for the search, then all-ones shares at code 8 for the residue.
 
     The all-ones shares run once from vcal held at the output's level and once from the OTA in
     hold, so that the two differ only by the feed.
     """
-    segments = [(code, True, "{vdd}", [1, 0, 0] if index == 0 else [1, 0])
+    segments = [(code, True, None, [1, 0, 0] if index == 0 else [1, 0])
                 for index, code in enumerate(codes)]
     segments.append((8, True, f"{{vref+{OUTPUT_LEVEL}}}", [1, 1, 1]))
     segments.append((8, False, f"{{vref+{OUTPUT_LEVEL}}}", [1, 1, 1]))
@@ -385,9 +414,24 @@ def f2_deck(segments=None):
         lines += level_source(f"t{bit}", changes)
     lines += level_source("cal", [(start, "{vdd}" if segment[1] else "0")
                                   for start, segment in zip(starts, segments)])
-    lines += level_source("vcal", [(start, segment[2]) for start, segment in zip(starts, segments)],
-                          first="{vref}", resistance="200")
+
+    # vcal from the generator or from a held level, through ideal switches
+    # The generator's low level is read on its own output during the last segment, where the
+    # held level feeds vcal.
+    generated = [(start, "{vdd}" if segment[2] is None else "0")
+                 for start, segment in zip(starts, segments)]
+    held = [(start, segment[2] or "{vref}") for start, segment in zip(starts, segments)]
+    lines += level_source("gensel", generated)
+    lines += level_source("held", held, first="{vref}", resistance="1")
+    lines += window_source("pol", [(1.0, starts[-1] + 0.5)])
     lines += [
+        "ven en 0 {vdd}",
+        "xgen vdd 0 vref pol en gen vcal",
+        "cwgen gen 0 60f",
+        "sgen vcal gen gensel 0 genon",
+        "sheld vcal held 0 gensel heldon",
+        ".model genon sw vt=0.8 vh=0.1 ron=1 roff=1e12",
+        ".model heldon sw vt=-0.8 vh=0.1 ron=1 roff=1e12",
         "",
         "* F2 and C, both negative, sample vout in every S; C dumps into a stand-in summing node",
         "xf2 vout sum2 vref vcal ps pt psoc peoc bit 0 vdd cal t0 t1 t2 t3 vdd 0 branch",
@@ -401,7 +445,7 @@ def f2_deck(segments=None):
         "",
         ".control",
         "set num_threads=1",
-        "save v(vref) v(vout) v(xf2.b1)",
+        "save v(vref) v(vout) v(vcal) v(gen) v(xf2.b1)",
         "option reltol=1e-4 trtol=20",
         f"tran 0.1n {length:g}n 0 3n",
         f"meas tran vout_level avg v(vout) from={F2_START_NS - 20:g}n to={F2_START_NS - 1:g}n",
@@ -410,6 +454,16 @@ def f2_deck(segments=None):
         "echo \"output_level_v = $&output_level_v\"",
         "let share_f2 = v(xf2.b1) - v(vref)",
     ]
+
+    # Generator levels, high as F2 samples it and low on the idle output at the end
+    high_from = starts[0] + 2 * SLOT_NS - 10
+    for level, node, start in (("high", "vcal", high_from), ("low", "gen", length - 10)):
+        lines += [
+            f"meas tran gen_{level} avg v({node}) from={start:g}n to={start + 9:g}n",
+            f"meas tran ref_{level} avg v(vref) from={start:g}n to={start + 9:g}n",
+            f"let cal_{level}_v = gen_{level} - ref_{level}",
+            f"echo \"cal_{level}_v = $&cal_{level}_v\"",
+        ]
 
     # Read each share from b1 over the last 10 ns of its T slot
     for index, (start, segment) in enumerate(zip(starts, segments)):
@@ -452,9 +506,10 @@ def f2_from_figures(figures, codes=MEASURED_CODES):
 
 
 def f2_characterise():
-    """Run the F2 deck at this corner and seed; ratios (16), residue and vout's level."""
+    """Run the F2 deck at this corner and seed; ratios (16), residue, vout's level and both vcal levels."""
     figures = run_deck("f2", f2_deck(), kit_cells=True)
     if "output_level_v" not in figures:
         raise SpiceError("F2 deck printed no output level")
+    high, low = cal_levels(figures, "F2 deck")
     ratios, residue = f2_from_figures(figures)
-    return ratios, residue, figures["output_level_v"]
+    return ratios, residue, figures["output_level_v"], high, low

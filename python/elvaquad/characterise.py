@@ -482,7 +482,7 @@ def parameters(programme, ota, blocks, conversions, vdd, vref):
     check(ota, OTA_FIGURES, "ota")
     check(blocks, CAPACITANCES, "capacitances")
     params = {("vref", 0, 0): vref, ("vdd", 0, 0): vdd,
-              ("vcal_high", 0, 0): vdd - vref, ("vcal_low", 0, 0): -vref}
+              ("vcal_high", 0, 0): (vdd - vref) / 3, ("vcal_low", 0, 0): -vref / 3}
     caps = {name: blocks[f"cap_{name}"] for name in ("ca", "cb", "tr0", "tr1", "tr2", "tr3")}
     ca = caps["ca"]
     cb = trimmed(caps, TRIM_CODE)

@@ -134,13 +134,16 @@ def sweep(folder, params, image=SWEEP_IMAGE, branches=0x7F, from_cal=True, level
 C1A = 1e-12
 
 
-def ratio_params(ratios, cal_high, cal_low, offset_mv, vdd, vref):
+def ratio_params(ratios, vcal_high, vcal_low, offset_mv, vdd, vref):
     """Parameters with C1b at every trim code from measured ratios, (7, 16), and the rest ideal.
 
-    The comparator trips offset_mv above its held value, so the model adds its negative to vout.
+    vcal_high and vcal_low are the levels that calibration samples, in V from vref. The
+    comparator trips offset_mv above its held value, so the model adds its negative to vout.
     """
+    if not vcal_high > 0.0 > vcal_low:
+        raise ModelError(f"vcal levels {vcal_high:+.4f} and {vcal_low:+.4f} V do not straddle vref")
     params = {("vdd", 0, 0): vdd, ("vref", 0, 0): vref,
-              ("vcal_high", 0, 0): cal_high, ("vcal_low", 0, 0): cal_low,
+              ("vcal_high", 0, 0): vcal_high, ("vcal_low", 0, 0): vcal_low,
               ("cmp_offset", 0, 0): -offset_mv * 1e-3}
     for branch, row in enumerate(ratios):
         params["ca", branch, 0] = C1A

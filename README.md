@@ -49,10 +49,11 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | offset_trim | range, the weaker sign at code 63 | tt 48.5, ss_cold 52.0, ss_hot 52.0, ff_cold 45.1, ff_hot 45.0 LSB | 40 LSB | same runs |
 | offset_trim | charge at code zero, worst frame | tt -0.003, ss_cold +0.001, ss_hot +0.0003, ff_cold -0.007, ff_hot +0.006 LSB | 0.05 LSB | same runs |
 | offset_trim | sum of codes +k and -k, worst of 1, 32 and 63 | tt 0.04, ss_cold 0.15, ss_hot 0.19, ff_cold 0.20, ff_hot 0.23 LSB | 0.35 LSB | same runs |
-| calibration | samples from reset to `cal_done` | 1470 at tt, ss_hot, ff_cold and ff_hot; no figure at ss_cold | 1536 | `cal --samples 2` at each corner, model |
-| calibration | trim code against the code of least DNL, worst branch | 1 at tt, ss_hot and ff_cold, 0 at ff_hot; no figure at ss_cold | 1 code | same runs |
-| branch | C1b/C1a ratio error at trim code 8, sampled at the rail level of `vcal`, worst branch | tt -0.98 to -0.97%, ss_hot -0.51 to -0.47%, ff_cold -1.17 to -1.15%, ff_hot -10.8 to -4.6% | | same runs |
-| F2 branch | DNL after calibration, 40 seeds at tt | 0.027 to 0.314 LSB | 0.75 LSB | `dnl --samples 40`, model |
+| calibration | samples from reset to `cal_done` | 1470 at tt, ss_hot, ff_cold and ff_hot; no figure at ss_cold | 1536 | `cal` at each corner, model (tt and ff_hot 4 seeds with the level generator, the others 2 seeds with `vcal` at the rails) |
+| calibration | trim code against the code of least DNL, worst branch | 1 at tt, ss_hot, ff_cold and ff_hot; no figure at ss_cold | 1 code | same runs |
+| branch | C1b/C1a ratio error at trim code 8, sampled at the high level of `vcal`, worst branch | tt +0.04 to +0.07%, ff_hot -0.14 to +0.08% (level generator); ss_hot -0.51 to -0.47%, ff_cold -1.17 to -1.15% (rails) | | same runs |
+| vcal | levels from vref while a branch samples them | tt +0.293 to +0.300 V and -0.289 to -0.300 V, ff_hot +0.352 to +0.360 V and -0.289 to -0.299 V | | same runs at tt and ff_hot |
+| F2 branch | DNL after calibration, 40 seeds at tt | 0.027 to 0.314 LSB with `vcal` at the rails; 0.030 to 0.209 LSB over 4 seeds with the level generator | 0.75 LSB | `dnl --samples 40` and `dnl --samples 4`, model |
 | F2 branch | untrimmed DNL and INL at trim code 8, same seeds | DNL 0.027 to 0.407 LSB, INL 0.031 to 0.276 LSB | | same run |
 | model | step response against the transistors, same programme | tt 0.770% of full step | 1% | step post script on a copy of a `step` run at tt (Real-number model below) |
 | model | THD, 0.6 Vpp at Fs/64, lowpass at Fs/8, Q = 1 (stretch) | tt -59.6 dBc | -55 dBc | `thd` at tt, model characterised at tt |
@@ -87,11 +88,11 @@ With both codes at zero the step bench at tt reads 0.935% and +0.75 mV (1672 CPU
 
 ### Calibration and DNL on the model
 
-The `cal` bench characterises, at its corner and seed, the seven branches and the comparator, and then runs the controller with the real-number model from reset to `cal_done`. One transient reads each branch's C1b/C1a ratio on the positive network from b1's retention over successive shares of C1a, at trim codes 0, 1, 2, 4 and 8, with C1a sampling `vcal` from the circuit's own driver. The other codes are built from these, because the trim units add as capacitors. The levels are those the circuit gives, `vcal` at vdd in this deck and at vss in the model, about 0.9 V either side of vref at 1.8 V. The negative network takes the same ratio in the model. A second transient reads the comparator's trip point against its held value after one auto-zero, from a staircase of decisions in 0.5 mV steps. The model then calibrates, and a sweep of the model converts code 0 and each bit alone at every trim code on both networks. The bench prints the frames to `cal_done` (`samples`), each branch's distance from the trim code with the least DNL, the worse of its two networks (`trim_error_codes`, the worst branch), the worst untrimmed ratio error, the trip point and its own CPU time.
+The `cal` bench characterises, at its corner and seed, the seven branches and the comparator, and then runs the controller with the real-number model from reset to `cal_done`. One transient reads each branch's C1b/C1a ratio on the positive network from b1's retention over successive shares of C1a, at trim codes 0, 1, 2, 4 and 8, with C1a sampling `vcal` from the level generator (cell `vcal`). Branch A alone loads the generator, as one branch does in calibration, and the other six sample an ideal copy of its output. The other codes are built from these, because the trim units add as capacitors. The deck reads both levels at the end of an S slot in which branch A samples them, the high one during the shares and the low one after them, and the model takes both. The negative network takes the same ratio in the model, and the ratio is read at the high level only. A second transient reads the comparator's trip point against its held value after one auto-zero, from a staircase of decisions in 0.5 mV steps. The model then calibrates, and a sweep of the model converts code 0 and each bit alone at every trim code on both networks. The bench prints the frames to `cal_done` (`samples`), each branch's distance from the trim code with the least DNL, the worse of its two networks (`trim_error_codes`, the worst branch), the worst untrimmed ratio error, the trip point, both `vcal` levels and its own CPU time.
 
-The search lands one code below the code of least DNL on every branch at tt, ss_hot and ff_cold (0.36 LSB of DNL at tt against 0.06 LSB one code up), which leaves no margin in the row. At ff_hot the ratio read at the rail level of `vcal` is 4 to 11% low, outside the trim range, because the MOS capacitors that balance the plates change with the level (design review R3). Both the search and the sweep then end at code 15, so the row reads 0 codes while the branch's DNL is 2 to 12 LSB there. At ss_cold the lone NMOS tie of a1 does not reset C1a (design review R1), the shares do not decay as a share should, and the bench fails. The bench took 26 to 42 CPU seconds a run, against 30 s, on a machine shared with other runs (design notes).
+The search lands one code below the code of least DNL on every branch at tt, ss_hot and ff_cold (0.36 LSB of DNL at tt against 0.06 LSB one code up), which leaves no margin in the row. With `vcal` at the rails the ratio at ff_hot read 4 to 11% low, outside the trim range, because the MOS capacitors that balance the plates change with the level (design review R3). With the level generator it reads -0.14 to +0.08% there and the search lands one code low as at tt. At ss_cold the lone NMOS tie of a1 does not reset C1a (design review R1), the shares do not decay as a share should, and the bench fails. With the level generator the bench took 24.7 to 33.2 CPU seconds a run at tt and 28.8 to 44.5 s at ff_hot, against 30 s, on a machine shared with other runs (design notes).
 
-The `dnl` bench characterises F2 on its negative network beside branch C, both sampling `vout` of the second OTA in hold with B at 1 pF. Its ratios are read fed from `vcal` at the rail, which is what calibration sees, and the residue of the OTA feed is read from the difference between all-ones shares fed from the OTA and from `vcal` at the same 0.3 V level. The model's parameter `follow` carries that residue. Calibration on the model sets F2's code from the `vcal` ratios, with every other branch ideal and no comparator offset. The model then converts every code fed from the OTA at the code found and at code 8. The bench prints `dnl_lsb` (the worst of the 255 steps), `dnl_untrimmed_lsb` and `inl_untrimmed_lsb` at code 8, the code found and the residue. It simulates the branch as `signoff/elvaquad.toml` gives it, on the schematic with the extracted OTA, because that configuration has no extracted branch. Each seed took 12 to 17 CPU seconds.
+The `dnl` bench characterises F2 on its negative network beside branch C, both sampling `vout` of the second OTA in hold with B at 1 pF. Its ratios are read fed from the level generator's high level, which is what calibration sees, and the residue of the OTA feed is read from the difference between all-ones shares fed from the OTA and from `vcal` at the same 0.3 V level. The model's parameter `follow` carries that residue. Calibration on the model sets F2's code from the `vcal` ratios, with every other branch ideal and no comparator offset. The model then converts every code fed from the OTA at the code found and at code 8. The bench prints `dnl_lsb` (the worst of the 255 steps), `dnl_untrimmed_lsb` and `inl_untrimmed_lsb` at code 8, the code found, the residue and both `vcal` levels. It simulates the branch as `signoff/elvaquad.toml` gives it, on the schematic with the extracted OTA, because that configuration has no extracted branch. Each seed took 12 to 17 CPU seconds.
 
 The planted fault `tests/faults/trim_bits_swapped.patch` exchanges the trim bits of the smallest and largest trim units. On a patched copy, `cal` at tt over 2 seeds read 9 codes of trim error, against 1 on the clean cell.
 
@@ -136,7 +137,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
 - The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that can take it out are registers for the host, and every row runs with them at zero, because calibration does not search them.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
-- Calibration on the model has no figure at ss_cold, lands one code below the code of least DNL elsewhere, and sees a ratio outside the trim range at ff_hot, because `vcal` swings rail to rail.
+- Calibration on the model has no figure at ss_cold and lands one code below the code of least DNL elsewhere. The high level of `vcal` follows vdd (about +0.23 V at 1.62 V and +0.35 V at 1.98 V), and the ratio is read at the high level only.
 - The controller's place-and-route flow is not built yet.
 
 ## Using it
