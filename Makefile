@@ -12,7 +12,7 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all run layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean
+.PHONY: all run layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean cal-test-image cal-check
 
 all: layout extracted cosim model $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
@@ -55,6 +55,22 @@ $(BUILD)/step_program.json $(BUILD)/step_program.svh: $(COMPILER) | $(BUILD)
 
 $(BUILD)/step_logic.vvp: $(RTL) benches/logic/step_host.sv $(BUILD)/step_program.svh
 	$(IVERILOG) -g2012 -I $(BUILD) -s step_host -o $@ $(RTL) benches/logic/step_host.sv
+
+# Test decision on the whole circuit, one case an image (make cal-check)
+CAL_TEST_BRANCH ?= 1
+CAL_TEST_CODE ?= 0
+
+$(BUILD)/cal_test/cosim.spice: benches/controller_cosim.spice | $(BUILD)
+	mkdir -p $(dir $@)
+	sed -e 's#build/step_logic.vvp#build/cal_test/logic.vvp#' -e 's#controller_cosim#cal_test_cosim#g' $< > $@
+
+cal-test-image: $(BUILD)/cal_test/cosim.spice
+	$(IVERILOG) -g2012 -DTEST_BRANCH=$(CAL_TEST_BRANCH) -DTEST_CODE=$(CAL_TEST_CODE) -s cal_test_host \
+		-o $(BUILD)/cal_test/logic.vvp $(RTL) benches/logic/cal_test_host.sv
+
+# Four test decisions at tt on transistors and on the model, outside CI (about an hour of CPU)
+cal-check: model extracted
+	$(PYTHON) -m elvaquad.cal_check
 
 # Controller with the real-number model
 MODEL := model/elvaquad_model.sv

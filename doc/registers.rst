@@ -56,9 +56,15 @@ CONTROL    0xA      0       0      ``COMMIT``, write 1 to apply every shadow
                                    the commit is pending
 CONTROL    0xA      1       0      ``SKIP_CAL``, skip calibration and hold
                                    every trim at code 8 (see Calibration)
+CONTROL    0xA      2       0      ``CAL_TEST``, run one test decision in place
+                                   of calibration (see Test decision)
 STATUS     0xB      0       0      ``cal_done`` (read only)
 STATUS     0xB      1       0      frames running with the integrators released
                                    (read only)
+STATUS     0xB      2       0      ``TEST_DONE``, a test decision has been
+                                   taken (read only)
+STATUS     0xB      3       0      ``TEST_DECISION``, ``cmp_out`` at the test
+                                   decision (read only)
 WAIT       0xC      4:0     16     start-up wait in frames; takes effect at once
 OFFSET1    0xD      5:0     0x00   magnitude of integrator 1's offset trim
 OFFSET1    0xD      7       0      sign of integrator 1's offset trim, 1 for
@@ -66,9 +72,14 @@ OFFSET1    0xD      7       0      sign of integrator 1's offset trim, 1 for
 OFFSET2    0xE      5:0     0x00   magnitude of integrator 2's offset trim
 OFFSET2    0xE      7       0      sign of integrator 2's offset trim, 1 for
                                    negative
+TEST       0xF      3:0     8      trim code held during a test decision
+TEST       0xF      6:4     0      branch of a test decision, 0 to 6 in the
+                                   order A, C, F1, F2, G, H, J
+TEST       0xF      7       0      ``ONE_TRIPLE``, one triple a half in a test
+                                   decision instead of 8
 =========  =======  ======  =====  ==============================================
 
-Unused bits and address 0xF read as 0. A branch whose code is 0 is
+Unused bits read as 0. A branch whose code is 0 is
 idle (``en`` low), whatever its sign bit. ``F1`` and ``F2`` must be programmed
 negative so that they damp, and ``A`` and ``C`` must have opposite signs.
 
@@ -210,6 +221,42 @@ code, and the bit under test is cleared. The search therefore keeps the highest
 code at which C1b is not too large, which is the code nearest C1a or the one
 below it. The sense was found on the real-number model with ratio errors of
 both signs. With it inverted, every search ends at code 0 or 15.
+
+Test decision
+-------------
+
+A test decision runs one decision of the calibration sequence on one branch at
+a trim code that you choose, and then stops. It lets a testbench compare the
+comparator's decision on transistors with the model's at a known code, at a
+small fraction of the cost of a whole calibration. To run one:
+
+#. Write ``TEST`` with the branch, the trim code and ``ONE_TRIPLE``.
+#. Write ``CONTROL`` with ``CAL_TEST`` set, during the start-up wait or before
+   calibration starts. ``WAIT`` can be 1, because the bias settles well within
+   a frame (``startup`` bench) and the setup frame holds the integrator for
+   most of another.
+#. Poll ``STATUS`` until ``TEST_DONE`` is set, and read ``TEST_DECISION``.
+
+When the wait ends, the controller enters calibration with that branch
+under test instead of branch A. The decision has the frames, lines and timing
+of a normal decision (table above), with the trim of the branch under test
+held at the ``TEST`` code from slot 18 of the setup frame. With ``ONE_TRIPLE``
+set each half has one triple, so a decision takes 9 frames for an integrator-2
+branch and 11 for an integrator-1 branch. With it clear a decision takes 51 or
+53 frames, as in calibration. One trim step moves the compared difference by
+about 0.9 mV for one triple a half, against the comparator's residual offset
+of up to 1 mV, so a single triple resolves only codes well away from the
+balance.
+
+At the decision ``cmp_out`` is latched into ``TEST_DECISION``, the search
+codes are left unchanged and ``cal_done`` stays low. The controller then
+holds both integrators in reset with every branch idle, and the branch under
+test keeps the ``TEST`` code on its trim. Every further write of ``CONTROL``
+with ``CAL_TEST`` set clears ``TEST_DONE`` and runs one more decision at the
+next frame. If you clear ``CAL_TEST`` instead, the normal calibration starts
+from branch A. The mode and the branch are taken when calibration is entered,
+while the code and ``ONE_TRIPLE`` act throughout, so do not write ``TEST``
+while a decision runs.
 
 If you set ``SKIP_CAL`` while calibration runs, it stops at the end of the
 current frame, every trim returns to code 8, and the filter starts one frame

@@ -58,6 +58,7 @@ module elvaquad_ctrl (
   localparam logic [3:0] ADDR_WAIT = 4'hC;
   localparam logic [3:0] ADDR_OFFSET1 = 4'hD;
   localparam logic [3:0] ADDR_OFFSET2 = 4'hE;
+  localparam logic [3:0] ADDR_TEST = 4'hF;
 
   typedef enum logic [1:0] {STARTUP, CALIBRATE, READY, RUN} state_t;
   typedef enum logic [2:0] {IDLE, SETUP, CONVERT, TRANSFER, TRACK, DECIDE} role_t;
@@ -79,6 +80,13 @@ module elvaquad_ctrl (
   logic test_reset, setup_load, deciding;
   logic [3:0] decided_bit, trial_bit;
   logic [BRANCHES-1:0][3:0] search_code;
+  logic [5:0] half;
+
+  // Test decision
+  logic cal_test, one_triple, testing, test_done, test_decision;
+  logic [2:0] test_branch;
+  logic [3:0] test_trim;
+  logic [BRANCHES-1:0][3:0] trim_next;
 
   // Shadow registers
   logic [BRANCHES-1:0][7:0] code_shadow;
@@ -174,12 +182,12 @@ module elvaquad_ctrl (
           else if (wait_over)
             state_next = READY;
         CALIBRATE:
-          if (skip_cal || last_frame && last_decision)
+          if (skip_cal || last_frame && (last_decision || testing))
             state_next = READY;
         READY:
           if ((skip_cal || calibrated) && committed)
             state_next = RUN;
-          else if (!skip_cal && !calibrated)
+          else if (!skip_cal && !calibrated && !(cal_test && test_done))
             state_next = CALIBRATE;
         default: ;
       endcase
@@ -204,7 +212,8 @@ module elvaquad_ctrl (
 
   // Decision counters: branch A to J, trim bit 3 to 0, frame within the decision
   assign through_a = THROUGH_A[cal_branch];
-  assign last_frame = cal_frame == (through_a ? 6'(2 * HALF + 4) : 6'(2 * HALF + 2));
+  assign half = testing && one_triple ? 6'd3 : 6'(HALF);
+  assign last_frame = cal_frame == (through_a ? 2 * half + 6'd4 : 2 * half + 6'd2);
   assign last_decision = cal_branch == 3'(BRANCHES - 1) && cal_bit == 2'd0;
 
   always_comb begin
@@ -212,7 +221,7 @@ module elvaquad_ctrl (
     cal_bit_next = cal_bit;
     cal_frame_next = cal_frame;
     if (!calibrating) begin
-      cal_branch_next = '0;
+      cal_branch_next = cal_test ? test_branch : '0;
       cal_bit_next = 2'd3;
       cal_frame_next = '0;
     end else if (state == CALIBRATE && frame_start) begin
@@ -250,17 +259,17 @@ module elvaquad_ctrl (
     if (calibrating) begin
       if (cal_frame_next == 6'd0) begin
         role = SETUP;
-      end else if (cal_frame_next <= 6'(HALF)) begin
+      end else if (cal_frame_next <= half) begin
         role = CONVERT;
         position = 5'(cal_frame_next - 6'd1);
-      end else if (cal_frame_next == 6'(HALF + 1) && through_a_next) begin
+      end else if (cal_frame_next == half + 6'd1 && through_a_next) begin
         role = TRANSFER;
-      end else if (cal_frame_next == 6'(HALF + 1) + 6'(through_a_next)) begin
+      end else if (cal_frame_next == half + 6'd1 + 6'(through_a_next)) begin
         role = TRACK;
-      end else if (cal_frame_next <= 6'(2 * HALF + 1) + 6'(through_a_next)) begin
+      end else if (cal_frame_next <= 2 * half + 6'd1 + 6'(through_a_next)) begin
         role = CONVERT;
-        position = 5'(cal_frame_next - 6'(HALF + 2) - 6'(through_a_next));
-      end else if (cal_frame_next == 6'(2 * HALF + 3) && through_a_next) begin
+        position = 5'(cal_frame_next - half - 6'd2 - 6'(through_a_next));
+      end else if (cal_frame_next == 2 * half + 6'd3 && through_a_next) begin
         role = TRANSFER;
       end else begin
         role = DECIDE;
@@ -288,7 +297,7 @@ module elvaquad_ctrl (
         search_code[b] <= 4'b1000;
       else if (skip_cal && state != RUN)
         search_code[b] <= 4'b1000;
-      else if (deciding && cal_branch == 3'(b))
+      else if (deciding && !testing && cal_branch == 3'(b))
         search_code[b] <= (cmp_out == TOO_HIGH ? search_code[b] & ~decided_bit : search_code[b])
                           | trial_bit;
     end
@@ -299,8 +308,26 @@ module elvaquad_ctrl (
       calibrated <= 1'b0;
     else if (skip_cal && state != RUN)
       calibrated <= 1'b0;
-    else if (deciding && last_decision)
+    else if (deciding && last_decision && !testing)
       calibrated <= 1'b1;
+  end
+
+  // A test decision is taken with the mode in force when calibration was entered
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      testing <= 1'b0;
+      test_done <= 1'b0;
+      test_decision <= 1'b0;
+    end else begin
+      if (!calibrating)
+        testing <= cal_test;
+      if (reg_we && reg_addr == ADDR_CONTROL && reg_wdata[2])
+        test_done <= 1'b0;
+      else if (deciding && testing)
+        test_done <= 1'b1;
+      if (deciding && testing)
+        test_decision <= cmp_out;
+    end
   end
 
   // Register writes
@@ -315,6 +342,10 @@ module elvaquad_ctrl (
       skip_cal <= 1'b0;
       wait_length <= STARTUP_FRAMES;
       commit_pending <= 1'b0;
+      cal_test <= 1'b0;
+      one_triple <= 1'b0;
+      test_branch <= '0;
+      test_trim <= 4'b1000;
     end else begin
       if (apply)
         commit_pending <= 1'b0;
@@ -331,8 +362,14 @@ module elvaquad_ctrl (
           ADDR_WAIT: wait_length <= reg_wdata[4:0];
           ADDR_OFFSET1: offset_shadow[0] <= {reg_wdata[7], reg_wdata[5:0]};
           ADDR_OFFSET2: offset_shadow[1] <= {reg_wdata[7], reg_wdata[5:0]};
+          ADDR_TEST: begin
+            one_triple <= reg_wdata[7];
+            test_branch <= reg_wdata[6:4];
+            test_trim <= reg_wdata[3:0];
+          end
           ADDR_CONTROL: begin
             skip_cal <= reg_wdata[1];
+            cal_test <= reg_wdata[2];
             if (reg_wdata[0])
               commit_pending <= 1'b1;
           end
@@ -350,11 +387,12 @@ module elvaquad_ctrl (
       ADDR_SIGN: reg_rdata = {1'b0, sign_shadow};
       ADDR_ARRAY: reg_rdata = {1'b0, kb_shadow, 1'b0, kd_shadow};
       ADDR_MODE: reg_rdata = {7'd0, hold_shadow};
-      ADDR_CONTROL: reg_rdata = {6'd0, skip_cal, commit_pending};
-      ADDR_STATUS: reg_rdata = {6'd0, state == RUN, cal_done};
+      ADDR_CONTROL: reg_rdata = {5'd0, cal_test, skip_cal, commit_pending};
+      ADDR_STATUS: reg_rdata = {4'd0, test_decision, test_done, state == RUN, cal_done};
       ADDR_WAIT: reg_rdata = {3'd0, wait_length};
       ADDR_OFFSET1: reg_rdata = offset1_read;
       ADDR_OFFSET2: reg_rdata = offset2_read;
+      ADDR_TEST: reg_rdata = {one_triple, test_branch, test_trim};
       default: reg_rdata = 8'd0;
     endcase
   end
@@ -428,7 +466,7 @@ module elvaquad_ctrl (
       if (through_a_next) begin
         rst1 <= test_reset;
         rst2 <= !(role == TRANSFER || role == DECIDE || role == TRACK && slot_next < 5'd16
-                  || role == CONVERT && position == 5'(HALF - 1) && slot_next == 5'(SLOTS - 1));
+                  || role == CONVERT && position == 5'(half - 6'd1) && slot_next == 5'(SLOTS - 1));
       end else begin
         rst1 <= 1'b1;
         rst2 <= test_reset;
@@ -481,11 +519,18 @@ module elvaquad_ctrl (
   end
 
   // Trims follow the search in slot 18 until the filter runs, and hold while it runs
+  // The branch of a test decision holds its test code instead.
+  always_comb begin
+    trim_next = search_code;
+    if (testing)
+      trim_next[cal_branch_next] = test_trim;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       trim <= {BRANCHES{4'b1000}};
     else if (state_next != RUN && slot_next == 5'(SLOTS - 2))
-      trim <= search_code;
+      trim <= trim_next;
   end
 
 endmodule

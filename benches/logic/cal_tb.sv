@@ -5,7 +5,11 @@
 module cal_run #(
   parameter int NUMBER = 1,
   parameter real MIRROR = 1.0,
-  parameter real COMPARATOR_OFFSET = 1e-3
+  parameter real COMPARATOR_OFFSET = 1e-3,
+  parameter int TEST_BRANCH = -1,
+  parameter int TEST_CODE = 8,
+  parameter bit ONE_TRIPLE = 1'b1,
+  parameter real TEST_ERROR = 0.0
 ) (
   output int failures,
   output logic finished
@@ -14,7 +18,10 @@ module cal_run #(
   localparam int SLOTS = 20;
   localparam int STARTUP_FRAMES = 16;
   localparam int FRAME_LIMIT = 1536;
-  localparam int TRIPLES = 8;
+  localparam bit TEST = TEST_BRANCH >= 0;
+  localparam int TESTED = TEST ? TEST_BRANCH : 0;
+  localparam int TRIPLES = TEST && ONE_TRIPLE ? 1 : 8;
+  localparam int WAIT_FRAMES = TEST ? 1 : STARTUP_FRAMES;
   localparam logic [6:0] THROUGH_A = 7'b0010110;
   localparam logic TOO_HIGH = 1'b1;
 
@@ -62,7 +69,9 @@ module cal_run #(
   endfunction
 
   // Ratio error of each C1b against C1a, in percent, before the run's sign
+  // A test decision sets its own error on the branch under test.
   function automatic real ratio_error(input int b);
+    if (TEST && b == TEST_BRANCH) return TEST_ERROR;
     case (b)
       0: ratio_error = 0.9;
       1: ratio_error = 0.5;
@@ -136,12 +145,15 @@ module cal_run #(
   logic [27:0] expected_code;
   logic [27:0] found_code;
   int frames_of [7];
+  string kinds_of;
   int first_triples [7];
   int second_triples [7];
   logic frame_open = 1'b0;
   logic decision_good;
   int smp_slots;
   real held_vout;
+  real compared_mv;
+  logic test_decision;
 
   // Model of the search, from code 8, MSB first
   initial begin
@@ -150,7 +162,7 @@ module cal_run #(
   end
 
   task automatic start_decision();
-    test_branch = decision / 4;
+    test_branch = TEST ? TEST_BRANCH : decision / 4;
     kinds = "";
     first_half = 0;
     second_half = 0;
@@ -213,8 +225,9 @@ module cal_run #(
       if (integrator1 ? frame_rst1 || !frame_rst2 || frame_kd !== 3'd1 : frame_rst2 || frame_kb !== 3'd1)
         decision_fail($sformatf("%s conversion with rst1 %b rst2 %b kd %0d kb %0d", kind, frame_rst1, frame_rst2,
                                 frame_kd, frame_kb));
-      if (frame_trial !== expected_code[4 * test_branch +: 4])
-        decision_fail($sformatf("trial code %0d, expected %0d", frame_trial, expected_code[4 * test_branch +: 4]));
+      if (frame_trial !== (TEST ? 4'(TEST_CODE) : expected_code[4 * test_branch +: 4]))
+        decision_fail($sformatf("trial code %0d, expected %0d", frame_trial,
+                                TEST ? 4'(TEST_CODE) : expected_code[4 * test_branch +: 4]));
       if (hold_seen == 0 && transfers_after_first != 0 || hold_seen != 0 && transfers_after_second != 0)
         decision_fail("conversion after the transfer of its half");
     end
@@ -251,9 +264,19 @@ module cal_run #(
     if (first_half != 3 * TRIPLES || second_half != 3 * TRIPLES || hold_seen != 1)
       decision_fail($sformatf("%0d and %0d conversions, %0d holds", first_half, second_half, hold_seen));
     if (decision % 4 == 0) begin
+      kinds_of = kinds;
       frames_of[test_branch] = kinds.len();
       first_triples[test_branch] = first_half / 3;
       second_triples[test_branch] = second_half / 3;
+    end
+
+    // A test decision is only recorded, against the held value that the comparator sees
+    if (TEST) begin
+      test_decision = cmp_out;
+      compared_mv = (vout - analog.held) * 1e3;
+      decision++;
+      start_decision();
+      return;
     end
 
     // Next trial code from the comparator
@@ -280,7 +303,7 @@ module cal_run #(
           start_decision();
         end
       end
-      if (cmp_en && (frame < STARTUP_FRAMES || cal_done)) fail("cmp_en outside calibration");
+      if (cmp_en && (frame < WAIT_FRAMES || cal_done)) fail("cmp_en outside calibration");
       if (cmp_en && cmp_en_rises > 1) fail("cmp_en rose twice");
 
       if (cal_done && done_frame < 0) begin
@@ -289,6 +312,7 @@ module cal_run #(
       end
       if (cmp_en) follow_calibration();
       else if (cal_done) follow_run();
+      else if (TEST && decision > 0) follow_stop();
 
       last_pos = pos;
       last_neg = neg;
@@ -382,6 +406,51 @@ module cal_run #(
     if (trim !== found_code) fail($sformatf("trim %h, search ended at %h", trim, found_code));
   endtask
 
+  // Lines after a test decision: integrators held, branches idle, the test code still on its trim
+  task automatic follow_stop();
+    logic [27:0] held_trims;
+    held_trims = {7{4'b1000}};
+    held_trims[4 * TESTED +: 4] = 4'(TEST_CODE);
+    if (!rst1 || !rst2 || (pos | neg) !== '0 || cal !== '0 || smp || az || cmp_clk)
+      fail("lines active after the test decision");
+    if (trim !== held_trims) fail($sformatf("trim %h after the test decision", trim));
+  endtask
+
+  task automatic read_check(input logic [3:0] address, input logic [7:0] expected);
+    @(negedge clk);
+    reg_addr = address;
+    #1;
+    if (reg_rdata !== expected)
+      fail($sformatf("register %h reads %h, expected %h", address, reg_rdata, expected));
+  endtask
+
+  // Test decision from a one-frame wait: one branch, one decision, then stop
+  task automatic run_test();
+    logic expected;
+    write_register(4'hC, 8'h01);
+    write_register(4'hF, {ONE_TRIPLE, 3'(TESTED), 4'(TEST_CODE)});
+    write_register(4'hA, 8'h04);
+    read_check(4'hF, {ONE_TRIPLE, 3'(TESTED), 4'(TEST_CODE)});
+    read_check(4'hA, 8'h04);
+    read_check(4'hB, 8'h00);
+    while (decision < 1 && frame <= 80) @(posedge clk);
+    repeat (4 * SLOTS) @(posedge clk);
+    #5;
+
+    // The decision against the model's C1b at the held code
+    expected = c1b(TESTED, TEST_CODE) > 1e-12 ? TOO_HIGH : !TOO_HIGH;
+    if (decision != 1) fail($sformatf("%0d test decisions", decision));
+    if (cmp_en_rises != 1) fail($sformatf("cmp_en rose %0d times", cmp_en_rises));
+    if (test_decision !== expected)
+      fail($sformatf("decision %b at C1b %+.2f%%, expected %b", test_decision,
+                     (c1b(TESTED, TEST_CODE) / 1e-12 - 1.0) * 100.0, expected));
+    read_check(4'hB, {4'd0, expected, 1'b1, 2'd0});
+    $display("run %0d: test decision, branch %-2s code %2d, C1b %+.2f%%, triples %0d and %0d, frames %s, vout %+.3f mV from the held value, decision %b",
+             NUMBER, branch_name(TESTED), TEST_CODE, (c1b(TESTED, TEST_CODE) / 1e-12 - 1.0) * 100.0,
+             first_triples[TESTED], second_triples[TESTED], kinds_of, compared_mv, test_decision);
+    finished = 1'b1;
+  endtask
+
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk);
     reg_addr = address;
@@ -392,9 +461,14 @@ module cal_run #(
   endtask
 
   initial begin
-    int worst;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    if (TEST) run_test();
+    else run_calibration();
+  end
+
+  task automatic run_calibration();
+    int worst;
 
     // Programme committed during the wait, calibration not skipped
     for (int b = 0; b < 7; b++) write_register(4'(b), programme[b]);
@@ -427,6 +501,6 @@ module cal_run #(
     end
     $display("run %0d: worst code distance %0d", NUMBER, worst);
     finished = 1'b1;
-  end
+  endtask
 
 endmodule

@@ -254,15 +254,28 @@ module ctrl_tb;
 
   // Calibration runs on the model, C1b errors and comparator offset of either sign
   int first_failures, second_failures, third_failures, fourth_failures;
-  logic [3:0] finished;
+  int test_failures [4];
+  logic [7:0] finished;
 
   cal_run #(.NUMBER(1), .MIRROR(1.0), .COMPARATOR_OFFSET(1e-3)) run1 (first_failures, finished[0]);
   cal_run #(.NUMBER(2), .MIRROR(1.0), .COMPARATOR_OFFSET(-1e-3)) run2 (second_failures, finished[1]);
   cal_run #(.NUMBER(3), .MIRROR(-1.0), .COMPARATOR_OFFSET(1e-3)) run3 (third_failures, finished[2]);
   cal_run #(.NUMBER(4), .MIRROR(-1.0), .COMPARATOR_OFFSET(-1e-3)) run4 (fourth_failures, finished[3]);
 
+  // Test decisions on C and F2 at codes 0 and 15, each with the comparator offset against it
+  cal_run #(.NUMBER(5), .COMPARATOR_OFFSET(1e-3), .TEST_BRANCH(1), .TEST_CODE(0), .TEST_ERROR(-0.5))
+    run5 (test_failures[0], finished[4]);
+  cal_run #(.NUMBER(6), .COMPARATOR_OFFSET(-1e-3), .TEST_BRANCH(1), .TEST_CODE(15), .TEST_ERROR(-0.5))
+    run6 (test_failures[1], finished[5]);
+  cal_run #(.NUMBER(7), .COMPARATOR_OFFSET(1e-3), .TEST_BRANCH(3), .TEST_CODE(15), .TEST_ERROR(-4.0))
+    run7 (test_failures[2], finished[6]);
+  cal_run #(.NUMBER(8), .COMPARATOR_OFFSET(-1e-3), .TEST_BRANCH(3), .TEST_CODE(0), .TEST_ERROR(4.0),
+            .ONE_TRIPLE(1'b0))
+    run8 (test_failures[3], finished[7]);
+
   function automatic int total_failures();
-    total_failures = failures + first_failures + second_failures + third_failures + fourth_failures;
+    total_failures = failures + first_failures + second_failures + third_failures + fourth_failures
+                     + test_failures[0] + test_failures[1] + test_failures[2] + test_failures[3];
   endfunction
 
   // Branch codes, J down to A
@@ -382,7 +395,7 @@ module ctrl_tb;
     if (rst1 !== 1'b0 || cal_done !== 1'b1) fail("short wait did not start frames at frame 2");
 
     // Calibration runs on the model, which go on beside the cases above
-    $display("case: calibration on the model, four runs");
+    $display("case: calibration on the model, four runs, and four test decisions");
     wait (finished == '1);
     $display("failures = %0d", total_failures());
     $finish(0);

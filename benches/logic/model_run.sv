@@ -85,6 +85,34 @@ module model_run;
     end
   end
 
+  // Test decision record, when asked for: the held level, vout and cmp_out at the comparator
+  // clock, and the decision that the controller latched, then stop
+  string test_path;
+  int test_file;
+  real first_level, second_level;
+  logic compared;
+  initial begin
+    if ($value$plusargs("test_out=%s", test_path)) begin
+      @(posedge cmp_clk);
+      first_level = analog.held;
+      second_level = vout;
+      #1 compared = cmp_out;
+      @(negedge cmp_clk);
+      #1 reg_addr = 4'hB;
+      #1;
+      if (reg_rdata[2] !== 1'b1) $fatal(1, "model_run: no test decision after the comparator clock");
+      test_file = $fopen(test_path, "w");
+      if (test_file == 0) $fatal(1, "model_run: cannot write %s", test_path);
+      $fdisplay(test_file, "first_v %.9f", first_level - vref);
+      $fdisplay(test_file, "second_v %.9f", second_level - vref);
+      $fdisplay(test_file, "cmp_out %0d", compared);
+      $fdisplay(test_file, "decision %0d", reg_rdata[3]);
+      $fclose(test_file);
+      $fclose(out_file);
+      $finish;
+    end
+  end
+
   // Register writes on consecutive clocks, as the step bench host does
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk);

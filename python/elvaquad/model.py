@@ -109,6 +109,59 @@ def calibrate(folder, params, image=MODEL_IMAGE, limit_frames=3000):
     return read_calibration(record)
 
 
+def read_test(path):
+    """Levels in volts from vref and the decision, from a test decision record."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    record = {}
+    for fields in lines:
+        if len(fields) != 2 or fields[0] not in ("first_v", "second_v", "cmp_out", "decision"):
+            raise ModelError(f"bad line in {path}: {' '.join(fields)}")
+        try:
+            record[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelError(f"bad line in {path}: {' '.join(fields)}") from None
+    if set(record) != {"first_v", "second_v", "cmp_out", "decision"}:
+        raise ModelError(f"{path} is not a whole test decision record")
+    if record["cmp_out"] != record["decision"] or record["decision"] not in (0, 1):
+        raise ModelError(f"{path}: the controller latched {record['decision']:g} against "
+                         f"cmp_out {record['cmp_out']:g}")
+    return record
+
+
+def test_decision(folder, params, branch, code, one_triple=True, image=MODEL_IMAGE,
+                  limit_frames=80):
+    """Run one test decision from reset with a one-frame wait; the levels and the decision."""
+    if not (0 <= branch < 7 and 0 <= code < 16):
+        raise ModelError(f"branch {branch} or code {code} out of range")
+    os.makedirs(folder, exist_ok=True)
+    writes = os.path.join(folder, "test_writes.txt")
+    record = os.path.join(folder, "test_record.txt")
+    path = os.path.join(folder, "test_params.txt")
+    with open(writes, "w") as handle:
+        handle.write("c 01\n")
+        handle.write(f"f {int(one_triple) << 7 | branch << 4 | code:02x}\n")
+        handle.write("a 04\n")
+    if os.path.exists(record):
+        os.remove(record)
+    write_params(path, params)
+    arguments = ["vvp", "-n", image, f"+writes={writes}",
+                 f"+out={os.path.join(folder, 'test_frames.txt')}", f"+model_params={path}",
+                 f"+test_out={record}", f"+run_ns={limit_frames * FRAME_NS}"]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0 or "fatal" in done.stdout.lower():
+        raise ModelError(f"test decision failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    if not os.path.exists(record):
+        raise ModelError(f"no test decision within {limit_frames} frames")
+    result = read_test(record)
+    return {"decision": int(result["decision"]), "first_mv": result["first_v"] * 1e3,
+            "second_mv": result["second_v"] * 1e3,
+            "difference_mv": (result["second_v"] - result["first_v"]) * 1e3}
+
+
 def sweep(folder, params, image=SWEEP_IMAGE, branches=0x7F, from_cal=True, level=None,
           all_codes=False, trims=0xFFFF, networks=0b11):
     """Run the model's sweep; returns the path of its 'branch network trim code output' file.
