@@ -314,6 +314,21 @@ Ratio moves with the share's level
 One share a code
    Taking each later code's retention from its first share alone, with the first code's fixed step, moved the step between codes 0 and 1 from 0.20% to 0.83% at tt, so the later codes keep two shares.
 
+Test decision read before it was taken
+   The first run of the test deck (case C at code 0) printed ``controller_decision = 0`` at 0.35 us, ten frames before the decision. The host moved ``reg_addr`` from ``CONTROL`` to ``STATUS`` and waited on bit 2 of ``reg_rdata`` in the same time step, before the read logic had settled, so it saw ``CAL_TEST`` in place of ``TEST_DONE``. The run was stopped after about 3 CPU minutes. The host now waits a clock after moving the address, and a scratch Icarus run of it printed the decision at the comparator clock of each branch.
+
+Comparator latched as auto-zero ended
+   In the test decisions of ``make cal-check`` at tt (commit 96e7d8d), ``cmp_out`` read 0 in all four cases, with ``vout`` 2.40 to 12.69 mV above the held first half, where the comparator's trip of -0.25 mV (the ``cal`` bench's staircase at tt) gives 1. The controller drops ``az`` and raises ``cmp_clk`` on the same clock edge (slot 18 to slot 19 of the deciding frame), while the ``comparator`` bench leaves 25 ns between them and the staircase 60 ns. A scratch copy of the staircase through ``signoff sim`` at tt, with a 50 ns auto-zero before each decision, confirmed it. With ``az`` ending on the latch clock the decisions read 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0 from -3 to +3 mV and did not follow the input, while with 25 ns between them they read a clean trip at -0.75 mV. Ending ``az`` a slot earlier (slot 17, with no branch enabled in the deciding frame) would give the preamplifier 50 ns. That changes the calibration lines of every decision and needs its own run of the test decisions, so it is not made, and ``calibration_on_transistors`` stays open.
+
+Halves of a decision did not cancel on transistors
+   In the same run the difference of the halves read +2.46 and +12.67 mV on branch C at codes 0 and 15, and +2.40 and +12.69 mV on F2, against -8.73, +2.08, -8.85 and +2.11 mV on the model. The change over the 15 codes is close to the model's (0.68 against 0.72 mV a code), but the transistors carry +10.6 to +11.2 mV more, which does not reverse with ``vcal``. The conversions therefore dump a charge that depends on the rail that ``vcal`` sits at, which the model lacks, in line with the level dependence of design review R3 and the open item of ``vcal`` levels. With it the difference does not cross zero within the trim range, so even a settled comparator would find C1b too large at every code and the search would end at code 0.
+
+Test decision cost about 95 CPU seconds a microsecond
+   The first case was estimated at 70 CPU seconds a simulated microsecond from the step bench, 853 s for branch C. The four cases took 1209, 1114, 1052 and 1047 CPU seconds for 12.18 and 10.18 us (91 to 99 s/us), on a machine shared with other runs, and the first frames, with the bias starting and every branch idle, ran at about 120 s/us. The start-up wait is already the one frame that a register write allows after reset, and the decision's own frames are those of calibration, so nothing shorter was tried.
+
+Vout level before the comparator clock included the auto-zero kick
+   The post script reads the second half's level over the 40 ns before ``cmp_clk`` rises, which is slot 18, where ``az`` connects the preamplifier's input to ``vout``. That kicks ``vout`` by about +0.5 mV, decaying within the slot, and the level read -4.53 mV on branch C at code 0 against -4.69 mV at the latch. The recorded figures keep the run's reading. The error is a sixth of the 1 mV band.
+
 Real-number model
 -----------------
 

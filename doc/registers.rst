@@ -243,10 +243,10 @@ of a normal decision (table above), with the trim of the branch under test
 held at the ``TEST`` code from slot 18 of the setup frame. With ``ONE_TRIPLE``
 set each half has one triple, so a decision takes 9 frames for an integrator-2
 branch and 11 for an integrator-1 branch. With it clear a decision takes 51 or
-53 frames, as in calibration. One trim step moves the compared difference by
-about 0.9 mV for one triple a half, against the comparator's residual offset
-of up to 1 mV, so a single triple resolves only codes well away from the
-balance.
+53 frames, as in calibration. With one triple a half, one trim step moves the
+compared difference by 0.7 to 0.9 mV on the model, against the comparator's
+residual offset of up to 1 mV, so a single triple resolves only codes well
+away from the balance.
 
 At the decision ``cmp_out`` is latched into ``TEST_DECISION``, the search
 codes are left unchanged and ``cal_done`` stays low. The controller then
@@ -273,8 +273,9 @@ and the second set of runs uses the opposite errors. Every code lands at the
 nearest code or one below it. The runs also check the order of branches and
 decisions, the frames of each decision, the triples and ``cal_pol`` of each
 half, the resets, the timing of ``smp``, ``az`` and ``cmp_clk``, and that
-``vout`` stays still while ``smp`` is high. No run of calibration on
-transistors has been made.
+``vout`` stays still while ``smp`` is high. A whole calibration has not been
+run on transistors, and the test decisions on transistors are in the README's
+section Calibration on transistors.
 
 =======  =========  =======  ==============  ==============
 Branch   C1b error  Nearest  Found, +1 mV    Found, -1 mV
@@ -294,3 +295,21 @@ G        -0.2%      9        8               8
 H        +0.4%      7        6               6
 J        -0.7%      10       10              10
 =======  =========  =======  ==============  ==============
+
+The logic bench also runs four test decisions on the model, each from a
+one-frame wait and with the comparator's offset set against the expected
+decision. Each run checks the frames of the decision, the triples and
+``cal_pol`` of each half, the held trim code, the idle lines and held trim
+after the decision, and ``TEST_DECISION`` against the sign of the C1b error at
+the held code.
+
+=======  ====  =======  =========  ======  ==========  ========
+Branch   Code  Triples  C1b error  Offset  vout diff   Decision
+=======  ====  =======  =========  ======  ==========  ========
+C        0     1        -2.90%     +1 mV   -8.55 mV    0
+C        15    1        +1.60%     -1 mV   +4.82 mV    1
+F2       15    1        -1.90%     +1 mV   -5.60 mV    0
+F2       0     8        +1.60%     -1 mV   +38.4 mV    1
+=======  ====  =======  =========  ======  ==========  ========
+
+The vout difference is the second half's level less the held first half.

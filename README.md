@@ -95,6 +95,21 @@ The `dnl` bench characterises F2 on its negative network beside branch C, both s
 
 The planted fault `tests/faults/trim_bits_swapped.patch` exchanges the trim bits of the smallest and largest trim units. On a patched copy, `cal` at tt over 2 seeds read 9 codes of trim error, against 1 on the clean cell.
 
+### Calibration on transistors
+
+A whole calibration on transistors would cost about 1470 frames, so the check on transistors runs single decisions. The controller's test decision (`CAL_TEST`, `doc/registers.rst`) runs one decision of the calibration sequence on a chosen branch at a held trim code with one triple a half, after a start-up wait of one frame, and then stops with the decision in `STATUS`. `make cal-check` runs it at tt for branch C, an integrator-1 branch whose halves reach `vout` through branch A and whose idle input switch sits on `vout`, the node that the comparator reads, and for branch F2 on integrator 2, each at trim codes 0 and 15. The whole circuit runs with the controller in `d_cosim` (`benches/cal_test.sp`, through `signoff sim` with the scratch configuration `benches/cal_check.toml`, which CI never runs), one case at a time, for 12.18 us (C) or 10.18 us (F2). Its post script prints `cmp_out` 40 ns after the comparator clock, checked against the decision that the controller latched, and the levels of `vout` from vref at the end of the hold and before the comparator clock. The model runs the same four decisions with the ratios and the comparator trip that the `cal` bench's characterisation reads at tt. A case agrees when both decisions match, and a case whose `vout` difference is within 1 mV, the comparator's allowed residual offset, is reported as within the offset.
+
+The run recorded here is one `make cal-check` at commit 96e7d8d, on a machine shared with other runs. The model read a trip of -0.25 mV and a ratio error of -3.03% at code 0 and +0.71% at code 15 on both branches (28.9 CPU seconds).
+
+| Case | Transistors, cmp_out | Transistors, vout halves and difference | Model, decision and difference | Verdict | CPU s |
+|---|---|---|---|---|---|
+| C, code 0 | 0 | -6.99 and -4.53 mV, +2.46 mV | 0, -8.73 mV | agree | 1209 |
+| C, code 15 | 0 | -11.99 and +0.68 mV, +12.67 mV | 1, +2.08 mV | disagree | 1114 |
+| F2, code 0 | 0 | -0.31 and +2.09 mV, +2.40 mV | 0, -8.85 mV | agree | 1052 |
+| F2, code 15 | 0 | -5.35 and +7.34 mV, +12.69 mV | 1, +2.11 mV | disagree | 1047 |
+
+Two of the four cases agree, and only by chance. The comparator read 0 in every case, although `vout` stood 2.4 to 12.7 mV above the held first half, where a settled comparator gives 1. The controller ends the auto-zero on the same clock edge that starts the latch, and a scratch run of the `cal` bench's comparator staircase with that timing gave decisions that do not follow the input, while 25 ns between the two gave a clean trip at -0.75 mV (design notes). The halves do not cancel as the model's do either. Over the 15 codes the difference moves as on the model (0.68 against 0.72 mV a code), but it carries +10.6 to +11.2 mV more on both branches, so it stays positive over the whole trim range, and a working comparator would end every search at code 0. The four cases took 4422 CPU seconds in all (91 to 99 s a simulated microsecond against the 70 s of the step bench), and the model's characterisation 28.9 s. No whole calibration has been run on transistors.
+
 The crossings of the ranges are in `doc/crossings.rst`.
 
 ### Real-number model
@@ -137,6 +152,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 - The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that can take it out are registers for the host, and every row runs with them at zero, because calibration does not search them.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - Calibration on the model has no figure at ss_cold, lands one code below the code of least DNL elsewhere, and sees a ratio outside the trim range at ff_hot, because `vcal` swings rail to rail.
+- On transistors at tt the comparator decided 0 in every test decision of `make cal-check`, because it latches as its auto-zero ends, and the halves of a decision carry about 11 mV that the model lacks (Calibration on transistors).
 - The controller's place-and-route flow is not built yet.
 
 ## Using it
@@ -160,6 +176,12 @@ To run every test, as continuous integration does:
     make test
 
 `make test` builds the controller image and the step programme from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+
+To run the test decisions of calibration on transistors and on the model at tt, one case at a time (about 75 CPU minutes, outside CI):
+
+    make cal-check
+
+It prints agree, disagree or within offset for each case with both decisions and the `vout` difference, and exits non-zero unless every case agrees. Each case's run folder is under `build/cal_check/`.
 
 To run calibration or the DNL bench on the model at one corner over two seeds, one simulation at a time:
 
