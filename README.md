@@ -97,7 +97,7 @@ The planted fault `tests/faults/trim_bits_swapped.patch` exchanges the trim bits
 
 ### Calibration on transistors
 
-A whole calibration on transistors would cost about 1470 frames, so the check on transistors runs single decisions. The controller's test decision (`CAL_TEST`, `doc/registers.rst`) runs one decision of the calibration sequence on a chosen branch at a held trim code with one triple a half, after a start-up wait of one frame, and then stops with the decision in `STATUS`. `make cal-check` runs it at tt for branch C, an integrator-1 branch whose halves reach `vout` through branch A and whose idle input switch sits on `vout`, the node that the comparator reads, and for branch F2 on integrator 2, each at trim codes 0 and 15. The whole circuit runs with the controller in `d_cosim` (`benches/cal_test.sp`, through `signoff sim` with the scratch configuration `benches/cal_check.toml`, which CI never runs), one case at a time, for 12.18 us (C) or 10.18 us (F2). Its post script prints `cmp_out` 40 ns after the comparator clock, checked against the decision that the controller latched, and the levels of `vout` from vref at the end of the hold and before the comparator clock. The model runs the same four decisions with the ratios and the comparator trip that the `cal` bench's characterisation reads at tt. A case agrees when both decisions match, and a case whose `vout` difference is within 1 mV, the comparator's allowed residual offset, is reported as within the offset.
+A whole calibration on transistors would cost about 1470 frames, so the check on transistors runs single decisions. The controller's test decision (`CAL_TEST`, Controller registers, section Test decision) runs one decision of the calibration sequence on a chosen branch at a held trim code with one triple a half, after a start-up wait of one frame, and then stops with the decision in `STATUS`. `make cal-check` runs it at tt for branch C, an integrator-1 branch whose halves reach `vout` through branch A and whose idle input switch sits on `vout`, the node that the comparator reads, and for branch F2 on integrator 2, each at trim codes 0 and 15. The whole circuit runs with the controller in `d_cosim` (`benches/cal_test.sp`, through `signoff sim` with the scratch configuration `benches/cal_check.toml`, which CI never runs), one case at a time, for 12.18 us (C) or 10.18 us (F2). Its post script prints `cmp_out` 40 ns after the comparator clock, checked against the decision that the controller latched, and the levels of `vout` from vref at the end of the hold and before the comparator clock. The model runs the same four decisions with the ratios and the comparator trip that the `cal` bench's characterisation reads at tt. A case agrees when both decisions match, and a case whose `vout` difference is within 1 mV, the comparator's allowed residual offset, is reported as within the offset.
 
 The run recorded here is one `make cal-check` at commit 96e7d8d, on a machine shared with other runs. The model read a trip of -0.25 mV and a ratio error of -3.03% at code 0 and +0.71% at code 15 on both branches (28.9 CPU seconds).
 
