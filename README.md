@@ -211,7 +211,7 @@ The step bench simulates 18.3 us: a start-up wait of one frame, written through 
 
 ## Documents
 
-- `doc/registers.rst`: the controller's registers and start-up.
+- `doc/registers.rst`: the controller's registers, start-up, calibration and test decision.
 - `doc/design_review.rst`: the cases found by the design review and what covers each.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the shortest bench of each block at the crossings of the ranges.
