@@ -153,9 +153,10 @@ positive network followed by codes 127 and 1 on its negative network. The
 triples run in two halves of 8, and the integrator under test is reset before
 each half. The first half runs with ``cal_pol`` high, which puts ``vcal`` above
 vref. The comparator then tracks and holds ``vout``. The second half runs with
-``cal_pol`` low (``vcal`` below vref), the preamplifier auto-zeroes in slot 18
+``cal_pol`` low (``vcal`` below vref), the preamplifier auto-zeroes in slot 17
 of the deciding frame, and the comparator compares ``vout`` with the held value
-in slot 19. The fixed charge of each conversion is the same in both halves and
+in slot 19. Slot 18 lets the preamplifier settle on ``vout`` after the auto-zero,
+because a latch on the edge that ends it does not follow its input. The fixed charge of each conversion is the same in both halves and
 cancels, while the ratio error changes sign with ``vcal`` and adds up.
 
 ``vcal`` comes from the level generator (cell ``vcal``), two resistor strings
@@ -224,7 +225,7 @@ Line                Timing during calibration
                     branch only from slot 19 of each half's last conversion
                     to slot 15 of the track frame, and in the deciding frame
 ``smp``             slots 0 to 14 of the track frame
-``az``              slot 18 of the deciding frame
+``az``              slot 17 of the deciding frame
 ``cmp_clk``         slot 19 of the deciding frame
 ``cmp_en``          high for the whole of calibration and low otherwise
 ==================  =========================================================

@@ -512,7 +512,8 @@ module elvaquad_ctrl (
         cal_pol <= 1'b0;
 
       smp <= role == TRACK && slot_next <= 5'd14;
-      az <= role == DECIDE && slot_next == 5'(SLOTS - 2);
+      // End the auto-zero a whole slot before the latch, so the preamplifier settles on vout
+      az <= role == DECIDE && slot_next == 5'(SLOTS - 3);
       cmp_clk <= role == DECIDE && slot_next == 5'(SLOTS - 1);
       cmp_en <= calibrating;
     end

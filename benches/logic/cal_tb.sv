@@ -380,7 +380,7 @@ module cal_run #(
     // Auto-zero in slot 18 and decision in slot 19 of the deciding frame
     if (az) begin
       frame_az = 1'b1;
-      if (slot != SLOTS - 2) fail($sformatf("az in slot %0d", slot));
+      if (slot != SLOTS - 3) fail($sformatf("az in slot %0d", slot));
     end
     if (cmp_clk) begin
       frame_clk = 1'b1;
