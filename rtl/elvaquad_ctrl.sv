@@ -76,6 +76,8 @@ module elvaquad_ctrl (
   role_t role;
   logic [4:0] position;
   logic [1:0] step;
+  logic [4:0] next_position;
+  logic lower_triple;
   logic [7:0] test_code;
   logic test_reset, setup_load, deciding;
   logic [3:0] decided_bit, trial_bit;
@@ -519,12 +521,20 @@ module elvaquad_ctrl (
     end
   end
 
+  // Odd triples of each half run one code below the trial
+  // The decision then weighs the ratio half a step below the trial code, so the search ends
+  // on the code nearest a ratio of 1 instead of the one below it.
+  assign next_position = role == CONVERT ? position + 5'd1 : 5'd0;
+  assign lower_triple = (next_position / 5'd3) % 5'd2 == 5'd1;
+
   // Trims follow the search in slot 18 until the filter runs, and hold while it runs
   // The branch of a test decision holds its test code instead.
   always_comb begin
     trim_next = search_code;
     if (testing)
       trim_next[cal_branch_next] = test_trim;
+    else if (calibrating && lower_triple && search_code[cal_branch] != 4'd0)
+      trim_next[cal_branch] = search_code[cal_branch] - 4'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

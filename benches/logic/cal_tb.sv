@@ -194,6 +194,7 @@ module cal_run #(
   // Classify a finished calibration frame and check it against its place in the decision
   task automatic close_frame();
     int code, triple_step;
+    logic [3:0] trial;
     logic integrator1;
     byte kind;
     integrator1 = THROUGH_A[test_branch];
@@ -225,9 +226,10 @@ module cal_run #(
       if (integrator1 ? frame_rst1 || !frame_rst2 || frame_kd !== 3'd1 : frame_rst2 || frame_kb !== 3'd1)
         decision_fail($sformatf("%s conversion with rst1 %b rst2 %b kd %0d kb %0d", kind, frame_rst1, frame_rst2,
                                 frame_kd, frame_kb));
-      if (frame_trial !== (TEST ? 4'(TEST_CODE) : expected_code[4 * test_branch +: 4]))
-        decision_fail($sformatf("trial code %0d, expected %0d", frame_trial,
-                                TEST ? 4'(TEST_CODE) : expected_code[4 * test_branch +: 4]));
+      trial = TEST ? 4'(TEST_CODE) : expected_code[4 * test_branch +: 4];
+      if (!TEST && ((hold_seen == 0 ? first_half : second_half) - 1) / 3 % 2 == 1) trial = trial - 4'd1;
+      if (frame_trial !== trial)
+        decision_fail($sformatf("trial code %0d, expected %0d", frame_trial, trial));
       if (hold_seen == 0 && transfers_after_first != 0 || hold_seen != 0 && transfers_after_second != 0)
         decision_fail("conversion after the transfer of its half");
     end
