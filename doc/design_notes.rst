@@ -430,6 +430,24 @@ Agreement after both changes
 
    At every corner the model drops 0.5 to 3.2 mV against the transistors in the first frame at +0.15 V and then follows the step response of a charge per frame on integrator 2. H is the only branch whose input changes in that frame, which suggests that its charge at +0.15 V in the whole circuit is about 1 to 3 fC higher than in the conversions deck, whose H gain rests on a held voltage of only 10 mV (code 17). The cause is not found. At ss_cold the plates' memory from frame to frame (``tie_keep``) is still not characterised.
 
+Positive networks carry about 1.9 fC more at EOC in the whole circuit
+   A whole ``step`` run at ss_hot (``signoff sim``, 1787 CPU seconds) was made from a scratch configuration whose top cell has a zero-volt ammeter between every branch and its summing node. Its transistor figures equal the CI run's (``error_pct`` 1.5346% against 1.5347%, ``model_error_pct`` 2.2246%). Each branch's current was integrated over whole frames, as in the conversions deck, and compared with the charge that the characterisation gives at the transistors' own input level of that frame.
+
+   ========  ========  ===============================================
+   Branch    Network   Circuit less characterisation, 17 frames
+   ========  ========  ===============================================
+   A         positive  +1.84 fC (+1.75 to +1.92)
+   C         negative  +0.07 fC (-0.19 to +0.26)
+   F2        negative  +0.12 fC (-0.05 to +0.22)
+   G         positive  +1.96 fC (+1.87 to +2.11)
+   H         positive  +1.81 fC (+1.75 to +1.97)
+   F1, J     idle      +0.03 fC
+   ========  ========  ===============================================
+
+   The difference is the same at -0.15 V and +0.15 V, so it is a fixed charge of every positive network, not a gain of H. Split into slots against the conversions deck's currents at the same corner, it lies entirely in slot 17, the EOC slot. In the conversions deck ``vref`` rises by 26 mV 5 ns into slot 17 of every frame, at every input level, and then stays about 2 mV low for some 10 ns, while in the whole circuit it moves by less than 2 mV. A positive network ties b1 to ``vref`` during EOC and a negative one does not, which fits the difference being in the positive networks alone. Integrator 2 therefore receives about 3.7 fC a frame more from A and H than the model assumes, and integrator 1 about 2 fC more from G.
+
+   With the idle branches and the offset trims as real cells in the conversions deck instead of their port capacitances, no charge moved by more than 0.17 fC (254 CPU seconds), so those loads do not cause the ``vref`` kick. The cause of the kick in the deck is not found, and the characterisation and the model are unchanged. Note also that the release of the integrator resets moves ``vout`` by -3.86 mV and ``v1`` by -1.35 mV on transistors at ss_hot, which the model does not hold.
+
 Search rounds down
    The successive-approximation search keeps a trial bit when the comparator finds C1b not too large, so it ends on the highest code at which C1b is at most C1a. The code of least DNL is the nearer of that code and the next, and at tt, ss_hot and ff_cold (``cal`` over 2 seeds) it was the next on every branch: 0.36 LSB of DNL at the code found against 0.06 LSB one code up at tt. The row ``calibration_trim`` allows one code, so it holds with no margin. A search that alternates the trim code between the trial code and the code below over the triples of a half would decide on the ratio half a code lower and round to the nearer code. It is not built.
 
