@@ -335,10 +335,12 @@ Test decision read before it was taken
    The first run of the test deck (case C at code 0) printed ``controller_decision = 0`` at 0.35 us, ten frames before the decision. The host moved ``reg_addr`` from ``CONTROL`` to ``STATUS`` and waited on bit 2 of ``reg_rdata`` in the same time step, before the read logic had settled, so it saw ``CAL_TEST`` in place of ``TEST_DONE``. The run was stopped after about 3 CPU minutes. The host now waits a clock after moving the address, and a scratch Icarus run of it printed the decision at the comparator clock of each branch.
 
 Comparator latched as auto-zero ended
-   In the test decisions of ``make cal-check`` at tt (commit 96e7d8d), ``cmp_out`` read 0 in all four cases, with ``vout`` 2.40 to 12.69 mV above the held first half, where the comparator's trip of -0.25 mV (the ``cal`` bench's staircase at tt) gives 1. The controller drops ``az`` and raises ``cmp_clk`` on the same clock edge (slot 18 to slot 19 of the deciding frame), while the ``comparator`` bench leaves 25 ns between them and the staircase 60 ns. A scratch copy of the staircase through ``signoff sim`` at tt, with a 50 ns auto-zero before each decision, confirmed it. With ``az`` ending on the latch clock the decisions read 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0 from -3 to +3 mV and did not follow the input, while with 25 ns between them they read a clean trip at -0.75 mV. Ending ``az`` a slot earlier (slot 17, with no branch enabled in the deciding frame) would give the preamplifier 50 ns. That changes the calibration lines of every decision and needs its own run of the test decisions, so it is not made, and ``calibration_on_transistors`` stays open.
+   In the test decisions of ``make cal-check`` at tt (commit 96e7d8d), ``cmp_out`` read 0 in all four cases, with ``vout`` 2.40 to 12.69 mV above the held first half, where the comparator's trip of -0.25 mV (the ``cal`` bench's staircase at tt) gives 1. The controller drops ``az`` and raises ``cmp_clk`` on the same clock edge (slot 18 to slot 19 of the deciding frame), while the ``comparator`` bench leaves 25 ns between them and the staircase 60 ns. A scratch copy of the staircase through ``signoff sim`` at tt, with a 50 ns auto-zero before each decision, confirmed it. With ``az`` ending on the latch clock the decisions read 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0 from -3 to +3 mV and did not follow the input, while with 25 ns between them they read a clean trip at -0.75 mV. Ending ``az`` a slot earlier (slot 17, with no branch enabled in the deciding frame) would give the preamplifier 50 ns. That changes the calibration lines of every decision and needs its own run of the test decisions, so it was made in a separate commit (17c22c7). With it, and with the level generator on ``vcal``, the comparator decided 1 in all four test decisions, where ``vout`` stood 1.1 to 4.5 mV above the held half (Halves of a decision did not cancel on transistors).
 
 Halves of a decision did not cancel on transistors
    In the same run the difference of the halves read +2.46 and +12.67 mV on branch C at codes 0 and 15, and +2.40 and +12.69 mV on F2, against -8.73, +2.08, -8.85 and +2.11 mV on the model. The change over the 15 codes is close to the model's (0.68 against 0.72 mV a code), but the transistors carry +10.6 to +11.2 mV more, which does not reverse with ``vcal``. The conversions therefore dump a charge that depends on the rail that ``vcal`` sits at, which the model lacks, in line with the level dependence of design review R3 and the open item of ``vcal`` levels. With it the difference does not cross zero within the trim range, so even a settled comparator would find C1b too large at every code and the search would end at code 0.
+
+   The four cases were run again at 17c22c7, with the level generator (``vcal`` at about vref +- 0.3 V) and the auto-zero in slot 17, each in its own copy of the tree (``python3 -m elvaquad.cal_check --cases``, tt). The difference of the halves read +1.12 and +4.48 mV on C at codes 0 and 15 and +1.14 and +4.51 mV on F2, against -2.00, +1.60, -2.01 and +1.60 mV on the model. The slope is close (0.224 against 0.240 mV a code) and the excess fell from about 11 mV to 2.9 to 3.1 mV, so most of it followed the level of ``vcal``. The cases at code 0 disagree. At one triple a half the excess is worth about 13 codes, so the crossing on transistors lies below code 0. The cases took 1156, 1104, 946 and 927 CPU seconds, four at a time. The remaining charge has not been traced. Two suspects are the difference between the two levels (+0.30 and -0.29 V at tt), which leaves a level-dependent charge that does not cancel, and the ratio at the low level, about 0.5% above that at the high level, which the model does not carry.
 
 Test decision cost about 95 CPU seconds a microsecond
    The first case was estimated at 70 CPU seconds a simulated microsecond from the step bench, 853 s for branch C. The four cases took 1209, 1114, 1052 and 1047 CPU seconds for 12.18 and 10.18 us (91 to 99 s/us), on a machine shared with other runs, and the first frames, with the bias starting and every branch idle, ran at about 120 s/us. The start-up wait is already the one frame that a register write allows after reset, and the decision's own frames are those of calibration, so nothing shorter was tried.
@@ -476,5 +478,5 @@ Positive networks carry about 1.9 fC more at EOC in the whole circuit
    With the idle branches and the offset trims as real cells in the conversions deck instead of their port capacitances, no charge moved by more than 0.17 fC (254 CPU seconds), so those loads do not cause the ``vref`` kick. The cause of the kick in the deck is not found, and the characterisation and the model are unchanged. Note also that the release of the integrator resets moves ``vout`` by -3.86 mV and ``v1`` by -1.35 mV on transistors at ss_hot, which the model does not hold.
 
 Search rounds down
-   The successive-approximation search keeps a trial bit when the comparator finds C1b not too large, so it ends on the highest code at which C1b is at most C1a. The code of least DNL is the nearer of that code and the next, and at tt, ss_hot and ff_cold (``cal`` over 2 seeds) it was the next on every branch: 0.36 LSB of DNL at the code found against 0.06 LSB one code up at tt. The row ``calibration_trim`` allows one code, so it holds with no margin. A search that alternates the trim code between the trial code and the code below over the triples of a half would decide on the ratio half a code lower and round to the nearer code. It is not built.
+   The successive-approximation search keeps a trial bit when the comparator finds C1b not too large, so it ends on the highest code at which C1b is at most C1a. The code of least DNL is the nearer of that code and the next, and at tt, ss_hot and ff_cold (``cal`` over 2 seeds) it was the next on every branch: 0.36 LSB of DNL at the code found against 0.06 LSB one code up at tt. The row ``calibration_trim`` allows one code, so it holds with no margin. A search that alternates the trim code between the trial code and the code below over the triples of a half would decide on the ratio half a code lower and round to the nearer code. It is built: in each half the odd triples run one code below the trial code, and the test decision keeps its held code. The logic bench then found the nearest code on every branch of its four runs (worst distance 0, against 1 before), and the ``cal`` bench at tt over 4 seeds read 0 codes on every branch, with DNL at the code found of -0.08 to +0.06 LSB on seed 1 (``signoff sim``, tt).
 

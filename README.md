@@ -90,7 +90,7 @@ With both codes at zero the step bench at tt reads 0.935% and +0.75 mV (1672 CPU
 
 The `cal` bench characterises, at its corner and seed, the seven branches and the comparator, and then runs the controller with the real-number model from reset to `cal_done`. One transient reads each branch's C1b/C1a ratio on the positive network from b1's retention over successive shares of C1a, at trim codes 0, 1, 2, 4 and 8, with C1a sampling `vcal` from the level generator (cell `vcal`). Branch A alone loads the generator, as one branch does in calibration, and the other six sample an ideal copy of its output. The other codes are built from these, because the trim units add as capacitors. The deck reads both levels at the end of an S slot in which branch A samples them, the high one during the shares and the low one after them, and the model takes both. The negative network takes the same ratio in the model, and the ratio is read at the high level only. A second transient reads the comparator's trip point against its held value after one auto-zero, from a staircase of decisions in 0.5 mV steps. The model then calibrates, and a sweep of the model converts code 0 and each bit alone at every trim code on both networks. The bench prints the frames to `cal_done` (`samples`), each branch's distance from the trim code with the least DNL, the worse of its two networks (`trim_error_codes`, the worst branch), the worst untrimmed ratio error, the trip point, both `vcal` levels and its own CPU time.
 
-The search lands one code below the code of least DNL on every branch at tt, ss_hot and ff_cold (0.36 LSB of DNL at tt against 0.06 LSB one code up), which leaves no margin in the row. With `vcal` at the rails the ratio at ff_hot read 4 to 11% low, outside the trim range, because the MOS capacitors that balance the plates change with the level (design review R3). With the level generator it reads -0.14 to +0.08% there and the search lands one code low as at tt. At ss_cold the lone NMOS tie of a1 does not reset C1a (design review R1), the shares do not decay as a share should, and the bench fails. With the level generator the bench took 24.7 to 33.2 CPU seconds a run at tt and 28.8 to 44.5 s at ff_hot, against 30 s, on a machine shared with other runs (design notes).
+The odd triples of each half run one code below the trial code, so a decision weighs the ratio half a code below it and the search ends on the nearer code. Before that change the search landed one code below the code of least DNL on every branch at tt, ss_hot and ff_cold (0.36 LSB of DNL at tt against 0.06 LSB one code up). With it the bench at tt over 4 seeds reads 0 codes of trim error on every branch (`signoff sim`, tt, 21.3 to 28.8 CPU seconds a run). With `vcal` at the rails the ratio at ff_hot read 4 to 11% low, outside the trim range, because the MOS capacitors that balance the plates change with the level (design review R3). With the level generator it reads -0.14 to +0.08% there, and before the rounding change the search landed one code low as at tt. At ss_cold the lone NMOS tie of a1 does not reset C1a (design review R1), the shares do not decay as a share should, and the bench fails. With the level generator the bench took 24.7 to 33.2 CPU seconds a run at tt and 28.8 to 44.5 s at ff_hot, against 30 s, on a machine shared with other runs (design notes).
 
 The `dnl` bench characterises F2 on its negative network beside branch C, both sampling `vout` of the second OTA in hold with B at 1 pF. Its ratios are read fed from the level generator's high level, which is what calibration sees, and the residue of the OTA feed is read from the difference between all-ones shares fed from the OTA and from `vcal` at the same 0.3 V level. The model's parameter `follow` carries that residue. Calibration on the model sets F2's code from the `vcal` ratios, with every other branch ideal and no comparator offset. The model then converts every code fed from the OTA at the code found and at code 8. The bench prints `dnl_lsb` (the worst of the 255 steps), `dnl_untrimmed_lsb` and `inl_untrimmed_lsb` at code 8, the code found, the residue and both `vcal` levels. It simulates the branch as `signoff/elvaquad.toml` gives it, on the schematic with the extracted OTA, because that configuration has no extracted branch. Each seed took 12 to 17 CPU seconds.
 
@@ -100,16 +100,16 @@ The planted fault `tests/faults/trim_bits_swapped.patch` exchanges the trim bits
 
 A whole calibration on transistors would cost about 1470 frames, so the check on transistors runs single decisions. The controller's test decision (`CAL_TEST`, Controller registers, section Test decision) runs one decision of the calibration sequence on a chosen branch at a held trim code with one triple a half, after a start-up wait of one frame, and then stops with the decision in `STATUS`. `make cal-check` runs it at tt for branch C, an integrator-1 branch whose halves reach `vout` through branch A and whose idle input switch sits on `vout`, the node that the comparator reads, and for branch F2 on integrator 2, each at trim codes 0 and 15. The whole circuit runs with the controller in `d_cosim` (`benches/cal_test.sp`, through `signoff sim` with the scratch configuration `benches/cal_check.toml`, which CI never runs), one case at a time, for 12.18 us (C) or 10.18 us (F2). Its post script prints `cmp_out` 40 ns after the comparator clock, checked against the decision that the controller latched, and the levels of `vout` from vref at the end of the hold and before the comparator clock. The model runs the same four decisions with the ratios and the comparator trip that the `cal` bench's characterisation reads at tt. A case agrees when both decisions match, and a case whose `vout` difference is within 1 mV, the comparator's allowed residual offset, is reported as within the offset.
 
-The run recorded here is one `make cal-check` at commit 96e7d8d, on a machine shared with other runs. The model read a trip of -0.25 mV and a ratio error of -3.03% at code 0 and +0.71% at code 15 on both branches (28.9 CPU seconds).
+The run recorded here is the four cases of `make cal-check` at commit 17c22c7, with the level generator on `vcal` and the auto-zero ended a slot before the latch, each case run by `python3 -m elvaquad.cal_check --cases` in its own copy of the tree, four at a time on a machine shared with other runs. The model read a trip of -0.25 mV at tt (23 to 33 CPU seconds a copy).
 
 | Case | Transistors, cmp_out | Transistors, vout halves and difference | Model, decision and difference | Verdict | CPU s |
 |---|---|---|---|---|---|
-| C, code 0 | 0 | -6.99 and -4.53 mV, +2.46 mV | 0, -8.73 mV | agree | 1209 |
-| C, code 15 | 0 | -11.99 and +0.68 mV, +12.67 mV | 1, +2.08 mV | disagree | 1114 |
-| F2, code 0 | 0 | -0.31 and +2.09 mV, +2.40 mV | 0, -8.85 mV | agree | 1052 |
-| F2, code 15 | 0 | -5.35 and +7.34 mV, +12.69 mV | 1, +2.11 mV | disagree | 1047 |
+| C, code 0 | 1 | -6.94 and -5.82 mV, +1.12 mV | 0, -2.00 mV | disagree | 1156 |
+| C, code 15 | 1 | -8.44 and -3.96 mV, +4.48 mV | 1, +1.60 mV | agree | 1104 |
+| F2, code 0 | 1 | -0.26 and +0.88 mV, +1.14 mV | 0, -2.01 mV | disagree | 946 |
+| F2, code 15 | 1 | -1.77 and +2.74 mV, +4.51 mV | 1, +1.60 mV | agree | 927 |
 
-Two of the four cases agree, and only by chance. The comparator read 0 in every case, although `vout` stood 2.4 to 12.7 mV above the held first half, where a settled comparator gives 1. The controller ends the auto-zero on the same clock edge that starts the latch, and a scratch run of the `cal` bench's comparator staircase with that timing gave decisions that do not follow the input, while 25 ns between the two gave a clean trip at -0.75 mV (design notes). The halves do not cancel as the model's do either. Over the 15 codes the difference moves as on the model (0.68 against 0.72 mV a code), but it carries +10.6 to +11.2 mV more on both branches, so it stays positive over the whole trim range, and a working comparator would end every search at code 0. The four cases took 4422 CPU seconds in all (91 to 99 s a simulated microsecond against the 70 s of the step bench), and the model's characterisation 28.9 s. No whole calibration has been run on transistors.
+The comparator now follows `vout`: it decides 1 wherever the difference is above its trip. Over the 15 codes the difference moves as on the model (0.224 against 0.240 mV a code), but the transistors carry 2.9 to 3.1 mV more on both branches, so the two disagree at code 0. With one triple a half that offset is worth about 13 codes, and a whole calibration on transistors would end every search at code 0. The offset was +10.6 to +11.2 mV with `vcal` at the rails (commit 96e7d8d, where the comparator also latched as its auto-zero ended and read 0 in every case), so most of it followed the level of `vcal`. What is left is not in the model (design notes). No whole calibration has been run on transistors.
 
 The crossings of the ranges are in `doc/crossings.rst`.
 
@@ -155,8 +155,8 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 - The branch's ties are lone lvt NMOS devices, which fail at ss_cold.
 - The fixed charge of each conversion sets an output offset that varies over the corners. The offset trims that can take it out are registers for the host, and every row runs with them at zero, because calibration does not search them.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
-- Calibration on the model has no figure at ss_cold and lands one code below the code of least DNL elsewhere. The high level of `vcal` follows vdd (about +0.23 V at 1.62 V and +0.35 V at 1.98 V), and the ratio is read at the high level only.
-- On transistors at tt the comparator decided 0 in every test decision of `make cal-check`, because it latches as its auto-zero ends, and the halves of a decision carry about 11 mV that the model lacks (Calibration on transistors).
+- Calibration on the model has no figure at ss_cold. The high level of `vcal` follows vdd (about +0.23 V at 1.62 V and +0.35 V at 1.98 V), and the ratio is read at the high level only.
+- On transistors at tt the halves of a test decision carry about 3 mV that the model lacks, about 13 codes at one triple a half, so a calibration on transistors would end at code 0 (Calibration on transistors).
 - The controller's place-and-route flow is not built yet.
 
 ## Using it
