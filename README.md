@@ -94,7 +94,7 @@ The odd triples of each half run one code below the trial code, so a decision we
 
 The `dnl` bench characterises F2 on its negative network beside branch C, both sampling `vout` of the second OTA in hold with B at 1 pF. Its ratios are read fed from the level generator's high level, which is what calibration sees, and the residue of the OTA feed is read from the difference between all-ones shares fed from the OTA and from `vcal` at the same 0.3 V level. The model's parameter `follow` carries that residue. Calibration on the model sets F2's code from the `vcal` ratios, with every other branch ideal and no comparator offset. The model then converts every code fed from the OTA at the code found and at code 8. The bench prints `dnl_lsb` (the worst of the 255 steps), `dnl_untrimmed_lsb` and `inl_untrimmed_lsb` at code 8, the code found, the residue and both `vcal` levels. It simulates the branch as `signoff/elvaquad.toml` gives it, on the schematic with the extracted OTA, because that configuration has no extracted branch. Each seed took 12 to 17 CPU seconds.
 
-The planted fault `tests/faults/trim_bits_swapped.patch` exchanges the trim bits of the smallest and largest trim units. On a patched copy, `cal` at tt over 2 seeds read 9 codes of trim error, against 1 on the clean cell. The same patch is planted a second time against `dnl_trimmed`, because `calibration_trim` has no figure at ss_cold and so cannot count a fault as caught. On a patched copy with the level generator, `dnl` at tt over 40 seeds read up to 0.844 LSB, four seeds over the 0.75 LSB limit, with the search at code 12 (`signoff sim`, tt, 40 samples). Over the first 4 seeds alone it read at most 0.186 LSB, so the row needs its 40 seeds to see the slip.
+The planted fault `tests/faults/trim_bits_swapped.patch` exchanges the trim bits of the smallest and largest trim units. On a patched copy, `cal` at tt over 2 seeds read 9 codes of trim error, against 1 on the clean cell. The same patch is planted a second time against `dnl_trimmed`, because `calibration_trim` has no figure at ss_cold and so cannot count a fault as caught. On a patched copy with the level generator and the search that rounds to the nearest code, `dnl` at tt read 1.07 to 1.41 LSB over 40 seeds, every seed over the 0.75 LSB limit, with the search at code 1 or 2 (`signoff sim`, tt, 40 samples).
 
 ### Calibration on transistors
 
