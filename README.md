@@ -25,14 +25,14 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows marked "last CI run" come from the clean-clone CI run of the previous round (commit 0fdf3e5, every block on the schematic, 19.3 us step bench, Sparse solver). No full `signoff run` of `signoff/elvaquad.toml` was made on this round's circuit outside CI.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows that name "CI b0d36a8" come from a clean-clone run of `.ci/run` on commit b0d36a8 (empty HOME, the shared folder beside it), which ended SIGNOFF OPEN for every configuration and exit 0.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.953%, ss_cold 21.5%, ss_hot 1.54%, ff_cold 2.54%, ff_hot 2.29% of full step | 2% | `step` at each corner, extracted OTA |
-| whole circuit | output offset in the same runs | tt +0.78, ss_cold +34.9, ss_hot -1.3, ff_cold +6.0, ff_hot +4.7 mV | | same runs |
-| whole circuit | supply power at tt | 4.21 mW | 5.5 mW | `step` at tt |
-| whole circuit | CPU of the step run (`cpu_s`) | tt 1200, ss_cold 1102, ss_hot 947, ff_cold 1134, ff_hot 1095 s | aim 1200 s | same runs, one core each |
+| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.934%, ss_cold 21.5%, ss_hot 1.53%, ff_cold 2.55%, ff_hot 2.26% of full step | 2% | `step` at each corner, extracted OTA, CI b0d36a8 |
+| whole circuit | output offset in the same runs | tt +0.75, ss_cold +34.9, ss_hot -1.33, ff_cold +6.00, ff_hot +4.67 mV | | same runs |
+| whole circuit | supply power at tt | 4.21 mW | 5.5 mW | `step` at tt, CI b0d36a8 |
+| whole circuit | CPU of the step run (`cpu_s`), then of the characterisation and model (`model_cpu_s`) | tt 1474 + 134, ss_cold 1552 + 136, ss_hot 1334 + 103, ff_cold 1635 + 141, ff_hot 1528 + 155 s | aim 1200 s | same runs, one core each, 8 runs at a time |
 | branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | ss_hot 43.2, ff_cold 20.0 ns (extracted OTA); tt 27.0, ff_hot 20.8 ns (schematic OTA); ss_cold 180.4 ns (schematic OTA with the first Miller network) | 45 ns | `eoc` at each corner |
 | ota, intcap | phase margin with real branch and comparator loads, worst case | tt 72.0, ss_cold 82.0, ss_hot 79.5, ff_cold 61.4, ff_hot 62.9 deg | 60 deg | `pm` in `ota.toml`, extracted OTA |
 | ota | open-loop gain over 0.55 to 1.25 V | tt 89.6, ss_cold 87.4, ss_hot 70.9, ff_cold 91.5, ff_hot 87.6 dB | 66 dB | `ota` at each corner, extracted OTA |
@@ -49,15 +49,15 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | offset_trim | range, the weaker sign at code 63 | tt 48.5, ss_cold 52.0, ss_hot 52.0, ff_cold 45.1, ff_hot 45.0 LSB | 40 LSB | same runs |
 | offset_trim | charge at code zero, worst frame | tt -0.003, ss_cold +0.001, ss_hot +0.0003, ff_cold -0.007, ff_hot +0.006 LSB | 0.05 LSB | same runs |
 | offset_trim | sum of codes +k and -k, worst of 1, 32 and 63 | tt 0.04, ss_cold 0.15, ss_hot 0.19, ff_cold 0.20, ff_hot 0.23 LSB | 0.35 LSB | same runs |
-| calibration | samples from reset to `cal_done` | 1470 at tt, ss_hot, ff_cold and ff_hot; no figure at ss_cold | 1536 | `cal` at each corner, model (tt and ff_hot 4 seeds with the level generator, the others 2 seeds with `vcal` at the rails) |
-| calibration | trim code against the code of least DNL, worst branch | 1 at tt, ss_hot, ff_cold and ff_hot; no figure at ss_cold | 1 code | same runs |
-| branch | C1b/C1a ratio error at trim code 8, sampled at the high level of `vcal`, worst branch | tt +0.04 to +0.07%, ff_hot -0.14 to +0.08% (level generator); ss_hot -0.51 to -0.47%, ff_cold -1.17 to -1.15% (rails) | | same runs |
-| vcal | levels from vref while a branch samples them | tt +0.293 to +0.300 V and -0.289 to -0.300 V, ff_hot +0.352 to +0.360 V and -0.289 to -0.299 V | | same runs at tt and ff_hot |
-| F2 branch | DNL after calibration, 40 seeds at tt | 0.027 to 0.314 LSB with `vcal` at the rails; 0.030 to 0.209 LSB over 4 seeds with the level generator | 0.75 LSB | `dnl --samples 40` and `dnl --samples 4`, model |
-| F2 branch | untrimmed DNL and INL at trim code 8, same seeds | DNL 0.027 to 0.407 LSB, INL 0.031 to 0.276 LSB | | same run |
-| model | step response against the transistors, same programme | tt 0.381%, ss_cold 2.43%, ss_hot 2.22%, ff_cold 1.14%, ff_hot 0.819% of full step | 1% | step post script on copies of the CI run's `step` folders (Real-number model below) |
-| model | THD, 0.6 Vpp at Fs/64, lowpass at Fs/8, Q = 1 (stretch) | tt -59.6 dBc | -55 dBc | `thd` at tt, model characterised at tt |
-| model | bandpass f0 at Q = 10, target Fs/16 (stretch) | tt 1.45% (63.40 kHz, Q 10.48) | 3% | `bp` at tt, model characterised at tt |
+| calibration | samples from reset to `cal_done` | 1470 at tt, ss_hot, ff_cold and ff_hot; no figure at ss_cold | 1536 | `cal` at each corner, 4 seeds, model, CI b0d36a8 |
+| calibration | trim code against the code of least DNL, worst branch | 0 at tt and ff_hot, 1 at ss_hot and ff_cold; no figure at ss_cold | 1 code | same runs |
+| branch | C1b/C1a ratio error at trim code 8, sampled at the high level of `vcal`, worst branch | tt +0.04 to +0.07%, ss_hot -0.39 to +0.26%, ff_cold +0.16 to +0.33%, ff_hot -0.14 to +0.08% | | same runs |
+| vcal | levels from vref while a branch samples them | tt +0.293 to +0.300 V and -0.289 to -0.300 V, ss_hot +0.234 to +0.240 V and -0.288 to -0.298 V, ff_cold +0.352 to +0.361 V and -0.291 to -0.301 V, ff_hot +0.352 to +0.360 V and -0.289 to -0.299 V | | same runs |
+| F2 branch | DNL after calibration, 40 seeds at tt | 0.0007 to 0.253 LSB, trim codes 5 to 7 | 0.75 LSB | `dnl`, 40 seeds, model, CI b0d36a8 |
+| F2 branch | untrimmed DNL and INL at trim code 8, same seeds | DNL 0.70 to 1.35 LSB, INL 0.38 to 0.71 LSB | | same run |
+| model | step response against the transistors, same programme | tt 0.381%, ss_cold 2.43%, ss_hot 2.23%, ff_cold 1.13%, ff_hot 0.836% of full step | 1% | `step` at each corner, CI b0d36a8 (Real-number model below) |
+| model | THD, 0.6 Vpp at Fs/64, lowpass at Fs/8, Q = 1 (stretch) | tt -59.0, ss_cold -29.0, ss_hot -64.9, ff_cold -62.5, ff_hot -51.4 dBc | -55 dBc | `thd` at each corner, model characterised at its corner, CI b0d36a8 |
+| model | bandpass f0 at Q = 10, target Fs/16 (stretch) | tt 1.59%, ss_cold 6.97%, ss_hot 2.76%, ff_cold 1.45%, ff_hot 0.98% | 3% | `bp` at each corner, model characterised at its corner, CI b0d36a8 |
 
 The drawn cells, side by side with the schematic at every corner:
 
@@ -90,7 +90,7 @@ With both codes at zero the step bench at tt reads 0.935% and +0.75 mV (1672 CPU
 
 The `cal` bench characterises, at its corner and seed, the seven branches and the comparator, and then runs the controller with the real-number model from reset to `cal_done`. One transient reads each branch's C1b/C1a ratio on the positive network from b1's retention over successive shares of C1a, at trim codes 0, 1, 2, 4 and 8, with C1a sampling `vcal` from the level generator (cell `vcal`). Branch A alone loads the generator, as one branch does in calibration, and the other six sample an ideal copy of its output. The other codes are built from these, because the trim units add as capacitors. The deck reads both levels at the end of an S slot in which branch A samples them, the high one during the shares and the low one after them, and the model takes both. The negative network takes the same ratio in the model, and the ratio is read at the high level only. A second transient reads the comparator's trip point against its held value after one auto-zero, from a staircase of decisions in 0.5 mV steps. The model then calibrates, and a sweep of the model converts code 0 and each bit alone at every trim code on both networks. The bench prints the frames to `cal_done` (`samples`), each branch's distance from the trim code with the least DNL, the worse of its two networks (`trim_error_codes`, the worst branch), the worst untrimmed ratio error, the trip point, both `vcal` levels and its own CPU time.
 
-The odd triples of each half run one code below the trial code, so a decision weighs the ratio half a code below it and the search ends on the nearer code. Before that change the search landed one code below the code of least DNL on every branch at tt, ss_hot and ff_cold (0.36 LSB of DNL at tt against 0.06 LSB one code up). With it the bench at tt over 4 seeds reads 0 codes of trim error on every branch (`signoff sim`, tt, 21.3 to 28.8 CPU seconds a run). With `vcal` at the rails the ratio at ff_hot read 4 to 11% low, outside the trim range, because the MOS capacitors that balance the plates change with the level (design review R3). With the level generator it reads -0.14 to +0.08% there, and before the rounding change the search landed one code low as at tt. At ss_cold the lone NMOS tie of a1 does not reset C1a (design review R1), the shares do not decay as a share should, and the bench fails. With the level generator the bench took 24.7 to 33.2 CPU seconds a run at tt and 28.8 to 44.5 s at ff_hot, against 30 s, on a machine shared with other runs (design notes).
+The odd triples of each half run one code below the trial code, so a decision weighs the ratio half a code below it and the search ends on the nearer code. Before that change the search landed one code below the code of least DNL on every branch at tt, ss_hot and ff_cold (0.36 LSB of DNL at tt against 0.06 LSB one code up). With it the bench at tt over 4 seeds reads 0 codes of trim error on every branch (`signoff sim`, tt, 21.3 to 28.8 CPU seconds a run). With `vcal` at the rails the ratio at ff_hot read 4 to 11% low, outside the trim range, because the MOS capacitors that balance the plates change with the level (design review R3). With the level generator it reads -0.14 to +0.08% there, and before the rounding change the search landed one code low as at tt. At ss_cold the lone NMOS tie of a1 does not reset C1a (design review R1), the shares do not decay as a share should, and the bench fails. In CI b0d36a8 the bench took 19.7 to 33.0 CPU seconds a run over the four corners that give a figure, against 30 s, with two runs of ff_cold over 30 s (30.6 and 33.0 s) while eight runs shared the machine.
 
 The `dnl` bench characterises F2 on its negative network beside branch C, both sampling `vout` of the second OTA in hold with B at 1 pF. Its ratios are read fed from the level generator's high level, which is what calibration sees, and the residue of the OTA feed is read from the difference between all-ones shares fed from the OTA and from `vcal` at the same 0.3 V level. The model's parameter `follow` carries that residue. Calibration on the model sets F2's code from the `vcal` ratios, with every other branch ideal and no comparator offset. The model then converts every code fed from the OTA at the code found and at code 8. The bench prints `dnl_lsb` (the worst of the 255 steps), `dnl_untrimmed_lsb` and `inl_untrimmed_lsb` at code 8, the code found, the residue and both `vcal` levels. It simulates the branch as `signoff/elvaquad.toml` gives it, on the schematic with the extracted OTA, because that configuration has no extracted branch. Each seed took 12 to 17 CPU seconds.
 
@@ -203,7 +203,9 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 ## CPU time
 
-The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The step bench's post script then characterises the model and runs it, which adds about 70 to 90 CPU seconds a corner (`model_cpu_s`, 72.2 and 91.7 s in two runs at tt, 88.9 s at ss_cold) and is not in `cpu_s`. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI. The design notes give what each change saved on a fixed 2.5 us window:
+The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The step bench's post script then characterises the model and runs it, which adds about 70 to 90 CPU seconds a corner (`model_cpu_s`, 72.2 and 91.7 s in two runs at tt, 88.9 s at ss_cold) and is not in `cpu_s`. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI.
+
+The clean-clone CI run of commit b0d36a8, with nothing else running on the 8-core machine, took 47.0 minutes and 314 CPU minutes (user 311.1, system 3.1). It misses the aim by 114 CPU minutes, and on a 2-core machine it would take about 160 minutes, past the 120 minutes that CI allows. The step bench took 1334 to 1635 CPU seconds a corner and its characterisation 103 to 155 s, 137 CPU minutes in all. The other benches, timed from the first to the last file written in each run folder while eight runs shared the machine, took about 21 minutes for `pm` in `signoff/ota.toml` (full extraction of the OTA), 20 for `trim` (25 runs), 20 for `branch_sign`, 17 for `eoc` in `signoff/branch.toml`, 11 each for `thd` and `branch`, 10 each for `bp` and `dnl` (40 seeds), 8 each for `cal` and `pm` and 7 for `eoc`, and the planted faults about 6 minutes. In the previous clean-clone run (a5cec9b, 332 CPU minutes) the step bench took 1988 to 2414 s a corner for the same deck that took 1304 s alone, so the machine was then shared with other work. Two settings that would cut the step bench's time, device bypass and a coarser time step in the branch benches, moved the figures (design notes). Most of the step bench's time goes into the branches' local drivers (about 70 of the 103 transistors of each of the seven branches), which the rebuilt branch with its order taken from the phase generator removes. The design notes give what each change saved on a fixed 2.5 us window:
 
 | Change | 2.5 us window at tt |
 |---|---|
