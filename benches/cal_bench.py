@@ -21,13 +21,9 @@ def main():
     print(f"cal bench at {describe()}", flush=True)
 
     # Characterise the seven branches and the comparator
-    ratios, cal_high, cal_low = calibration_blocks.branch_ratios()
-    print(f"ratios read, vcal {cal_high:+.4f} and {cal_low:+.4f} V from vref", flush=True)
-    offset_mv = calibration_blocks.comparator_offset_mv()
-    print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
+    ratios, cal_high, cal_low, offset_mv, params = calibration_blocks.calibration_setup(vdd, vref)
 
     # Calibrate on the model from reset
-    params = model.ratio_params(ratios, cal_high, cal_low, offset_mv, vdd, vref)
     frames, trims = model.calibrate(folder, params)
     print(f"cal_done after {frames} frames", flush=True)
 

@@ -19,11 +19,7 @@ def main():
     print(f"cal_test_model bench at {describe()}", flush=True)
 
     # Characterise as the cal bench does
-    ratios, cal_high, cal_low = calibration_blocks.branch_ratios()
-    print(f"ratios read, vcal {cal_high:+.4f} and {cal_low:+.4f} V from vref", flush=True)
-    offset_mv = calibration_blocks.comparator_offset_mv()
-    print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
-    params = model.ratio_params(ratios, cal_high, cal_low, offset_mv, vdd, vref)
+    ratios, cal_high, cal_low, offset_mv, params = calibration_blocks.calibration_setup(vdd, vref)
 
     # One decision a case, one triple a half
     for name, code in CASES:

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 from elvaquad import calibration_blocks as ch  # noqa: E402
+from elvaquad.model import ModelError  # noqa: E402
 from elvaquad.spice import SpiceError  # noqa: E402
 
 
@@ -165,3 +166,23 @@ def test_f2_deck_feeds_the_search_from_the_generator():
     chosen = levels[2::2]
     assert chosen == ["{vdd}"] * 5 + ["0", "0"]
     assert "echo \"cal_high_v = " in deck and "echo \"cal_low_v = " in deck
+
+
+def test_calibration_setup_builds_the_model_parameters(monkeypatch):
+    ratios = np.ones((7, 16))
+    ratios[3, 8] = 1.004
+    monkeypatch.setattr(ch, "branch_ratios", lambda: (ratios, 0.30, -0.29))
+    monkeypatch.setattr(ch, "comparator_offset_mv", lambda: -0.5)
+    found, high, low, offset_mv, params = ch.calibration_setup(1.8, 0.9)
+    assert found is ratios
+    assert (high, low, offset_mv) == (0.30, -0.29, -0.5)
+    assert params["vcal_high", 0, 0] == 0.30
+    assert params["vcal_low", 0, 0] == -0.29
+    assert params["cmp_offset", 0, 0] == pytest.approx(0.5e-3)
+
+
+def test_calibration_setup_refuses_swapped_levels(monkeypatch):
+    monkeypatch.setattr(ch, "branch_ratios", lambda: (np.ones((7, 16)), -0.29, 0.30))
+    monkeypatch.setattr(ch, "comparator_offset_mv", lambda: 0.0)
+    with pytest.raises(ModelError):
+        ch.calibration_setup(1.8, 0.9)

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from elvaquad import model
 from elvaquad.spice import SpiceError, run_deck
 
 BRANCHES = ("a", "c", "f1", "f2", "g", "h", "j")
@@ -513,3 +514,17 @@ def f2_characterise():
     high, low = cal_levels(figures, "F2 deck")
     ratios, residue = f2_from_figures(figures)
     return ratios, residue, figures["output_level_v"], high, low
+
+
+def calibration_setup(vdd, vref):
+    """Characterise the seven branches and the comparator, and build the model's parameters.
+
+    Returns the ratios (7, 16), both vcal levels from vref, the comparator's trip in mV and the
+    parameters with which the model calibrates.
+    """
+    ratios, cal_high, cal_low = branch_ratios()
+    print(f"ratios read, vcal {cal_high:+.4f} and {cal_low:+.4f} V from vref", flush=True)
+    offset_mv = comparator_offset_mv()
+    print(f"comparator trip {offset_mv:+.3f} mV", flush=True)
+    params = model.ratio_params(ratios, cal_high, cal_low, offset_mv, vdd, vref)
+    return ratios, cal_high, cal_low, offset_mv, params
