@@ -45,9 +45,7 @@ def run(folder, programme, params=None, image=MODEL_IMAGE, **stimulus):
         write_params(path, params)
         arguments.append(f"+model_params={path}")
     arguments += [f"+{key}={value}" for key, value in stimulus.items()]
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    if done.returncode != 0 or "fatal" in done.stdout.lower():
-        raise ModelError(f"model run failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    run_image(arguments, "model run")
     try:
         rows = np.loadtxt(frames, ndmin=2)
     except (OSError, ValueError) as error:
@@ -59,6 +57,34 @@ def run(folder, programme, params=None, image=MODEL_IMAGE, **stimulus):
 
 SWEEP_IMAGE = os.path.join("build", "model_sweep.vvp")
 FRAME_NS = 1000.0
+
+
+def run_image(arguments, what):
+    """Run a model image under vvp; a non-zero exit or a fatal message raises ModelError."""
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0 or "fatal" in done.stdout.lower():
+        raise ModelError(f"{what} failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+
+
+def run_from_reset(folder, prefix, writes, params, record_flag, image, limit_frames, what):
+    """Run the controller and model from reset after the given register writes.
+
+    The image writes its record through the plusarg record_flag. Returns the record's path, or
+    None when the image stopped after limit_frames without writing it.
+    """
+    os.makedirs(folder, exist_ok=True)
+    writes_path = os.path.join(folder, f"{prefix}_writes.txt")
+    record = os.path.join(folder, f"{prefix}_record.txt")
+    path = os.path.join(folder, f"{prefix}_params.txt")
+    with open(writes_path, "w") as handle:
+        handle.write("".join(f"{line}\n" for line in writes))
+    if os.path.exists(record):
+        os.remove(record)
+    write_params(path, params)
+    run_image(["vvp", "-n", image, f"+writes={writes_path}",
+               f"+out={os.path.join(folder, f'{prefix}_frames.txt')}", f"+model_params={path}",
+               f"+{record_flag}={record}", f"+run_ns={limit_frames * FRAME_NS}"], what)
+    return record if os.path.exists(record) else None
 
 
 def read_calibration(path):
@@ -89,22 +115,10 @@ def read_calibration(path):
 
 def calibrate(folder, params, image=MODEL_IMAGE, limit_frames=3000):
     """Run the controller from reset with calibration on; frames to cal_done and the trims."""
-    os.makedirs(folder, exist_ok=True)
-    writes = os.path.join(folder, "cal_writes.txt")
-    record = os.path.join(folder, "cal_record.txt")
-    path = os.path.join(folder, "cal_params.txt")
     # Commit the reset programme with SKIP_CAL clear, as a host that calibrates does
-    with open(writes, "w") as handle:
-        handle.write("a 01\n")
-    if os.path.exists(record):
-        os.remove(record)
-    write_params(path, params)
-    arguments = ["vvp", "-n", image, f"+writes={writes}", f"+out={os.path.join(folder, 'cal_frames.txt')}",
-                 f"+model_params={path}", f"+cal_out={record}", f"+run_ns={limit_frames * FRAME_NS}"]
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    if done.returncode != 0 or "fatal" in done.stdout.lower():
-        raise ModelError(f"calibration run failed: {done.stdout[-500:]}{done.stderr[-500:]}")
-    if not os.path.exists(record):
+    record = run_from_reset(folder, "cal", ["a 01"], params, "cal_out", image, limit_frames,
+                            "calibration run")
+    if record is None:
         raise ModelError(f"cal_done did not rise within {limit_frames} frames")
     return read_calibration(record)
 
@@ -137,24 +151,10 @@ def test_decision(folder, params, branch, code, one_triple=True, image=MODEL_IMA
     """Run one test decision from reset with a one-frame wait; the levels and the decision."""
     if not (0 <= branch < 7 and 0 <= code < 16):
         raise ModelError(f"branch {branch} or code {code} out of range")
-    os.makedirs(folder, exist_ok=True)
-    writes = os.path.join(folder, "test_writes.txt")
-    record = os.path.join(folder, "test_record.txt")
-    path = os.path.join(folder, "test_params.txt")
-    with open(writes, "w") as handle:
-        handle.write("c 01\n")
-        handle.write(f"f {int(one_triple) << 7 | branch << 4 | code:02x}\n")
-        handle.write("a 04\n")
-    if os.path.exists(record):
-        os.remove(record)
-    write_params(path, params)
-    arguments = ["vvp", "-n", image, f"+writes={writes}",
-                 f"+out={os.path.join(folder, 'test_frames.txt')}", f"+model_params={path}",
-                 f"+test_out={record}", f"+run_ns={limit_frames * FRAME_NS}"]
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    if done.returncode != 0 or "fatal" in done.stdout.lower():
-        raise ModelError(f"test decision failed: {done.stdout[-500:]}{done.stderr[-500:]}")
-    if not os.path.exists(record):
+    writes = ["c 01", f"f {int(one_triple) << 7 | branch << 4 | code:02x}", "a 04"]
+    record = run_from_reset(folder, "test", writes, params, "test_out", image, limit_frames,
+                            "test decision")
+    if record is None:
         raise ModelError(f"no test decision within {limit_frames} frames")
     result = read_test(record)
     return {"decision": int(result["decision"]), "first_mv": result["first_v"] * 1e3,
@@ -178,9 +178,7 @@ def sweep(folder, params, image=SWEEP_IMAGE, branches=0x7F, from_cal=True, level
                  f"+all_codes={int(all_codes)}", f"+trims={trims:x}", f"+networks={networks:x}"]
     if level is not None:
         arguments.append(f"+level={level}")
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    if done.returncode != 0 or "fatal" in done.stdout.lower():
-        raise ModelError(f"sweep run failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    run_image(arguments, "sweep run")
     return out
 
 
