@@ -32,15 +32,17 @@ $(LAYOUTS) &: layout/draw_core.py layout/miller_resistor.gds | $(BUILD)
 # Extracted core for the whole circuit
 # Magic writes every finger as its own device and every small coupling as its own capacitor, which
 # tripled the CPU of the step bench. The reduced netlist merges the fingers and takes couplings
-# under 0.2 fF to ground.
-EXTRACTED := $(BUILD)/extracted/reduced/ota.spice
+# under 0.2 fF to ground. The branch keeps every coupling of its plates and summing node, because
+# grounding them moved its charge per conversion by up to 0.3 LSB.
+EXTRACTED := $(BUILD)/extracted/reduced/ota.spice $(BUILD)/extracted/reduced/branch.spice
+KEEP_branch := a1,a2,b1,b2,vsum
 
 extracted: $(EXTRACTED)
 
 $(BUILD)/extracted/reduced/%.spice: $(BUILD)/gds/%.gds cells/%.spice layout/reduce_extracted.py
 	mkdir -p $(dir $@)
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/reduce_extracted.py $(BUILD)/extracted/$*.spice $@
+	$(PYTHON) layout/reduce_extracted.py $(if $(KEEP_$*),--keep $(KEEP_$*)) $(BUILD)/extracted/$*.spice $@
 
 # Pictures of the drawn cells for the documents, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

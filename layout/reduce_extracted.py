@@ -124,11 +124,12 @@ def merge_fingers(lines):
     return merged, sum(group["nf"] for group in groups.values()), len(groups)
 
 
-def lump_capacitors(lines, coupling_min):
+def lump_capacitors(lines, coupling_min, keep=()):
     """Take coupling capacitors under coupling_min to ground at both ends, one capacitor a net.
 
     Every net keeps its total capacitance. Each capacitor element costs about
     as much as a small device in every Newton iteration of the whole circuit.
+    Couplings that touch a net in keep stay whatever their size.
     """
     out, ground = [], OrderedDict()
     couplings = 0
@@ -140,7 +141,7 @@ def lump_capacitors(lines, coupling_min):
             out.append(line)
             continue
         first, second, value = capacitor
-        if GROUND not in (first, second) and value >= coupling_min:
+        if GROUND not in (first, second) and (value >= coupling_min or first in keep or second in keep):
             out.append(line)
             couplings += 1
             continue
@@ -154,12 +155,12 @@ def lump_capacitors(lines, coupling_min):
     return out[:ends[0]] + lumped + out[ends[0]:], couplings, len(lumped)
 
 
-def reduce(lines, coupling_min=COUPLING_MIN):
+def reduce(lines, coupling_min=COUPLING_MIN, keep=()):
     lines = join_continuations(lines)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("the netlist holds no subcircuit")
     merged, fingers, devices = merge_fingers(lines)
-    reduced, couplings, grounded = lump_capacitors(merged, coupling_min)
+    reduced, couplings, grounded = lump_capacitors(merged, coupling_min, keep)
     return reduced, {"fingers": fingers, "devices": devices, "couplings": couplings, "grounded": grounded}
 
 
@@ -169,10 +170,13 @@ def main(argv=None):
     parser.add_argument("reduced")
     parser.add_argument("--coupling-min", type=float, default=COUPLING_MIN,
                         help="smallest coupling capacitance kept between two nets, in F")
+    parser.add_argument("--keep", default="",
+                        help="comma-separated nets whose couplings all stay, such as charge-holding plates")
     args = parser.parse_args(argv)
     try:
         with open(args.extracted) as handle:
-            reduced, counts = reduce(handle.readlines(), args.coupling_min)
+            keep = [net for net in args.keep.split(",") if net]
+            reduced, counts = reduce(handle.readlines(), args.coupling_min, keep)
     except (OSError, NetlistError) as error:
         print(f"reduce_extracted: {error}", file=sys.stderr)
         return 1

@@ -101,6 +101,15 @@ def test_threshold_keeps_couplings_at_and_above_it():
     assert ("a", "b") in caps and ("a", "g") not in caps
 
 
+def test_couplings_of_kept_nets_stay_at_any_size():
+    lines = HEAD + ["Cw0 a g 1e-17", "Cw1 b g 1e-17", "Cw2 a vss 1e-17"] + TAIL
+    reduced, counts = reduce_extracted.reduce(lines, coupling_min=2e-16, keep=["a"])
+    caps = capacitors(reduced)
+    assert caps[("a", "g")] == pytest.approx(1e-17)
+    assert ("b", "g") not in caps and caps[("b", "vss")] == pytest.approx(1e-17)
+    assert caps[("a", "vss")] == pytest.approx(1e-17) and counts["couplings"] == 1
+
+
 @pytest.mark.parametrize("bad", [
     "X1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5",
     "X1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=five l=0.15",
