@@ -39,9 +39,11 @@ KEEP_branch := a1,a2,b1,b2,vsum
 
 extracted: $(EXTRACTED)
 
+# signoff/branch.toml names the reduced branch as its netlist, so its extraction runs with that entry
+# emptied
 $(BUILD)/extracted/reduced/%.spice: $(BUILD)/gds/%.gds cells/%.spice layout/reduce_extracted.py
 	mkdir -p $(dir $@)
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$*.toml $(if $(filter branch,$*),-D branch_netlist=) $*
 	$(PYTHON) layout/reduce_extracted.py $(if $(KEEP_$*),--keep $(KEEP_$*)) $(BUILD)/extracted/$*.spice $@
 
 # Pictures of the drawn cells for the documents, with KLayout's Python module

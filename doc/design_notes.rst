@@ -198,6 +198,9 @@ Third transmission-gate branch did not hold its balance
 
    That cell did not land, and no ``step`` run was made with it, because the branch deck did not reach its bars at tt. Its balance rests on the order in which gates a fraction of a nanosecond apart open the S switch, the series switch and the plate ties, and that order moves with the corner and with every driver's load. The next attempt should take the order from ``phases`` (an explicit plate-release edge ahead of the S and T releases, like the early-EOC phase that the design review asks for under R4) before the plates are balanced.
 
+Release order from the phase generator did not hold the step
+   A rebuilt ``phases`` gave every gap an early and a late edge. Its plate-release line ``prel`` was high from the rising clock edge to the seventh tap of a seven-stage delay line, and each signal phase was latched as ``prel`` fell and fell itself at the second tap, so a request could change anywhere in the gap. In the branch only the bottom-plate ties (a2 and b2 to vref) and the EOC switches to the summing node opened on ``prel``. The top-plate ties and the S, T and series switches opened on the late edge, after their capacitor's other plate floated, and the long-channel turn-off drivers became plain 2/4 um gates. At tt the ties led the phases by 1.24 ns and the gap read 2.70 ns (``branch``). A first cut that opened every tie on ``prel`` left +21.8 LSB of fixed charge in the positive network, because in positive EOC the b1 tie opened while b2 was still on the summing node. With the summing-node switch first and the balancing devices set from sensitivity runs at tt (b1's EOC dummy 24.6 um, b2sum 46.53 um, a1 and a2 MOS capacitors 28.5 and 13.2 um), ``branch`` at tt read offsets of +0.90 and -3.65 LSB and gains of +0.01% and -0.07%, and at ss_hot, ff_cold and ff_hot a worst error of 2.2, 9.6 and 11.3 LSB against 5.0, 14.7 and 13.0 LSB. ``eoc`` read 26.8 ns at tt and 42.6 ns at ss_hot, ``dnl`` 0.05 to 0.10 LSB and ``cal`` 0 to 1 code at tt over two seeds. The larger a1 load moved ``trim`` at tt to -1.17%, outside ``ratio_untrimmed``, which C1b's units at 10.94 um brought to -0.07%. The whole circuit at tt, before that last change, read 4.26% on ``step`` with a -1.7 mV offset, and the model characterised from the same branches 4.75%, so the error lies in the branches' charges. ``branch_sign`` at tt read 10.1% for the positive network (-3.4% at +0.15 V against +6.7% at -0.15 V), against 0.69% on the landed branch. After a bit of 0 the a1 tie now opens alone onto a1, whose parasitics then share its channel charge with b1, while after a bit of 1 the S switch's balanced halves do. A dummy on a1 driven by the tie's complement raised the positive offset to +4.9 and +8.7 LSB for 4 and 8 um. The step run also took 2742 CPU seconds against 1474 s, partly because five other simulations shared the machine. That cell (111 transistors against 103, ``phases`` 68 against 42) and its drawing did not land. The next attempt needs a bit of 0 that leaves a1 with the same charge as a bit of 1, for example by sampling vref through the S switch, and a defined power-up state of the phase latches.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 
@@ -306,6 +309,9 @@ Drawn branch too slow to open its T switch
 
 Drawn branch taken back out of the whole circuit
    A later drawing sized the T switch's and series switch's turn-off drivers, and the ``ps`` and ``pt`` inverters that release the b2 tie, for 45 to 65 fF of drawn wiring, so that at tt the b2 tie opened 0.46 ns after ``pt`` fell and both switches opened inside the 2.33 ns gap. Its capacitor units were drawn small enough to absorb Magic's edge capacitance, so its schematic, kept equal for LVS, read about 5% low on its own. The drawn branch then entered ``signoff/elvaquad.toml``, reduced with every coupling of a1, a2, b1, b2 and vsum kept. In the clean-clone CI run of that commit the step error read 2.90% at tt, 36.2% at ss_cold, 1.77% at ss_hot, 9.03% at ff_cold and 7.47% at ff_hot, with output offsets of +1.1, +57.0, +1.3, -10.8 and -3.1 mV, and ``ota_phase_margin`` fell to 59.94 degrees at ff_cold under the extracted branch loads. Its step runs took 2410 to 3124 CPU seconds a corner and the whole run 310 CPU minutes, while other simulations shared the machine for part of it, which is more than a machine of two cores can finish in the 120 minutes of CI. A copy that set the drawn gains with its plate sizes and a 35 fF MIM load on b1 read -0.03% and +0.10% on the ``branch`` deck at tt but still 2.83% on ``step`` at tt, because the gains move with the input level. That drawing and its configuration were therefore taken back out, and the whole circuit again simulates the schematic branch with the drawn OTA. The branch must be balanced over the input levels that the biquad sees, and its step bench brought back near 1200 CPU seconds a corner, before the drawn branch returns.
+
+Drawn branch loses its lower bits
+   The ``codes`` bench of ``signoff/branch.toml`` converts codes 0, 1, 127, 128 and 255 on the drawn and the schematic branch side by side, with the phase lines from ``phases`` and every request launched by a kit flop. On the landed drawing at tt the positive network reads -120.4 LSB at code 127 and +30.3 LSB at code 128, against +0.10 and -2.03 LSB on the schematic, and the negative network -76.9 LSB at code 255 against -3.3 LSB. The T switch is still closed when the next S begins, so a bit of 0 ties b1 to vref through a1 and the conversion keeps only the bits after the last 0. The ``dnl`` bench on the drawn branch gives no figure, because the F2 deck's shares decay with a retention of 0.389. A redrawing of the rebuilt branch above, DRC clean and LVS matched at 26129 um2, kept its lower bits (+11.2 and +12.6 LSB at codes 127 and 128) and read 0.071 to 0.547 LSB on ``dnl`` over 40 seeds at tt, but its conversions grew by about 7.5% against its schematic, because Magic extracts 56 fF between a1 and a2 and 53 fF between b1 and b2 that the schematic lacks (``codes`` at tt, 19.6 LSB at worst).
 
 Calibration and DNL benches
 ---------------------------

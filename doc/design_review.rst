@@ -228,3 +228,8 @@ The circuit of the corner round was read again with its benches, design notes an
      - moderate
      - *open*: the output stages sized to their EOC load. The power row holds 5.5 mW at tt.
      - ``step`` prints ``power_mw`` at every corner; the row is judged at tt.
+   * - R18
+     - The drawn branch's T switch opens after the next S begins, so codes lose their lower bits (-120 LSB at code 127).
+     - serious
+     - *open*: release order from ``phases``; a first rebuild read 4.26% on ``step`` at tt.
+     - ``codes``, ``dnl`` in ``branch.toml``.

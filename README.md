@@ -25,11 +25,11 @@ F1 and F2 are programmed negative so that they damp, A and C have opposite signs
 
 ## Results
 
-Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml` and `signoff run signoff/branch.toml`, which simulate Magic's full extraction of the cell with the other blocks on the schematic. Rows that name "CI b0d36a8" come from a clean-clone run of `.ci/run` on commit b0d36a8 (empty HOME, the shared folder beside it), which ended SIGNOFF OPEN for every configuration and exit 0.
+Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --corner CORNER`, with junction areas and estimated wire loads. In `signoff/elvaquad.toml` the OTA is simulated extracted (capacitance only, from the reduced netlist of `make extracted`) and the other blocks on the schematic. The whole circuit runs with its controller in `d_cosim`, trims held at code 8 and offset trims at code 0. Figures on the drawn cells alone come from `signoff run signoff/ota.toml`, which simulates Magic's full extraction of the OTA, and `signoff run signoff/branch.toml`, which simulates the reduced extractions of the branch and the OTA, with the other blocks on the schematic. Rows that name "CI b0d36a8" come from a clean-clone run of `.ci/run` on commit b0d36a8 (empty HOME, the shared folder beside it), which ended SIGNOFF OPEN for every configuration and exit 0.
 
 | Block | Figure | Value | Limit | Run |
 |---|---|---|---|---|
-| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples | tt 0.934%, ss_cold 21.5%, ss_hot 1.53%, ff_cold 2.55%, ff_hot 2.26% of full step | 2% | `step` at each corner, extracted OTA, CI b0d36a8 |
+| whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples, for `vin` stepping from vref - 0.15 V to vref + 0.15 V one frame after the integrators are released | tt 0.934%, ss_cold 21.5%, ss_hot 1.53%, ff_cold 2.55%, ff_hot 2.26% of full step | 2% | `step` at each corner, extracted OTA, CI b0d36a8 |
 | whole circuit | output offset in the same runs | tt +0.75, ss_cold +34.9, ss_hot -1.33, ff_cold +6.00, ff_hot +4.67 mV | | same runs |
 | whole circuit | supply power at tt | 4.21 mW | 5.5 mW | `step` at tt, CI b0d36a8 |
 | whole circuit | CPU of the step run (`cpu_s`), then of the characterisation and model (`model_cpu_s`) | tt 1474 + 134, ss_cold 1552 + 136, ss_hot 1334 + 103, ff_cold 1635 + 141, ff_hot 1528 + 155 s | aim 1200 s | same runs, one core each, 8 runs at a time |
@@ -53,8 +53,8 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | calibration | trim code against the code of least DNL, worst branch | 0 at tt and ff_hot, 1 at ss_hot and ff_cold; no figure at ss_cold | 1 code | same runs |
 | branch | C1b/C1a ratio error at trim code 8, sampled at the high level of `vcal`, worst branch | tt +0.04 to +0.07%, ss_hot -0.39 to +0.26%, ff_cold +0.16 to +0.33%, ff_hot -0.14 to +0.08% | | same runs |
 | vcal | levels from vref while a branch samples them | tt +0.293 to +0.300 V and -0.289 to -0.300 V, ss_hot +0.234 to +0.240 V and -0.288 to -0.298 V, ff_cold +0.352 to +0.361 V and -0.291 to -0.301 V, ff_hot +0.352 to +0.360 V and -0.289 to -0.299 V | | same runs |
-| F2 branch | DNL after calibration, 40 seeds at tt | 0.0007 to 0.253 LSB, trim codes 5 to 7 | 0.75 LSB | `dnl`, 40 seeds, model, CI b0d36a8 |
-| F2 branch | untrimmed DNL and INL at trim code 8, same seeds | DNL 0.70 to 1.35 LSB, INL 0.38 to 0.71 LSB | | same run |
+| F2 branch | DNL after calibration, 40 seeds at tt, schematic branch | 0.0007 to 0.253 LSB, trim codes 5 to 7; the drawn branch gives no figure (below) and fails the row | 0.75 LSB | `dnl`, 40 seeds, model, CI b0d36a8 |
+| F2 branch | untrimmed DNL and INL at trim code 8, same seeds, schematic branch | DNL 0.70 to 1.35 LSB, INL 0.38 to 0.71 LSB | | same run |
 | model | step response against the transistors, same programme | tt 0.381%, ss_cold 2.43%, ss_hot 2.23%, ff_cold 1.13%, ff_hot 0.836% of full step | 1% | `step` at each corner, CI b0d36a8 (Real-number model below) |
 | model | THD, 0.6 Vpp at Fs/64, lowpass at Fs/8, Q = 1 (stretch) | tt -59.0, ss_cold -29.0, ss_hot -64.9, ff_cold -62.5, ff_hot -51.4 dBc | -55 dBc | `thd` at each corner, model characterised at its corner, CI b0d36a8 |
 | model | bandpass f0 at Q = 10, target Fs/16 (stretch) | tt 1.59%, ss_cold 6.97%, ss_hot 2.76%, ff_cold 1.45%, ff_hot 0.98% | 3% | `bp` at each corner, model characterised at its corner, CI b0d36a8 |
@@ -63,7 +63,7 @@ The drawn cells, side by side with the schematic at every corner:
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|---|---|
-| Step error (% of full step) | extracted two-stage OTA, reduced | 0.953 | 21.5 | 1.54 | 2.54 | 2.29 | 2 | `step` in `elvaquad.toml`, 18.3 us bench |
+| Step error (% of full step), `vin` stepping from vref - 0.15 V to vref + 0.15 V | extracted two-stage OTA, reduced | 0.953 | 21.5 | 1.54 | 2.54 | 2.29 | 2 | `step` in `elvaquad.toml`, 18.3 us bench |
 | | schematic, folded-cascode OTA | 0.577 | | | | | 2 | `step`, same bench, scratch configuration |
 | | extracted folded-cascode OTA | 0.571 | 20.3 | 1.81 | 2.27 | 1.77 | 2 | clean-clone CI run of 2e45622 |
 | | extracted folded-cascode OTA and branch | 53.9 | | | | | 2 | `step`, scratch configuration |
