@@ -311,7 +311,7 @@ Drawn branch taken back out of the whole circuit
    A later drawing sized the T switch's and series switch's turn-off drivers, and the ``ps`` and ``pt`` inverters that release the b2 tie, for 45 to 65 fF of drawn wiring, so that at tt the b2 tie opened 0.46 ns after ``pt`` fell and both switches opened inside the 2.33 ns gap. Its capacitor units were drawn small enough to absorb Magic's edge capacitance, so its schematic, kept equal for LVS, read about 5% low on its own. The drawn branch then entered ``signoff/elvaquad.toml``, reduced with every coupling of a1, a2, b1, b2 and vsum kept. In the clean-clone CI run of that commit the step error read 2.90% at tt, 36.2% at ss_cold, 1.77% at ss_hot, 9.03% at ff_cold and 7.47% at ff_hot, with output offsets of +1.1, +57.0, +1.3, -10.8 and -3.1 mV, and ``ota_phase_margin`` fell to 59.94 degrees at ff_cold under the extracted branch loads. Its step runs took 2410 to 3124 CPU seconds a corner and the whole run 310 CPU minutes, while other simulations shared the machine for part of it, which is more than a machine of two cores can finish in the 120 minutes of CI. A copy that set the drawn gains with its plate sizes and a 35 fF MIM load on b1 read -0.03% and +0.10% on the ``branch`` deck at tt but still 2.83% on ``step`` at tt, because the gains move with the input level. That drawing and its configuration were therefore taken back out, and the whole circuit again simulates the schematic branch with the drawn OTA. The branch must be balanced over the input levels that the biquad sees, and its step bench brought back near 1200 CPU seconds a corner, before the drawn branch returns.
 
 Drawn branch loses its lower bits
-   The ``codes`` bench of ``signoff/branch.toml`` converts codes 0, 1, 127, 128 and 255 on the drawn and the schematic branch side by side, with the phase lines from ``phases`` and every request launched by a kit flop. On the landed drawing at tt the positive network reads -120.4 LSB at code 127 and +30.3 LSB at code 128, against +0.10 and -2.03 LSB on the schematic, and the negative network -76.9 LSB at code 255 against -3.3 LSB. The T switch is still closed when the next S begins, so a bit of 0 ties b1 to vref through a1 and the conversion keeps only the bits after the last 0. The ``dnl`` bench on the drawn branch gives no figure, because the F2 deck's shares decay with a retention of 0.389. A redrawing of the rebuilt branch above, DRC clean and LVS matched at 26129 um2, kept its lower bits (+11.2 and +12.6 LSB at codes 127 and 128) and read 0.071 to 0.547 LSB on ``dnl`` over 40 seeds at tt, but its conversions grew by about 7.5% against its schematic, because Magic extracts 56 fF between a1 and a2 and 53 fF between b1 and b2 that the schematic lacks (``codes`` at tt, 19.6 LSB at worst).
+   The ``codes`` bench of ``signoff/branch.toml`` converts codes 0, 1, 127, 128 and 255 on the drawn and the schematic branch side by side, with the phase lines from ``phases`` and every request launched by a kit flop. On the landed drawing at tt the positive network reads -120.4 LSB at code 127 and +30.3 LSB at code 128, against +0.10 and -2.03 LSB on the schematic, and the negative network -76.9 LSB at code 255 against -3.3 LSB. The T switch is still closed when the next S begins, so a bit of 0 ties b1 to vref through a1 and the conversion keeps only the bits after the last 0. The ``dnl`` bench on the drawn branch gives no figure at 39 of 40 seeds at tt, because the F2 deck's shares decay with a retention of about 0.389, and 46.8 LSB at the last (clean-clone CI of ad5b85c). A redrawing of the rebuilt branch above, DRC clean and LVS matched at 26129 um2, kept its lower bits (+11.2 and +12.6 LSB at codes 127 and 128) and read 0.071 to 0.547 LSB on ``dnl`` over 40 seeds at tt, but its conversions grew by about 7.5% against its schematic, because Magic extracts 56 fF between a1 and a2 and 53 fF between b1 and b2 that the schematic lacks (``codes`` at tt, 19.6 LSB at worst).
 
 Calibration and DNL benches
 ---------------------------

@@ -71,9 +71,9 @@ The drawn cells, side by side with the schematic at every corner:
 | OTA phase margin, worst configuration (deg) | schematic, folded-cascode OTA | 74.6 | 78.1 | 76.6 | 75.4 | 75.8 | 60 | `pm`, last CI run |
 | | extracted two-stage OTA | 72.0 | 82.0 | 79.5 | 61.4 | 62.9 | 60 | `signoff run signoff/ota.toml` |
 | EOC settling, complete transfer (ns) | schematic | 28.3 | 181.2 | 43.2 | 22.0 | 25.4 | 45 | `eoc`, last CI run |
-| | extracted branch | 32.8 | 185.6 | 50.5 | 25.7 | 33.8 | 45 | `eoc` in `branch.toml` |
-| Conversions, worst difference from the schematic (LSB) | extracted branch, reduced | 120.5 | | | | | 1 | `codes` in `branch.toml`, `signoff sim` at tt |
-| F2 DNL after calibration (LSB) | extracted branch, reduced | no figure | | | | | 0.75 | `dnl` in `branch.toml`, `signoff sim` at tt, 2 seeds |
+| | extracted branch, reduced | 29.3 | 184.8 | 49.4 | 22.2 | 24.8 | 45 | `eoc` in `branch.toml`, clean-clone CI of ad5b85c |
+| Conversions, worst difference from the schematic (LSB) | extracted branch, reduced | 120.5 | 40.4 | 22.7 | 134.7 | 175.2 | 1 | `codes` in `branch.toml`, clean-clone CI of ad5b85c |
+| F2 DNL after calibration (LSB) | extracted branch, reduced | no figure at 39 of 40 seeds, 46.8 at one | | | | | 0.75 | `dnl` in `branch.toml`, 40 seeds, clean-clone CI of ad5b85c |
 
 | Drawn cell | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
@@ -82,7 +82,7 @@ The drawn cells, side by side with the schematic at every corner:
 
 Both cells are drawn by `layout/draw_core.py` (`make layout`), and `doc/ota_layout.png` and `doc/branch_layout.png` show them. The whole circuit simulates the drawn OTA and the schematic branch. `make extracted` extracts the OTA with `signoff extract` and reduces the netlist with `layout/reduce_extracted.py`, which merges the fingers of each device and takes couplings under 0.2 fF to ground at both ends, so that the whole circuit costs about as much as on the schematic (design notes). The drawn branch is not used there yet, because with its drawn wiring its T switch opens too late and the step error at tt reads 53.9%.
 
-`signoff/branch.toml` judges the drawn branch from its reduced extraction, which keeps every coupling of a1, a2, b1, b2 and vsum. The `codes` bench converts codes 0, 1, 127, 128 and 255 on a positive and a negative copy of the drawn branch and of the schematic branch in one deck, into summing nodes held at vref, with a 0.3 V input, trim code 8, the phase lines from `phases` and every request launched by a kit flop on the buffered 20 MHz clock. It prints each conversion's error against code x LSB and the worst difference between drawn and schematic (row `drawn_conversions`). At tt the drawn positive network reads -120.4 LSB at code 127 against +0.10 LSB on the schematic, because its T switch is still closed when the next S begins and a bit of 0 then ties b1 to vref. The same configuration runs `dnl` on the drawn branch, where the F2 deck's shares decay with a retention of 0.389 and the bench gives no figure. The run took 423 CPU seconds on the reduced netlist and 699 s on Magic's full one, which read within 1.6 LSB of it.
+`signoff/branch.toml` judges the drawn branch from its reduced extraction, which keeps every coupling of a1, a2, b1, b2 and vsum. The `codes` bench converts codes 0, 1, 127, 128 and 255 on a positive and a negative copy of the drawn branch and of the schematic branch in one deck, into summing nodes held at vref, with a 0.3 V input, trim code 8, the phase lines from `phases` and every request launched by a kit flop on the buffered 20 MHz clock. It prints each conversion's error against code x LSB and the worst difference between drawn and schematic (row `drawn_conversions`). At tt the drawn positive network reads -120.4 LSB at code 127 against +0.10 LSB on the schematic, because its T switch is still closed when the next S begins and a bit of 0 then ties b1 to vref. The same configuration runs `dnl` on the drawn branch, where the F2 deck's shares decay with a retention of about 0.389 at 39 of 40 seeds and the bench gives no figure, and the one seed whose shares pass reads 46.8 LSB. Because `phases`, `bias`, `intcap`, `icap` and `vcal` are not drawn, sign-off judges each row of this configuration on its item `ROW/schematic`. The run took 423 CPU seconds on the reduced netlist and 699 s on Magic's full one, which read within 1.6 LSB of it.
 
 The OTA's mismatch offset moves the output. Each active branch dumps 1 pF times the offset of its integrator's OTA at every EOC, and in the Fs/16 lowpass the offset of integrator 1 reaches vout scaled by about 3.6, so a 2 mV sigma gives about 7 mV, or 2.4% of full step, which only an offset trim per integrator can take out.
 
