@@ -201,6 +201,14 @@ Third transmission-gate branch did not hold its balance
 Release order from the phase generator did not hold the step
    A rebuilt ``phases`` gave every gap an early and a late edge. Its plate-release line ``prel`` was high from the rising clock edge to the seventh tap of a seven-stage delay line, and each signal phase was latched as ``prel`` fell and fell itself at the second tap, so a request could change anywhere in the gap. In the branch only the bottom-plate ties (a2 and b2 to vref) and the EOC switches to the summing node opened on ``prel``. The top-plate ties and the S, T and series switches opened on the late edge, after their capacitor's other plate floated, and the long-channel turn-off drivers became plain 2/4 um gates. At tt the ties led the phases by 1.24 ns and the gap read 2.70 ns (``branch``). A first cut that opened every tie on ``prel`` left +21.8 LSB of fixed charge in the positive network, because in positive EOC the b1 tie opened while b2 was still on the summing node. With the summing-node switch first and the balancing devices set from sensitivity runs at tt (b1's EOC dummy 24.6 um, b2sum 46.53 um, a1 and a2 MOS capacitors 28.5 and 13.2 um), ``branch`` at tt read offsets of +0.90 and -3.65 LSB and gains of +0.01% and -0.07%, and at ss_hot, ff_cold and ff_hot a worst error of 2.2, 9.6 and 11.3 LSB against 5.0, 14.7 and 13.0 LSB. ``eoc`` read 26.8 ns at tt and 42.6 ns at ss_hot, ``dnl`` 0.05 to 0.10 LSB and ``cal`` 0 to 1 code at tt over two seeds. The larger a1 load moved ``trim`` at tt to -1.17%, outside ``ratio_untrimmed``, which C1b's units at 10.94 um brought to -0.07%. The whole circuit at tt, before that last change, read 4.26% on ``step`` with a -1.7 mV offset, and the model characterised from the same branches 4.75%, so the error lies in the branches' charges. ``branch_sign`` at tt read 10.1% for the positive network (-3.4% at +0.15 V against +6.7% at -0.15 V), against 0.69% on the landed branch. After a bit of 0 the a1 tie now opens alone onto a1, whose parasitics then share its channel charge with b1, while after a bit of 1 the S switch's balanced halves do. A dummy on a1 driven by the tie's complement raised the positive offset to +4.9 and +8.7 LSB for 4 and 8 um. The step run also took 2742 CPU seconds against 1474 s, partly because five other simulations shared the machine. That cell (111 transistors against 103, ``phases`` 68 against 42) and its drawing did not land. The next attempt needs a bit of 0 that leaves a1 with the same charge as a bit of 1, for example by sampling vref through the S switch, and a defined power-up state of the phase latches.
 
+Bit of 0 through the S switch did not hold the step
+   A second attempt kept the plate-release phases and sampled a bit of 0 through the S switch, from an input select that puts src on vref when the bit is 0, so that both bit values leave a1 through the same switch. At tt ``branch`` read offsets of -8.7 and -3.9 LSB and gains of +4.9% and +1.0%, and ``branch_sign`` 4.62%. The model characterised from the whole circuit's branches read 20.9% on the step with -43 mV of offset (scratch characterisation of the ``step`` netlist), because every positive branch carried -15 fC of fixed charge: the S switch opens onto a1, the plate that then shares with b1, so all of its channel and overlap charge stays in the conversion. A slower S edge, removing the MOS balancing capacitors on a1, a2 and b1, or halving the S switch's NMOS (6.8%) did not bring it back. That cell did not land.
+
+Shared EOC switch did not hold the step at the fast corners
+   A third attempt samples the positive network on a2 through its own S switch while a1 is tied to vref, and opens the a1 tie first, on ``prel``, so a1 keeps C1a's charge at a fixed potential whatever the S switch releases later onto a2. In T a2 goes back to vref and a1 shares with b1, so the network accumulates inverted, and both networks deliver through one switch from b1 to the summing node, with C1b's bottom plate on vref. Each switch whose release sets a charge opens on the early edge (the a1 tie in positive S, the T switch in positive T, the series switch in negative S, the a2 tie in negative T, every tie in SOC and the summing-node switch in EOC), and a1 and a2 carry the same switches, so the balancing devices are gone. A b1 dummy of 9.6 um on the EOC gate's complement sets the fixed charge, where the model's step offset at tt crosses zero (scratch characterisations at 8.5 to 12 um read -11.5 to +23.9 mV), and C1b's units are 10.64 um for ``ratio_untrimmed``. The drawing (111 transistors, 26580 um2) is DRC clean and LVS matched. In the clean-clone CI run of that cell (commit f2ef685, which is not in this history) the step read 1.55% at tt, 7.62% at ss_cold, 2.32% at ss_hot, 6.40% at ff_cold and 6.57% at ff_hot (1.83, 78.2, 1.47, 3.05 and 2.03% here), with offsets of -1.7, -9.0, +5.7, -13.7 and -13.2 mV. Every branch's fixed charge now has one sign, -0.3 to -0.9 fC at tt and -1.3 to -2.5 fC at ff_hot, and the dummy set at tt does not follow it over the corners. A scratch characterisation at ff_hot of that run's netlist reproduced its model (6.41%, -13.5 mV). ``offset_trim_cancel`` read -0.48 LSB at ss_cold, outside 0.35 LSB. The same run met ``calibration_time`` and ``calibration_trim`` at every corner, ss_cold included, read the F2 DNL at 0.0009 to 0.178 LSB over 40 seeds, ``eoc`` 139.9 ns at ss_cold and 36.6 ns at ss_hot, and ``branch_sign`` 1.25 to 6.16%. On the drawn branch ``codes`` read a worst difference of 9.2 to 41.4 LSB from the schematic over the corners, ``eoc`` 27.6 ns at tt and 151.7 ns at ss_cold, and the F2 DNL 0.26 to 0.88 LSB over 40 seeds, where calibration, which reads the ratio from shares of positive branches, lands the negative F2 on trim codes 4 to 8. The step runs took 2540 to 3175 CPU seconds a corner against 1851 to 2258 s here. That cell did not land. A transmission gate for the summing-node switch (13.7 um PMOS at 0.35 um, driven by an inverter from the NMOS gate), without the dummy, moved the model's offset to -66.7 mV at tt and -78.5 mV at ff_hot (scratch characterisations), so the spread of about -12 mV from tt to ff_hot does not come from that switch alone, and its source is not found.
+
+   With C1b on vref, the ``branch`` and ``branch_sign`` decks, which drop the bit at the start of EOC (the controller never does), read the negative network's code 128 5.6 fC high at a 0.1 ns step and right at 0.05 ns, because the input select kicks vref while b1 is on the summing node; holding the bit from one S slot to the next removed it. With C1b's units at 10.74 um ``trim`` read +1.9% of ratio at code 8, while ``branch`` read the step from code 127 to 128 within 0.21 LSB at both signs, where +1.9% would give about -2.3 LSB; at 10.64 um they read +0.22% and +2.0 LSB. The cause of that difference is not found.
+
 Blanking gap too short
    The phase generator's delay line with 0.8 um devices gave only 1.11 ns at ff_cold. With 1 um devices the gap is 1.53 ns at ff_cold and 3.44 ns at ss_hot (``branch`` bench).
 
@@ -302,7 +310,7 @@ Via enclosure and wide metal 4
    The metal 4 lines from the plate columns ended at the via centre, so half of each via3 stuck out of metal 4. They now run past the via by the enclosure. The 3.31 um top plate of the largest trim unit counts as wide metal 4, which needs 0.4 um of spacing, so the bottom-plate via3 landing was moved out by 0.1 um.
 
 MIM edge capacitance of the units
-   Magic extracts about 10.8 fF between the plates of a lone 11 um unit on top of the model's own perimeter term, so the four units of C1a and of C1b each gain about 43 fF (about 4%), twice what one large plate gets. The C1b/C1a ratio moves by about 0.05%, but the branch's absolute gain and the smallest trim unit (about 1 fF on 3 fF) move with it.
+   Magic extracts about 10.8 fF between the plates of a lone 11 um unit on top of the model's own perimeter term, so the four units of C1a and of C1b each gain about 43 fF (about 4%), twice what one large plate gets. The C1b/C1a ratio moves by about 0.05%, but the branch's absolute gain and the smallest trim unit (about 1 fF on 3 fF) move with it. The term comes from the kit's Magic technology, which orders the MIM plane after the metals, so it counts the metal 4 over each unit as metal 4 over metal 3 (84 aF/um2, 10.2 fF on 121 um2, plus an edge term), although capm lies between them across the plate. On the drawing of the shared-EOC branch (above) the a1 to a2 and b1 to vref couplings read 55 and 54 fF, and ``codes`` at tt read a worst difference of 18.4 LSB from the schematic (scratch run with 10.74 um C1b units). The same run with those two couplings taken out of the reduced netlist read 5.7 LSB, which is what that drawing's own wiring costs, chiefly 17 fF from a1 to b1 and 7.4 fF from a2 to b1. Moving the vref column between the a2 and b1 columns, ordering the switch rows' tracks so that b1 lies beside vref alone, and widening the gap between the a1 and b1 buses from 1.6 to 3.6 um brought them to 12.1 and 3.5 fF in scratch extractions.
 
 Drawn branch too slow to open its T switch
    With the extracted branch in the whole circuit, the step error at tt read 53.9% with a 76 mV output offset (``step`` at tt, KLU, 18.3 us bench), and the ``branch`` deck read -120.7 LSB at code 127 and +30.4 LSB at code 128 against 0.25 and 0.06 LSB on the schematic. The T switch's NMOS half is turned off by a 0.42/1 um driver, long on purpose so that it opens after the b2 tie. The drawn ``tpos`` and ``tpos_n`` carry 40 and 60 fF of wiring, which the schematic lacks, so the T switch was still closed when the next S pulse began and C1b followed a1 by 45 mV. With that driver, its PMOS partner and the negative network's two series-switch drivers three times as wide (a scratch copy of schematic and extraction), the drawn branch read +4.8% and +4.5% of gain and 18 LSB at worst at tt, most of it the units' edge capacitance. Those drivers must be sized with their drawn wiring, and the units for their edge capacitance, before the drawn branch enters the whole circuit. Until then only the drawn OTA is simulated extracted there.
