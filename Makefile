@@ -12,7 +12,7 @@ STEP_PROGRAMME := lowpass --f0 62500 --q 1 --gain 1 --fs 1e6
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all run layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean cal-test-image cal-check
+.PHONY: all flow controller-picture run layout extracted layout-picture cosim model logic-bench reset-test synth test-python step signoff pending test crossings clean cal-test-image cal-check
 
 all: layout extracted cosim model $(BUILD)/logic_bench.vvp $(BUILD)/reset_test.vvp
 
@@ -52,6 +52,10 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-picture: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/gds/ota.gds doc/ota_layout.png
 	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/gds/branch.gds doc/branch_layout.png
+
+# Routed controller, after make flow
+controller-picture:
+	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/flow/results/sky130hd/elvaquad_ctrl/base/6_final.gds doc/controller_layout.png 560 560
 
 # Default step programme
 $(BUILD)/step_program.json $(BUILD)/step_program.svh: $(COMPILER) | $(BUILD)
@@ -105,6 +109,10 @@ $(BUILD)/reset_test.vvp: $(RTL) benches/logic/reset_tb.sv | $(BUILD)
 
 reset-test: $(BUILD)/reset_test.vvp
 	$(VVP) -n $(BUILD)/reset_test.vvp
+
+# Controller place and route, timed at the slow and fast libraries
+flow:
+	bash flow/run.sh
 
 # Synthesis check, which fails on any latch
 synth: | $(BUILD)

@@ -205,7 +205,7 @@ Bit of 0 through the S switch did not hold the step
    A second attempt kept the plate-release phases and sampled a bit of 0 through the S switch, from an input select that puts src on vref when the bit is 0, so that both bit values leave a1 through the same switch. At tt ``branch`` read offsets of -8.7 and -3.9 LSB and gains of +4.9% and +1.0%, and ``branch_sign`` 4.62%. The model characterised from the whole circuit's branches read 20.9% on the step with -43 mV of offset (scratch characterisation of the ``step`` netlist), because every positive branch carried -15 fC of fixed charge: the S switch opens onto a1, the plate that then shares with b1, so all of its channel and overlap charge stays in the conversion. A slower S edge, removing the MOS balancing capacitors on a1, a2 and b1, or halving the S switch's NMOS (6.8%) did not bring it back. That cell did not land.
 
 Shared EOC switch did not hold the step at the fast corners
-   A third attempt samples the positive network on a2 through its own S switch while a1 is tied to vref, and opens the a1 tie first, on ``prel``, so a1 keeps C1a's charge at a fixed potential whatever the S switch releases later onto a2. In T a2 goes back to vref and a1 shares with b1, so the network accumulates inverted, and both networks deliver through one switch from b1 to the summing node, with C1b's bottom plate on vref. Each switch whose release sets a charge opens on the early edge (the a1 tie in positive S, the T switch in positive T, the series switch in negative S, the a2 tie in negative T, every tie in SOC and the summing-node switch in EOC), and a1 and a2 carry the same switches, so the balancing devices are gone. A b1 dummy of 9.6 um on the EOC gate's complement sets the fixed charge, where the model's step offset at tt crosses zero (scratch characterisations at 8.5 to 12 um read -11.5 to +23.9 mV), and C1b's units are 10.64 um for ``ratio_untrimmed``. The drawing (111 transistors, 26580 um2) is DRC clean and LVS matched. In the clean-clone CI run of that cell (commit f2ef685, which is not in this history) the step read 1.55% at tt, 7.62% at ss_cold, 2.32% at ss_hot, 6.40% at ff_cold and 6.57% at ff_hot (1.83, 78.2, 1.47, 3.05 and 2.03% here), with offsets of -1.7, -9.0, +5.7, -13.7 and -13.2 mV. Every branch's fixed charge now has one sign, -0.3 to -0.9 fC at tt and -1.3 to -2.5 fC at ff_hot, and the dummy set at tt does not follow it over the corners. A scratch characterisation at ff_hot of that run's netlist reproduced its model (6.41%, -13.5 mV). ``offset_trim_cancel`` read -0.48 LSB at ss_cold, outside 0.35 LSB. The same run met ``calibration_time`` and ``calibration_trim`` at every corner, ss_cold included, read the F2 DNL at 0.0009 to 0.178 LSB over 40 seeds, ``eoc`` 139.9 ns at ss_cold and 36.6 ns at ss_hot, and ``branch_sign`` 1.25 to 6.16%. On the drawn branch ``codes`` read a worst difference of 9.2 to 41.4 LSB from the schematic over the corners, ``eoc`` 27.6 ns at tt and 151.7 ns at ss_cold, and the F2 DNL 0.26 to 0.88 LSB over 40 seeds, where calibration, which reads the ratio from shares of positive branches, lands the negative F2 on trim codes 4 to 8. The step runs took 2540 to 3175 CPU seconds a corner against 1851 to 2258 s here. That cell did not land. A transmission gate for the summing-node switch (13.7 um PMOS at 0.35 um, driven by an inverter from the NMOS gate), without the dummy, moved the model's offset to -66.7 mV at tt and -78.5 mV at ff_hot (scratch characterisations), so the spread of about -12 mV from tt to ff_hot does not come from that switch alone, and its source is not found.
+   A third attempt samples the positive network on a2 through its own S switch while a1 is tied to vref, and opens the a1 tie first, on ``prel``, so a1 keeps C1a's charge at a fixed potential whatever the S switch releases later onto a2. In T a2 goes back to vref and a1 shares with b1, so the network accumulates inverted, and both networks deliver through one switch from b1 to the summing node, with C1b's bottom plate on vref. Each switch whose release sets a charge opens on the early edge (the a1 tie in positive S, the T switch in positive T, the series switch in negative S, the a2 tie in negative T, every tie in SOC and the summing-node switch in EOC), and a1 and a2 carry the same switches, so the balancing devices are gone. A b1 dummy of 9.6 um on the EOC gate's complement sets the fixed charge, where the model's step offset at tt crosses zero (scratch characterisations at 8.5 to 12 um read -11.5 to +23.9 mV), and C1b's units are 10.64 um for ``ratio_untrimmed``. The drawing (111 transistors, 26580 um2) is DRC clean and LVS matched. In the clean-clone CI run of that cell (commit f2ef685, which is not in this history) the step read 1.55% at tt, 7.62% at ss_cold, 2.32% at ss_hot, 6.40% at ff_cold and 6.57% at ff_hot (1.83, 78.2, 1.47, 3.05 and 2.03% in the clean-clone CI run of 827b7ad), with offsets of -1.7, -9.0, +5.7, -13.7 and -13.2 mV. Every branch's fixed charge now has one sign, -0.3 to -0.9 fC at tt and -1.3 to -2.5 fC at ff_hot, and the dummy set at tt does not follow it over the corners. A scratch characterisation at ff_hot of that run's netlist reproduced its model (6.41%, -13.5 mV). ``offset_trim_cancel`` read -0.48 LSB at ss_cold, outside 0.35 LSB. The same run met ``calibration_time`` and ``calibration_trim`` at every corner, ss_cold included, read the F2 DNL at 0.0009 to 0.178 LSB over 40 seeds, ``eoc`` 139.9 ns at ss_cold and 36.6 ns at ss_hot, and ``branch_sign`` 1.25 to 6.16%. On the drawn branch ``codes`` read a worst difference of 9.2 to 41.4 LSB from the schematic over the corners, ``eoc`` 27.6 ns at tt and 151.7 ns at ss_cold, and the F2 DNL 0.26 to 0.88 LSB over 40 seeds, where calibration, which reads the ratio from shares of positive branches, lands the negative F2 on trim codes 4 to 8. The step runs took 2540 to 3175 CPU seconds a corner against 1851 to 2258 s in the clean-clone CI run of 827b7ad. That cell did not land. A transmission gate for the summing-node switch (13.7 um PMOS at 0.35 um, driven by an inverter from the NMOS gate), without the dummy, moved the model's offset to -66.7 mV at tt and -78.5 mV at ff_hot (scratch characterisations), so the spread of about -12 mV from tt to ff_hot does not come from that switch alone, and its source is not found.
 
    With C1b on vref, the ``branch`` and ``branch_sign`` decks, which drop the bit at the start of EOC (the controller never does), read the negative network's code 128 5.6 fC high at a 0.1 ns step and right at 0.05 ns, because the input select kicks vref while b1 is on the summing node; holding the bit from one S slot to the next removed it. With C1b's units at 10.74 um ``trim`` read +1.9% of ratio at code 8, while ``branch`` read the step from code 127 to 128 within 0.21 LSB at both signs, where +1.9% would give about -2.3 LSB; at 10.64 um they read +0.22% and +2.0 LSB. The cause of that difference is not found.
 
@@ -247,6 +247,9 @@ Missing controller image
 
 Target with a direct term
    A bilinear-transform target has a direct term (b0 near 0.03 at Fs/16), but the loop delays vin by one frame, so that target is missed by about 3% of full step. The compiler targets the step-invariant transform of the analog prototype, whose numerator has exactly the realisable form.
+
+Set flops too slow for the blanking gap
+   The first routed controller missed the blanking gap at ss_cold by up to 0.27 ns (``flow``, setup slack with the 5% derate against a 3.216 ns gap) on exactly the ten lines that idle high: bit 3 of every trim, ``rst1``, ``rst2`` and ``hold_i``. The kit's set flop (``dfstp``) takes about 1.4 ns from clock to output at ss_n40C_1v60, against 0.8 ns for the reset flop (``dfrtp``) that drives every other line, and both sit behind about 1.6 ns of clock tree. Banning ``dfstp_1`` only moved those lines to ``dfstp_2``, which is as slow. The ten lines are now held inverted in reset flops and leave through an inverter.
 
 I capacitor, sampling and trim
 ------------------------------

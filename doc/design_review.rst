@@ -112,7 +112,7 @@ Second round
      - Nothing checked that the routed controller's outputs change within the blanking gap.
      - serious
      - The flow must constrain every phase-request output to change within the gap less the buffer delay, at the slow and fast corners.
-     - *open*: the flow is not built, and ``step`` runs the RTL without routed delays.
+     - ``flow``: every line to the analog blocks against the gap of its corner (``branch``, ``gap_ns``) at ss_cold, ss_hot, ff_cold and ff_hot, with a 5% derate. ``step`` still runs the RTL without routed delays.
 
 Third round
 -----------
@@ -217,7 +217,7 @@ The circuit of the corner round was read again with its benches, design notes an
      - Transmission-gate branches and the drawn branch would take the step bench past the CPU budget, and ``phases`` does not register its requests, so a routed controller's late outputs could bring back the old phase.
      - serious for delivery
      - *open*: the order moved into ``phases`` removes the local drivers that pay for the transmission gates. The registered ``phases`` lands with the early and late edges.
-     - ``step`` prints ``cpu_s`` at every corner; the README's CPU table. *open*: the gap figure of ``phases`` and the flow's output delay.
+     - ``step`` prints ``cpu_s`` at every corner; the README's CPU table. ``branch`` prints the gap, and ``flow`` times the routed outputs against it. *open*: the registered ``phases``.
    * - R16
      - The drawn branch's switches sit about 100 um from its capacitors, so each plate carries 60 to 120 fF of wiring. The Miller resistor is a committed GDS.
      - serious for the drawn core

@@ -20,6 +20,7 @@ COLOURS = {
 }
 
 source, target = sys.argv[1], sys.argv[2]
+width, height = (int(size) for size in sys.argv[3:5]) if len(sys.argv) > 4 else (900, 780)
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -40,4 +41,4 @@ view.max_hier()
 view.zoom_fit()
 
 print(f"render: {source} to {target}")
-view.save_image(target, 900, 780)
+view.save_image(target, width, height)

@@ -39,6 +39,7 @@ module elvaquad_ctrl (
   localparam int BRANCHES = 7;
   localparam int SLOTS = 20;
   localparam logic [4:0] STARTUP_FRAMES = 5'd16;
+  localparam logic [4*BRANCHES-1:0] TRIM_IDLE = {BRANCHES{4'b1000}};
 
   // Calibration: triples a half, branches that reach vout through A
   localparam int TRIPLES = 8;
@@ -447,6 +448,17 @@ module elvaquad_ctrl (
     end
   end
 
+  // Lines that idle high are held inverted
+  // The kit's set flops take about 1.4 ns from clock to output at the slow corner, too long
+  // for the blanking gap, so these lines come from reset flops through an inverter.
+  logic rst1_n, rst2_n, hold_i_n;
+  logic [4*BRANCHES-1:0] trim_flipped;
+
+  assign rst1 = !rst1_n;
+  assign rst2 = !rst2_n;
+  assign hold_i = !hold_i_n;
+  assign trim = trim_flipped ^ TRIM_IDLE;
+
   // Arrays, integrator resets and offset trims
   // During calibration the offset trims stay idle, because their charge in every EOC would
   // add up over a half and push the integrator out of its range.
@@ -454,9 +466,9 @@ module elvaquad_ctrl (
     if (!rst_n) begin
       kd <= '0;
       kb <= '0;
-      rst1 <= 1'b1;
-      rst2 <= 1'b1;
-      hold_i <= 1'b1;
+      rst1_n <= 1'b0;
+      rst2_n <= 1'b0;
+      hold_i_n <= 1'b0;
       offset <= '0;
       offset_pos <= '0;
       offset_neg <= '0;
@@ -466,23 +478,23 @@ module elvaquad_ctrl (
         kb <= through_a_next ? 3'd0 : 3'd1;
       end
       if (through_a_next) begin
-        rst1 <= test_reset;
-        rst2 <= !(role == TRANSFER || role == DECIDE || role == TRACK && slot_next < 5'd16
-                  || role == CONVERT && position == 5'(half - 6'd1) && slot_next == 5'(SLOTS - 1));
+        rst1_n <= !test_reset;
+        rst2_n <= role == TRANSFER || role == DECIDE || role == TRACK && slot_next < 5'd16
+                  || role == CONVERT && position == 5'(half - 6'd1) && slot_next == 5'(SLOTS - 1);
       end else begin
-        rst1 <= 1'b1;
-        rst2 <= test_reset;
+        rst1_n <= 1'b0;
+        rst2_n <= !test_reset;
       end
-      hold_i <= 1'b1;
+      hold_i_n <= 1'b0;
       offset <= '0;
       offset_pos <= '0;
       offset_neg <= '0;
     end else begin
       kd <= kd_next;
       kb <= kb_next;
-      rst1 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
-      rst2 <= !(state_next == RUN || entering && slot_next == 5'(SLOTS - 1));
-      hold_i <= state_next == RUN || entering ? hold_next : 1'b1;
+      rst1_n <= state_next == RUN || entering && slot_next == 5'(SLOTS - 1);
+      rst2_n <= state_next == RUN || entering && slot_next == 5'(SLOTS - 1);
+      hold_i_n <= state_next == RUN || entering ? !hold_next : 1'b0;
       offset <= offset_code;
       offset_pos <= offset_up;
       offset_neg <= offset_down;
@@ -539,9 +551,9 @@ module elvaquad_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      trim <= {BRANCHES{4'b1000}};
+      trim_flipped <= '0;
     else if (state_next != RUN && slot_next == 5'(SLOTS - 2))
-      trim <= trim_next;
+      trim_flipped <= trim_next ^ TRIM_IDLE;
   end
 
 endmodule

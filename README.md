@@ -152,6 +152,21 @@ Every figure comes from the step post script run by hand, with the bench's envir
 
     signoff sim benches/characterise.toml characterise --corner tt
 
+### Controller
+
+The controller is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scripts (`make flow`, which runs `flow/run.sh` with `flow/config.mk` and `flow/constraint.sdc`), and `doc/controller_layout.png` shows it. The flow repairs setup at ss_n40C_1v60 and hold at ff_n40C_1v95. The script then times the routed design, with the parasitics that the flow extracts, at the kit's library nearest each corner of the specification, with every delay derated by 5%, and counts the router's remaining DRC violations, the antenna violations and the unrouted nets. The `flow` bench of `signoff/elvaquad.toml` runs it and holds the worst setup slack, the worst hold slack and the violations to rows `flow_setup`, `flow_hold` and `flow_violations`.
+
+Every line to the analog blocks (phase requests, bits, signs, trims, arrays, resets and comparator control) must change within the blanking gap after each rising clock edge, because `phases` raises no phase inside the gap and the branches read their bits while a phase is high. The clock that starts the gap reaches `phases` through a buffer of the same kind as each request, so the budget from the controller's clock pin is the gap, less 0.25 ns of clock uncertainty. The gaps are the `branch` bench's `gap_ns` (`signoff sim` at each corner, commit 7911610). The host interface and `cmp_out` get 20% of the 50 ns period.
+
+| Corner | Library | Blanking gap | Setup slack | Hold slack |
+|---|---|---|---|---|
+| ss_cold | ss_n40C_1v60 | 3.216 ns | 0.092 ns | 0.744 ns |
+| ss_hot | ss_100C_1v60 | 3.446 ns | 0.615 ns | 0.766 ns |
+| ff_cold | ff_n40C_1v95 | 1.534 ns | 0.350 ns | 0.061 ns |
+| ff_hot | ff_100C_1v95 | 1.958 ns | 0.761 ns | 0.084 ns |
+
+The routed design has no DRC or antenna violation and no unrouted net. Synthesis gives 1696 cells (17500 um2), and the die is 59409 um2 at 30% core utilisation, with 22463 um2 of cells after placement, buffering and the clock tree. The slowest paths at ss_cold are the lines to the analog blocks, from the clock pin to the output. The kit's slow libraries are at 1.60 V, below the 1.62 V of the specification, and its fast ones at 1.95 V, below 1.98 V. The figures come from `signoff sim signoff/elvaquad.toml flow` on the sources that added the flow, which took about 10 minutes on 2 cores and 17 CPU minutes, and a second run of the same sources gave the same figures.
+
 ### Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI prints. The main ones:
@@ -161,11 +176,10 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints.
 - The drawn branch settles in 185.6 ns at ss_cold and 50.5 ns at ss_hot, and the whole circuit does not yet simulate it.
 - Calibration on the model has no figure at ss_cold. The high level of `vcal` follows vdd (about +0.23 V at 1.62 V and +0.35 V at 1.98 V), and the ratio is read at the high level only.
 - On transistors at tt the halves of a test decision carry about 3 mV that the model lacks, about 13 codes at one triple a half, so a calibration on transistors would end at code 0 (Calibration on transistors).
-- The controller's place-and-route flow is not built yet.
 
 ## Using it
 
-You need the `signoff` command, which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with NumPy, pytest, gdstk and Matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+You need the `signoff` command, which is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout, Python 3.11 with NumPy, pytest, gdstk and Matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 To run the default programme (lowpass at Fs/16, Q = 1) through the compiler and the real-number model:
 
