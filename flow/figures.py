@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Figures of the routed controller from the flow's timing and check logs."""
 
+import argparse
 import re
 import sys
 
 CORNERS = ["ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TIMING = ["setup_slack_ns", "hold_slack_ns"]
-CHECKS = ["drc_violations", "antenna_violations", "unrouted_nets", "die_area_um2"]
+CHECKS = ["antenna_violations", "die_area_um2"]
 COUNTS = ["drc_violations", "antenna_violations", "unrouted_nets"]
+
+# Lines of one violation in the detailed router's report
+DRC_LINES = ("violation type:", "srcs:", "bbox", "congestion", "comment:")
 
 LINE = re.compile(r"^figure (\w+) (\w+) = (-?\d+(?:\.\d+)?)$")
 
@@ -33,7 +37,39 @@ def read_figures(lines):
     return values
 
 
-def combine(values):
+def drc_violations(lines):
+    """Number of violations in the detailed router's report; an empty report holds none."""
+    count = 0
+    for line in lines:
+        line = line.strip()
+        if not line:
+            continue
+        if not line.startswith(DRC_LINES):
+            raise FigureError(f"unreadable line in the router's report: {line}")
+        if line.startswith("violation type:"):
+            count += 1
+    return count
+
+
+def unrouted_nets(lines):
+    """Signal nets with two or more pins and no wire, from 'NAME PINS WIRED' lines."""
+    count = 0
+    nets = 0
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or not fields[1].isdigit() or fields[2] not in ("0", "1"):
+            raise FigureError(f"unreadable net line: {line.strip()}")
+        nets += 1
+        if int(fields[1]) >= 2 and fields[2] == "0":
+            count += 1
+    if nets == 0:
+        raise FigureError("the net list is empty")
+    return count
+
+
+def combine(values, drc, unrouted):
     """Worst setup and hold slack over the corners, and the sum of the violations."""
     missing = [f"{corner} {name}" for corner in CORNERS for name in TIMING
                if (corner, name) not in values]
@@ -45,7 +81,8 @@ def combine(values):
     hold = {corner: values[(corner, "hold_slack_ns")] for corner in CORNERS}
     setup_corner = min(setup, key=setup.get)
     hold_corner = min(hold, key=hold.get)
-    counts = {name: values[("checks", name)] for name in COUNTS}
+    counts = {"drc_violations": drc, "antenna_violations": values[("checks", "antenna_violations")],
+              "unrouted_nets": unrouted}
     for name, count in counts.items():
         if count < 0 or count != int(count):
             raise FigureError(f"{name} is not a count: {count}")
@@ -60,16 +97,27 @@ def combine(values):
     }
 
 
-def main(paths):
+def read_lines(path):
+    try:
+        with open(path) as file:
+            return file.readlines()
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--drc", required=True, help="detailed router's violation report")
+    parser.add_argument("--nets", required=True, help="net list written by checks.tcl")
+    parser.add_argument("logs", nargs="+", help="logs of checks.tcl and sta.tcl")
+    options = parser.parse_args(arguments)
+
     lines = []
-    for path in paths:
-        try:
-            with open(path) as file:
-                lines += file.readlines()
-        except OSError as error:
-            raise FigureError(f"cannot read {path}: {error}")
+    for path in options.logs:
+        lines += read_lines(path)
     values = read_figures(lines)
-    result = combine(values)
+    result = combine(values, drc_violations(read_lines(options.drc)),
+                     unrouted_nets(read_lines(options.nets)))
 
     # Report each corner, then the figures
     for corner in CORNERS:

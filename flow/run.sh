@@ -38,6 +38,7 @@ fi
 export RESULTS=$work/results/sky130hd/elvaquad_ctrl/base
 export REPORTS=$work/reports/sky130hd/elvaquad_ctrl/base
 export FLOW_DIR=$root/flow
+export NETS=$work/nets.txt
 
 # Check the routing
 echo "flow: routing checks"
@@ -51,4 +52,5 @@ for corner in ss_cold ss_hot ff_cold ff_hot; do
         openroad -exit -no_splash -no_init -threads 1 "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1
 done
 
-python3 "$root/flow/figures.py" "$work/checks.log" "$work"/sta_*.log
+python3 "$root/flow/figures.py" --drc "$REPORTS/5_route_drc.rpt" --nets "$NETS" \
+    "$work/checks.log" "$work"/sta_*.log
