@@ -10,7 +10,8 @@ for tool in openroad yosys; do
     command -v "$tool" >/dev/null || { echo "flow: $tool is missing" >&2; exit 1; }
 done
 
-# Blanking gap of each corner's phase generator (ns, branch bench, gap_ns) and its library
+# Kit library and blanking gap of each corner
+# The gaps are the branch bench's gap_ns in ns. Read them again whenever phases changes.
 declare -A library=(
     [ss_cold]=sky130_fd_sc_hd__ss_n40C_1v60
     [ss_hot]=sky130_fd_sc_hd__ss_100C_1v60
