@@ -6,11 +6,8 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
 # Phase and switch lines must settle inside the blanking gap that follows each rising edge.
-# The sign-off script sets the gap of the corner that it times; the flow builds for the
-# slow corner's gap.
-if {![info exists gap_budget]} {
-  set gap_budget 3.216
-}
+# flow/run.sh gives the gap in GAP_NS: the slow corner's to the flow, each corner's to sign-off.
+set gap_budget $::env(GAP_NS)
 
 set host_budget [expr 0.2 * $period]
 

@@ -29,8 +29,8 @@ declare -A gap=(
 rm -rf "$work"
 mkdir -p "$work"
 echo "flow: synthesis, placement and routing ($cores cores)"
-if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" \
-        WORK_HOME="$work" NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
+if ! GAP_NS=${gap[ss_cold]} make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
+        PROJECT_ROOT="$root" WORK_HOME="$work" NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
     tail -40 "$work/flow.log"
     echo "flow: the stock flow failed, log in $work/flow.log" >&2
     exit 1

@@ -6,7 +6,6 @@ read_liberty $::env(LIB)
 read_spef $::env(RESULTS)/6_final.spef
 
 # Constrain the analog lines to this corner's blanking gap
-set gap_budget $::env(GAP_NS)
 source $::env(FLOW_DIR)/constraint.sdc
 set_propagated_clock [all_clocks]
 
