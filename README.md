@@ -32,7 +32,7 @@ Figures on the schematic come from `signoff sim signoff/elvaquad.toml BENCH --co
 | whole circuit | step error, lowpass Fs/16, Q = 1, 16 samples, for `vin` stepping from vref - 0.15 V to vref + 0.15 V one frame after the integrators are released | tt 1.83%, ss_cold 78.2%, ss_hot 1.47%, ff_cold 3.05%, ff_hot 2.03% of full step (CI b0d36a8 read 0.934%, 21.5%, 1.53%, 2.55% and 2.26% for the same files, and the cause of the change is not found) | 2% | `step` at each corner, extracted OTA, CI 827b7ad |
 | whole circuit | output offset in the same runs | tt +2.63, ss_cold +99.0, ss_hot -0.44, ff_cold +7.50, ff_hot +3.98 mV | | same runs |
 | whole circuit | supply power at tt | 4.21 mW | 5.5 mW | `step` at tt, CI 827b7ad |
-| whole circuit | CPU of the step run (`cpu_s`), then of the characterisation and model (`model_cpu_s`) | tt 2064 + 173, ss_cold 2106 + 183, ss_hot 1851 + 165, ff_cold 2258 + 174, ff_hot 2131 + 198 s | aim 1200 s | same runs, one core each, 8 runs at a time; alone at tt the step run took 1968 s |
+| whole circuit | CPU of the step run (`cpu_s`), then of the characterisation and model (`model_cpu_s`) | tt 2686 + 255, ss_cold 2785 + 259, ss_hot 2413 + 234, ff_cold 3006 + 308, ff_hot 2795 + 256 s (CI 827b7ad: tt 2064 + 173, ss_cold 2106 + 183, ss_hot 1851 + 165, ff_cold 2258 + 174, ff_hot 2131 + 198 s) | aim 1200 s | `step` at each corner, CI 8f80efe, one core each, 8 runs at a time; alone at tt the same deck took 1968 s at 827b7ad |
 | branch, ota, intcap | EOC settling of the complete transfer, worst of both directions | ss_hot 43.2, ff_cold 20.0 ns (extracted OTA); tt 27.0, ff_hot 20.8 ns (schematic OTA); ss_cold 180.4 ns (schematic OTA with the first Miller network) | 45 ns | `eoc` at each corner |
 | ota, intcap | phase margin with real branch and comparator loads, worst case | tt 72.0, ss_cold 82.0, ss_hot 79.5, ff_cold 61.4, ff_hot 62.9 deg | 60 deg | `pm` in `ota.toml`, extracted OTA |
 | ota | open-loop gain over 0.55 to 1.25 V | tt 89.6, ss_cold 87.4, ss_hot 70.9, ff_cold 91.5, ff_hot 87.6 dB | 66 dB | `ota` at each corner, extracted OTA |
@@ -223,7 +223,7 @@ The compiler prints the register words, the realised H(z), f0 and Q. The registe
 
 The step bench simulates 18.3 us: a start-up wait of one frame, written through the `WAIT` register, one active frame before the input step and 16 after it, with a 10 ns maximum time step. Every configuration runs ngspice with the KLU solver. At tt the step bench took 1200 CPU seconds with the extracted two-stage OTA (`signoff sim`, one core, with other runs on the machine). A clean-clone CI run of commit 889ab9e, the circuit described here, took 27.1 minutes on 8 cores and 166 CPU minutes in all (user and system time of every process it started), and its step bench took 972 to 1188 CPU seconds a corner. An earlier clean-clone run of this round (2e45622, with the folded-cascode OTA extracted) took about 42 minutes on a machine oversubscribed by other runs. In the clean-clone CI run of the previous round, with the Sparse solver and a 19.3 us bench, the step bench took 1872 to 2224 s a corner and the whole CI 258 CPU minutes. The step bench's post script then characterises the model and runs it, which adds about 70 to 90 CPU seconds a corner (`model_cpu_s`, 72.2 and 91.7 s in two runs at tt, 88.9 s at ss_cold) and is not in `cpu_s`. The aim is at most 20 CPU minutes a corner for the step bench and 200 CPU minutes for the whole CI.
 
-The clean-clone CI run of commit 9296ab2, the first with the `flow` bench, ended SIGNOFF OPEN for `branch.toml` and `elvaquad.toml`, SIGNOFF PASS for `ota.toml` and exit 0. With nothing else running on the 8-core machine, it took 93.5 minutes and 647 CPU minutes (user 642.9, system 4.4). Its step runs took 2549 to 3303 CPU seconds a corner, about 40% more than in CI 827b7ad, and their characterisation 279 to 311 s, against 165 to 198 s, with the same step figures and offsets. The flow itself took 16.5 CPU minutes in a run outside CI. On a 2-core machine this run would take over 5 hours, against the 120 minutes that CI allows.
+The clean-clone CI run of commit 8f80efe, with the `flow` bench, ended SIGNOFF OPEN for `branch.toml` and `elvaquad.toml`, SIGNOFF PASS for `ota.toml` and exit 0. With nothing else running on the 8-core machine, it took 84.3 minutes and 592 CPU minutes (user 587.8, system 4.0). Its step runs took 2413 to 3006 CPU seconds a corner and their characterisation 234 to 308 s, against 1851 to 2258 s and 165 to 198 s in CI 827b7ad, with the same step figures and offsets. An earlier run of the same step files (9296ab2) took 2549 to 3303 s a corner and 647 CPU minutes in all. The flow itself took 16.5 CPU minutes in a run outside CI. On a 2-core machine such a run would take about 5 hours, against the 120 minutes that CI allows.
 
 The clean-clone CI run of commit 827b7ad, with nothing else running on the 8-core machine, took 59.6 minutes and 405 CPU minutes (user 401.0, system 4.0), of which the `codes` bench of `signoff/branch.toml` took 298 to 396 CPU seconds a corner and the step bench 1851 to 2258 s a corner plus 165 to 198 s of characterisation. The same deck took 1968 s at tt alone, against 1474 s in CI b0d36a8, with no change to its files. The clean-clone CI run of commit b0d36a8, with nothing else running on the 8-core machine, took 47.0 minutes and 314 CPU minutes (user 311.1, system 3.1). It misses the aim by 114 CPU minutes, and on a 2-core machine it would take about 160 minutes, past the 120 minutes that CI allows. The step bench took 1334 to 1635 CPU seconds a corner and its characterisation 103 to 155 s, 137 CPU minutes in all. The other benches, timed from the first to the last file written in each run folder while eight runs shared the machine, took about 21 minutes for `pm` in `signoff/ota.toml` (full extraction of the OTA), 20 for `trim` (25 runs), 20 for `branch_sign`, 17 for `eoc` in `signoff/branch.toml`, 11 each for `thd` and `branch`, 10 each for `bp` and `dnl` (40 seeds), 8 each for `cal` and `pm` and 7 for `eoc`, and the planted faults about 6 minutes. In the previous clean-clone run (a5cec9b, 332 CPU minutes) the step bench took 1988 to 2414 s a corner for the same deck that took 1304 s alone, so the machine was then shared with other work. Two settings that would cut the step bench's time, device bypass and a coarser time step in the branch benches, moved the figures (design notes). Most of the step bench's time goes into the branches' local drivers (about 70 of the 103 transistors of each of the seven branches), which the rebuilt branch with its order taken from the phase generator removes. The design notes give what each change saved on a fixed 2.5 us window:
 
